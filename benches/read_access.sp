@@ -1,0 +1,66 @@
+Nectile read access of the far cell
+* ==============================================================================
+* read_access.sp  Far cell read as first access after idle
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdd   vdd  0 {vdd}
+vdrv  vdrv 0 {vdd}
+vvss  vss  0 0
+
+* ------------------------------------------------------------------------------
+* Macro, controller, harness and sequence
+* ------------------------------------------------------------------------------
+* Row 63 holds the inverse checkerboard, so column 31 stores 1 and its read
+* discharges rbl31 in cycle 3. Cycle 6 writes the checkerboard and cycle 9
+* reads the 0 back. Both reads follow idle cycles with rbl parked low.
+.include build/macro/nectile_ctrl.spice
+.include build/macro/nectile_macro.spice
+.include build/macro/nectile_harness.spice
+.include build/benches/read_access_stimulus.spice
+
+.control
+tran 5p 58n
+let half = 0.5*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+let low  = 0.1*v(vdd)[0]
+let trip = 0.75*v(vdd)[0]
+
+* Read of a 1 in cycle 3 (clock rise at 18 ns)
+meas tran t_clk1   when v(clk)=$&half rise=4
+meas tran t_tree1  when v(rwlen_g3)=$&half rise=1 from=17n
+meas tran t_rwl1   when v(rwl63_8)=$&half rise=1 from=17n
+meas tran t_rbl1   when v(rbl31)=$&trip fall=1 from=17n
+meas tran t_dout1  when v(dout31)=$&high rise=1 from=17n
+meas tran t_pre1   when v(pre_n)=$&half rise=1 from=17n
+meas tran t_rwlnear1 when v(rwl63)=$&half rise=1 from=17n
+
+* Read of a 0 in cycle 9 (clock rise at 48 ns)
+meas tran t_clk0   when v(clk)=$&half rise=10
+meas tran t_dout0  when v(dout31)=$&low fall=1 from=47n
+
+let t_read_1_ns  = (t_dout1 - t_clk1)*1e9
+let t_read_0_ns  = (t_dout0 - t_clk0)*1e9
+if t_read_1_ns > t_read_0_ns
+  let t_read_ns = t_read_1_ns
+else
+  let t_read_ns = t_read_0_ns
+end
+let t_stage_tree_ns     = (t_tree1 - t_clk1)*1e9
+let t_stage_wordline_ns = (t_rwl1 - t_tree1)*1e9
+let t_stage_bitline_ns  = (t_rbl1 - t_rwl1)*1e9
+let t_stage_sense_ns    = (t_dout1 - t_rbl1)*1e9
+let t_pre_to_rwl_ps     = (t_rwlnear1 - t_pre1)*1e12
+
+echo "t_read_1_ns = $&t_read_1_ns"
+echo "t_read_0_ns = $&t_read_0_ns"
+echo "t_read_ns = $&t_read_ns"
+echo "t_stage_tree_ns = $&t_stage_tree_ns"
+echo "t_stage_wordline_ns = $&t_stage_wordline_ns"
+echo "t_stage_bitline_ns = $&t_stage_bitline_ns"
+echo "t_stage_sense_ns = $&t_stage_sense_ns"
+echo "t_pre_to_rwl_ps = $&t_pre_to_rwl_ps"
+.endc
+.end

@@ -1,0 +1,304 @@
+# ==============================================================================
+# nectile/emit.py  Macro netlist emission from a cell map
+# ==============================================================================
+import csv
+import pathlib
+
+ROWS = 64
+COLUMNS = 32
+CRITICAL_ROW = ROWS - 1
+CRITICAL_COLUMN = COLUMNS - 1
+SEGMENTS = 8
+VARIANTS = ("rlvt_slvt", "rlvt_sstd", "rstd_slvt", "rstd_sstd")
+
+# ------------------------------------------------------------------------------
+# Wire and load estimates
+# ------------------------------------------------------------------------------
+# Cell of about 3.6 um by 3.4 um with 0.15 fF/um of wire. A missing cell is
+# replaced by the gate or junction load it would put on each line; a real cell
+# brings its own devices and only its wire is added.
+WIRE_FF_PER_UM   = 0.15
+CELL_WIDTH_UM    = 3.6
+CELL_HEIGHT_UM   = 3.4
+RWL_GATE_FF      = 0.70
+WWL_GATE_FF      = 1.65
+RBL_JUNCTION_FF  = 0.30
+WBL_JUNCTION_FF  = 0.40
+WORDLINE_OHM     = 300.0
+BITLINE_OHM      = 400.0
+RBL_COUPLING_FF  = 2.0
+PREDECODE_FF     = 30.0
+COLUMN_BUS_FF    = 20.0
+ENABLE_BRANCH_FF = 10.0
+INPUT_PIN_FF     = 2.0
+DOUT_WIRE_FF     = 10.0
+
+ROW_WIRE_FF = WIRE_FF_PER_UM * CELL_WIDTH_UM
+COLUMN_WIRE_FF = WIRE_FF_PER_UM * CELL_HEIGHT_UM
+
+# Controller outputs in the order of the co-simulation wrapper's vector
+CTRL_INPUTS = ["clk", "en", "we"] + [f"addr{k}" for k in range(5, -1, -1)] + \
+    [f"din{c}" for c in range(COLUMNS - 1, -1, -1)]
+CTRL_OUTPUTS = [f"addr_l{k}" for k in range(5, -1, -1)] + \
+    ["rwlen", "wwlen", "wen", "le", "pre_n", "park"] + \
+    [f"din_l{c}" for c in range(COLUMNS - 1, -1, -1)]
+
+ENABLE_GROUPS = 4
+
+
+class EmitError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Cell map
+# ------------------------------------------------------------------------------
+
+def read_cellmap(path):
+    cells = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                row, column = int(record["row"]), int(record["column"])
+                variant = record["variant"]
+            except (KeyError, TypeError, ValueError) as error:
+                raise EmitError(f"{path}: bad cell map line {record}") from error
+            cells[(row, column)] = variant
+    return check_cellmap(cells)
+
+
+def check_cellmap(cells):
+    cells = dict(cells) if not isinstance(cells, dict) else cells
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            variant = cells.get((row, column))
+            if variant is None:
+                raise EmitError(f"cell map has no entry for row {row}, column {column}")
+            if variant not in VARIANTS:
+                raise EmitError(f"cell map names unknown variant {variant!r} at row {row}, column {column}")
+    if len(cells) != ROWS * COLUMNS:
+        raise EmitError(f"cell map has {len(cells)} entries, not {ROWS * COLUMNS}")
+    return cells
+
+
+def is_real(row, column):
+    return row == CRITICAL_ROW or column == CRITICAL_COLUMN
+
+
+def segment_of_column(column):
+    return column * SEGMENTS // COLUMNS + 1
+
+
+def segment_of_row(row):
+    return row * SEGMENTS // ROWS + 1
+
+
+# ------------------------------------------------------------------------------
+# Netlist pieces
+# ------------------------------------------------------------------------------
+
+def ladder(name, ohms, loads):
+    """RC line from node name (driver end) to name_8 (far end), one load list a segment."""
+    lines = []
+    for k in range(1, SEGMENTS + 1):
+        previous = name if k == 1 else f"{name}_{k - 1}"
+        lines.append(f"r{name}_{k} {previous} {name}_{k} {ohms / SEGMENTS:.4g}")
+        lines.append(f"c{name}_{k} {name}_{k} vss {loads[k - 1]:.4g}f")
+    return lines
+
+
+def wordline_loads(row, line):
+    gate = RWL_GATE_FF if line == "rwl" else WWL_GATE_FF
+    loads = [0.0] * SEGMENTS
+    for column in range(COLUMNS):
+        k = segment_of_column(column) - 1
+        loads[k] += ROW_WIRE_FF + (0.0 if is_real(row, column) else gate)
+    return loads
+
+
+def bitline_loads(column, line):
+    junction = RBL_JUNCTION_FF if line == "rbl" else WBL_JUNCTION_FF
+    loads = [0.0] * SEGMENTS
+    for row in range(ROWS):
+        k = segment_of_row(row) - 1
+        loads[k] += COLUMN_WIRE_FF + (0.0 if is_real(row, column) else junction)
+    return loads
+
+
+def kit_buffer(name, size, source, target):
+    return f"x{name} {source} vss vss vdd vdd {target} sky130_fd_sc_hd__buf_{size}"
+
+
+def controller_buffers():
+    lines = ["* Controller output buffers"]
+    for k in range(6):
+        lines.append(kit_buffer(f"buf_addr_l{k}", 2, f"ctl_addr_l{k}", f"addr_l{k}"))
+    for c in range(COLUMNS):
+        lines.append(kit_buffer(f"buf_din_l{c}", 2, f"ctl_din_l{c}", f"din_l{c}"))
+    for net in ("wen", "le", "pre_n", "park"):
+        lines.append(kit_buffer(f"buf_{net}", 8, f"ctl_{net}", net))
+        lines.append(f"cbus_{net} {net} vss {COLUMN_BUS_FF}f")
+
+    lines.append("* Enable trees, one branch a quarter of the rows")
+    for net in ("rwlen", "wwlen"):
+        lines.append(kit_buffer(f"buf_{net}", 4, f"ctl_{net}", f"{net}_root"))
+        for group in range(ENABLE_GROUPS):
+            lines.append(kit_buffer(f"buf_{net}_{group}", 8, f"{net}_root", f"{net}_g{group}"))
+            lines.append(f"cbranch_{net}_{group} {net}_g{group} vss {ENABLE_BRANCH_FF}f")
+    return lines
+
+
+def decoder():
+    lines = ["* Predecoders"]
+    lines.append("xpredec_a addr_l2 addr_l1 addr_l0 " +
+                 " ".join(f"pa{k}" for k in range(7, -1, -1)) + " vdd vss predec3to8")
+    lines.append("xpredec_b addr_l5 addr_l4 addr_l3 " +
+                 " ".join(f"pb{k}" for k in range(7, -1, -1)) + " vdd vss predec3to8")
+    for k in range(8):
+        lines.append(f"cpa{k} pa{k} vss {PREDECODE_FF}f")
+        lines.append(f"cpb{k} pb{k} vss {PREDECODE_FF}f")
+
+    lines.append("* Row drivers and wordlines")
+    for row in range(ROWS):
+        group = row * ENABLE_GROUPS // ROWS
+        lines.append(f"xrow{row} pa{row % 8} pb{row // 8} rwlen_g{group} wwlen_g{group} "
+                     f"rwl{row} wwl{row} vdd vss rowdrv")
+        lines += ladder(f"rwl{row}", WORDLINE_OHM, wordline_loads(row, "rwl"))
+        lines += ladder(f"wwl{row}", WORDLINE_OHM, wordline_loads(row, "wwl"))
+    return lines
+
+
+def columns():
+    lines = ["* Column periphery and bitlines"]
+    for column in range(COLUMNS):
+        lines.append(f"xpre{column} pre_n park rbl{column} vdd vss precharge")
+        lines.append(f"xwd{column} din_l{column} wen wbl{column} wblb{column} vdd vss wrdrv")
+        lines.append(f"xsa{column} rbl{column} le dout{column} vdd vss sense")
+        lines += ladder(f"rbl{column}", BITLINE_OHM, bitline_loads(column, "rbl"))
+        lines += ladder(f"wbl{column}", BITLINE_OHM, bitline_loads(column, "wbl"))
+        lines += ladder(f"wblb{column}", BITLINE_OHM, bitline_loads(column, "wbl"))
+
+    lines.append("* Read bitline coupling between neighbours")
+    for column in range(COLUMNS - 1):
+        for k in range(1, SEGMENTS + 1):
+            lines.append(f"ccouple{column}_{k} rbl{column}_{k} rbl{column + 1}_{k} "
+                         f"{RBL_COUPLING_FF / SEGMENTS:.4g}f")
+    return lines
+
+
+def array(cells):
+    lines = ["* Critical row and column as cells"]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if not is_real(row, column):
+                continue
+            word = segment_of_column(column)
+            bit = segment_of_row(row)
+            lines.append(
+                f"xcell_r{row}_c{column} wwl{row}_{word} rwl{row}_{word} "
+                f"wbl{column}_{bit} wblb{column}_{bit} rbl{column}_{bit} vdd vss "
+                f"cell8t_{cells[(row, column)]}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def macro_netlist(cells):
+    cells = check_cellmap(cells)
+    lines = [
+        "* nectile_macro.spice  Critical row and column of the macro, with loads",
+        "* Generated by nectile/emit.py from build/macro/cellmap.csv; do not edit.",
+    ]
+    lines += controller_buffers()
+    lines += decoder()
+    lines += columns()
+    lines += array(cells)
+    return "\n".join(lines) + "\n"
+
+
+def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp"):
+    inputs = " ".join(f"dig_{name}" for name in CTRL_INPUTS)
+    outputs = " ".join(f"rtl_{name}" for name in CTRL_OUTPUTS)
+    lines = [
+        "* nectile_ctrl.spice  Controller co-simulated through d_cosim",
+        "* Generated by nectile/emit.py; do not edit.",
+        f"actrl_in [{' '.join(CTRL_INPUTS)}] [{inputs}] ctrl_adc",
+        ".model ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+        f"actrl [{inputs}] [{outputs}] ctrl_rtl",
+        f'.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
+    ]
+    for name in CTRL_OUTPUTS:
+        lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay")
+    lines.append(".model ctrl_delay d_buffer(rise_delay={tlogic} fall_delay={tlogic})")
+    delayed = " ".join(f"dly_{name}" for name in CTRL_OUTPUTS)
+    analog = " ".join(f"ctl_{name}" for name in CTRL_OUTPUTS)
+    lines.append(f"actrl_out [{delayed}] [{analog}] ctrl_dac")
+    lines.append(".model ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 "
+                 "t_rise=50e-12 t_fall=50e-12)")
+    for name in CTRL_INPUTS:
+        lines.append(f"cpin_{name} {name} vss {INPUT_PIN_FF}f")
+    return "\n".join(lines) + "\n"
+
+
+def harness_netlist():
+    lines = [
+        "* nectile_harness.spice  Input buffers and output loads of the benches",
+        "* Generated by nectile/emit.py; do not edit.",
+        "* Inputs from src_* through kit buffers on their own supply vdrv",
+    ]
+    for name in CTRL_INPUTS:
+        lines.append(f"xdrv_{name} src_{name} vss vss vdrv vdrv {name} sky130_fd_sc_hd__buf_2")
+    lines.append("* Each dout drives one inv_1 input and 10 fF of wire")
+    for c in range(COLUMNS):
+        lines.append(f"xload_dout{c} dout{c} vss vss vdrv vdrv dout{c}_b sky130_fd_sc_hd__inv_1")
+        lines.append(f"cload_dout{c} dout{c} vss {DOUT_WIRE_FF}f")
+    return "\n".join(lines) + "\n"
+
+
+def aggressor_netlist(cells):
+    """A discharging column beyond column 31, coupled as an inner neighbour would be.
+
+    Column 31 is the array's edge and has one neighbour. The bitline margin bench
+    adds this column so that the critical bitline sees two discharging
+    neighbours, as every inner column can.
+    """
+    variant = cells[(CRITICAL_ROW, CRITICAL_COLUMN)]
+    lines = [
+        "* nectile_aggressor.spice  Second read bitline neighbour of column 31",
+        "* Generated by nectile/emit.py; do not edit.",
+        "xpre_agg pre_n park rbl_agg vdd vss precharge",
+    ]
+    lines += ladder("rbl_agg", BITLINE_OHM, bitline_loads(CRITICAL_COLUMN - 1, "rbl"))
+    word, bit = segment_of_column(CRITICAL_COLUMN), segment_of_row(CRITICAL_ROW)
+    lines.append(f"xcell_agg wwl_agg rwl{CRITICAL_ROW}_{word} vdd vdd rbl_agg_{bit} vdd vss "
+                 f"cell8t_{variant}")
+    lines.append("rwwl_agg wwl_agg vss 1")
+    for k in range(1, SEGMENTS + 1):
+        lines.append(f"ccouple_agg_{k} rbl{CRITICAL_COLUMN}_{k} rbl_agg_{k} "
+                     f"{RBL_COUPLING_FF / SEGMENTS:.4g}f")
+    return "\n".join(lines) + "\n"
+
+
+def write_cellmap(cells, path):
+    cells = check_cellmap(cells)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "column", "variant"])
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                writer.writerow([row, column, cells[(row, column)]])
+
+
+def write_macro(cells, out_dir):
+    """Write the macro, controller and harness netlists for a cell map."""
+    if not isinstance(cells, dict):
+        cells = {(row, column): variant for row, column, variant in cells}
+    out_dir = pathlib.Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "nectile_macro.spice").write_text(macro_netlist(cells))
+    (out_dir / "nectile_ctrl.spice").write_text(controller_netlist())
+    (out_dir / "nectile_harness.spice").write_text(harness_netlist())
+    (out_dir / "nectile_aggressor.spice").write_text(aggressor_netlist(cells))
+    return out_dir / "nectile_macro.spice"
