@@ -1,6 +1,8 @@
 # ==============================================================================
 # Makefile  Build, selection and checks of the Nectile macro
 # ==============================================================================
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
@@ -19,7 +21,7 @@ PACKAGE  := $(wildcard nectile/*.py)
 
 .PHONY: all setup netlist ctrl tables macro stimuli test signoff check pending clean
 
-all: netlist ctrl macro stimuli
+all: setup netlist ctrl macro stimuli
 
 # ------------------------------------------------------------------------------
 # Python environment

@@ -16,7 +16,8 @@ VARIANTS = ("rlvt_slvt", "rlvt_sstd", "rstd_slvt", "rstd_sstd")
 # ------------------------------------------------------------------------------
 # Cell of about 3.6 um by 3.4 um with 0.15 fF/um of wire. A missing cell is
 # replaced by the gate or junction load it would put on each line; a real cell
-# brings its own devices and only its wire is added.
+# brings its own devices and only its wire is added. A static line runs on each
+# side of every rbl, so a neighbouring rbl couples only across that shield.
 WIRE_FF_PER_UM   = 0.15
 CELL_WIDTH_UM    = 3.6
 CELL_HEIGHT_UM   = 3.4
@@ -26,7 +27,7 @@ RBL_JUNCTION_FF  = 0.30
 WBL_JUNCTION_FF  = 0.40
 WORDLINE_OHM     = 300.0
 BITLINE_OHM      = 400.0
-RBL_COUPLING_FF  = 2.0
+RBL_COUPLING_FF  = 1.0
 PREDECODE_FF     = 30.0
 COLUMN_BUS_FF    = 20.0
 ENABLE_BRANCH_FF = 10.0

@@ -1,0 +1,123 @@
+=============================
+Nectile design review results
+=============================
+
+1. Scope
+========
+
+The plan was read against the specification before design work started. Each
+finding below was worked as a concrete failing case, the plan was corrected,
+and a test or recorded run covers the correction. No limit of the
+specification was eased. Findings marked for a later step are listed in
+``signoff/pending`` until the part that they cover is built.
+
+2. First review
+===============
+
+The findings of the first review are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ff, 1.98 V, 85 C with rbl held high, the read access device and the
+       pull-down of an all-lvt cell leak alike, so a hybrid variant cannot
+       save more than about a third.
+     - high
+     - rbl is parked low while en is low, pull-downs are twice the read
+       stack's width, and pull-up leakage is budgeted.
+     - The selection tool's printed table of predicted savings at ff (build
+       log). The leakage_saving row follows with the model (third step).
+   * - DR2
+     - At ff, new din and new predecoded lines reach the array within
+       100 ps of the clock fall, before the previous wordline is low, so a
+       row is written with part of the next word.
+     - high
+     - Every action after the fall waits for the wordlines: wrdrv latches its
+       data and drives until its delayed wen falls, the predecoder has an
+       input delay stage, and precharge turn-on is delayed.
+     - The checkerboard bench changes addr and din at the hold time after
+       every rise and prints the falling-edge intervals at each corner.
+   * - DR3
+     - Read enables rose in write cycles, so dout dropped and read stacks
+       fought precharge.
+     - medium
+     - rwlen and le are clk and en and not we. wwlen and wen are clk and en
+       and we.
+     - The checkerboard's read, write and idle tail counts any dout edge
+       outside a read. A controller bench check follows (third step).
+   * - DR4
+     - A checkerboard cannot see aliased addresses in column 31, and an
+       ascending write sweep hides them.
+     - high
+     - Every cycle checks that only the addressed wordline passes half supply
+       and every other stays below 10%. Rows are written downward and read
+       upward.
+     - ``make fault-predecoder`` applies a swapped predecoder output to a copy
+       and records checkerboard.errors in ``runs/``.
+   * - DR5
+     - A split of variants by row group rests on a few picoseconds of
+       guard band.
+     - high
+     - One variant fills the array, apart from the test tile.
+     - ``tests/test_selection.py`` checks that the cell map has one variant
+       outside the tile.
+   * - DR6
+     - The tables lacked ss at 85 C and 1.62 V at tt and ff, where locked rows
+       are judged.
+     - high
+     - Tables at every condition of every locked row. A missing entry stops
+       the tool, and a failed variant can be excluded.
+     - ``tests/test_selection.py``: a missing entry fails, and a ranking that
+       changes with temperature is handled.
+   * - DR7
+     - The read chain was budgeted at 2.05 ns but summed to 2.4 to 2.6 ns
+       at ss.
+     - medium
+     - Budgets of 0.60 and 0.55 ns, a two-level enable tree, a trip point
+       near 75% of supply, and access timed from clk at the macro pin.
+     - The read_access bench prints each stage's delay.
+   * - DR8
+     - Leakage droop was over-budgeted and coupling from a discharging
+       neighbour was not modelled.
+     - medium
+     - Coupling between read bitlines is in the netlist, and the trip point
+       may rise to 1.55 V at ff.
+     - The rbl_margin bench, with discharging neighbours.
+   * - DR9
+     - One checkerboard run of 256 cycles would exceed the 30-minute time-out.
+     - medium
+     - One run a pattern over a preloaded inverse, 142 cycles, minutes = 45.
+     - The measured time of one checkerboard run at tt is recorded in
+       ``runs/``.
+   * - DR10
+     - A write bitline floated in standby after a write.
+     - medium
+     - wrdrv pulls both lines high once its delayed wen has fallen.
+     - The leakage tables state the bitline levels. The model's agreement
+       transient follows (third step).
+   * - DR11
+     - Precharge release was delayed on both edges and overlapped the
+       wordline rise.
+     - medium
+     - Only the turn-on edge of precharge is delayed.
+     - The read_access bench prints the interval from pre_n rising to rwl
+       rising.
+   * - DR12
+     - Minimum-length pull-ups and periphery PMOS leak far more than the
+       NMOS devices that the variants trade.
+     - high
+     - Cell pull-ups are 0.3 um long, and every periphery PMOS that is off
+       in standby with the supply across it is hvt or at least 0.25 um long.
+     - The tables' standby leakage per variant and the selection's printed
+       savings. A per-block periphery figure follows with the model (third
+       step).
+
+The clock must be stopped low. The read bitline has no keeper, so the macro is
+specified at 200 MHz only.
