@@ -39,20 +39,20 @@ ctripld trip_out vss 10f
 tran 5p 28n
 let half = 0.5*v(vdd)[0]
 
-meas tran t_up   when v(trip_out)=$&half rise=1
-meas tran t_down when v(trip_out)=$&half fall=1 from=13n
+meas tran t_up   when v(trip_out)=half rise=1
+meas tran t_down when v(trip_out)=half fall=1 from=13n
 meas tran v_up   find v(trip_in) at=t_up
 meas tran v_down find v(trip_in) at=t_down
 let trip_v = (v_up + v_down)/2
 
 * Latch close: le falls at the sense in each read cycle
-meas tran t_close2 when v(le)=$&half fall=1 from=13n
-meas tran t_close3 when v(le)=$&half fall=1 from=18n
+meas tran t_close2 when v(sense_le)=half fall=1 from=13n
+meas tran t_close3 when v(sense_le)=half fall=1 from=18n
 meas tran v_rbl2   find v(rbl31) at=t_close2
 meas tran v_rbl3   find v(rbl31) at=t_close3
 meas tran v_agg2   find v(rbl30) at=t_close2
 
-if v_rbl2 < v_rbl3
+if v_rbl2 lt v_rbl3
   let v_rbl = v_rbl2
 else
   let v_rbl = v_rbl3

@@ -29,21 +29,21 @@ let low  = 0.1*v(vdd)[0]
 let trip = 0.75*v(vdd)[0]
 
 * Read of a 1 in cycle 3 (clock rise at 18 ns)
-meas tran t_clk1   when v(clk)=$&half rise=4
-meas tran t_tree1  when v(rwlen_g3)=$&half rise=1 from=17n
-meas tran t_rwl1   when v(rwl63_8)=$&half rise=1 from=17n
-meas tran t_rbl1   when v(rbl31)=$&trip fall=1 from=17n
-meas tran t_dout1  when v(dout31)=$&high rise=1 from=17n
-meas tran t_pre1   when v(pre_n)=$&half rise=1 from=17n
-meas tran t_rwlnear1 when v(rwl63)=$&half rise=1 from=17n
+meas tran t_clk1   when v(clk)=half rise=4
+meas tran t_tree1  when v(rwlen_g3)=half rise=1 from=17n
+meas tran t_rwl1   when v(rwl63_8)=half rise=1 from=17n
+meas tran t_rbl1   when v(rbl31)=trip fall=1 from=17n
+meas tran t_dout1  when v(dout31)=high rise=1 from=17n
+meas tran t_pre1   when v(pre_n)=half rise=1 from=17n
+meas tran t_rwlnear1 when v(rwl63)=half rise=1 from=17n
 
 * Read of a 0 in cycle 9 (clock rise at 48 ns)
-meas tran t_clk0   when v(clk)=$&half rise=10
-meas tran t_dout0  when v(dout31)=$&low fall=1 from=47n
+meas tran t_clk0   when v(clk)=half rise=10
+meas tran t_dout0  when v(dout31)=low fall=1 from=47n
 
 let t_read_1_ns  = (t_dout1 - t_clk1)*1e9
 let t_read_0_ns  = (t_dout0 - t_clk0)*1e9
-if t_read_1_ns > t_read_0_ns
+if t_read_1_ns gt t_read_0_ns
   let t_read_ns = t_read_1_ns
 else
   let t_read_ns = t_read_0_ns

@@ -136,8 +136,9 @@ def controller_buffers():
         lines.append(kit_buffer(f"buf_addr_l{k}", 2, f"ctl_addr_l{k}", f"addr_l{k}"))
     for c in range(COLUMNS):
         lines.append(kit_buffer(f"buf_din_l{c}", 2, f"ctl_din_l{c}", f"din_l{c}"))
-    for net in ("wen", "le", "pre_n", "park"):
-        lines.append(kit_buffer(f"buf_{net}", 8, f"ctl_{net}", net))
+    for net in ("wen", "sense_le", "pre_n", "park"):
+        source = "ctl_le" if net == "sense_le" else f"ctl_{net}"
+        lines.append(kit_buffer(f"buf_{net}", 8, source, net))
         lines.append(f"cbus_{net} {net} vss {COLUMN_BUS_FF}f")
 
     lines.append("* Enable trees, one branch a quarter of the rows")
@@ -174,7 +175,7 @@ def columns():
     for column in range(COLUMNS):
         lines.append(f"xpre{column} pre_n park rbl{column} vdd vss precharge")
         lines.append(f"xwd{column} din_l{column} wen wbl{column} wblb{column} vdd vss wrdrv")
-        lines.append(f"xsa{column} rbl{column} le dout{column} vdd vss sense")
+        lines.append(f"xsa{column} rbl{column} sense_le dout{column} vdd vss sense")
         lines += ladder(f"rbl{column}", BITLINE_OHM, bitline_loads(column, "rbl"))
         lines += ladder(f"wbl{column}", BITLINE_OHM, bitline_loads(column, "wbl"))
         lines += ladder(f"wblb{column}", BITLINE_OHM, bitline_loads(column, "wbl"))

@@ -48,45 +48,47 @@ def subcircuits(text):
     return found
 
 
-def open_loop(name, body):
-    """The cell with both inverter inputs cut from the storage nodes.
+def open_loop(name, body, node):
+    """The cell with the loop cut at one storage node.
 
-    Every gate on q is moved to q_in and every gate on qb to qb_in, so q is
-    driven only by the inverter whose input is qb_in, and qb only by the one
-    whose input is q_in. Sources and drains keep their nets, so the access
-    devices still load the storage nodes as in hold.
+    Every gate on node (q or qb) is moved to a new port node_in, and all else is
+    kept, so the other storage node becomes the output of whatever the cell
+    drives from node_in, faults included. Sources and drains keep their nets,
+    so the access devices still load the storage nodes as in hold.
     """
-    if "q" not in body["ports"] and not any(" q " in f" {line} " for line in body["lines"]):
-        raise HoldError(f"{name} has no storage node q")
     lines = []
     moved = 0
     for line in body["lines"]:
         words = line.split()
-        if words[0][0].lower() == "x" and len(words) > 5:
-            if words[2] == "q":
-                words[2] = "q_in"
-                moved += 1
-            elif words[2] == "qb":
-                words[2] = "qb_in"
-                moved += 1
+        if words[0][0].lower() == "x" and len(words) > 5 and words[2] == node:
+            words[2] = f"{node}_in"
+            moved += 1
         lines.append(" ".join(words))
-    if moved < 4:
-        raise HoldError(f"{name}: only {moved} gates on q or qb, not a cross-coupled cell")
-    ports = body["ports"] + ["q_in", "qb_in", "q", "qb"]
-    return "\n".join([f".subckt {name}_open {' '.join(ports)}"] + lines + [f".ends {name}_open"])
+    if moved < 2:
+        raise HoldError(f"{name}: only {moved} gates on {node}, not a cross-coupled cell")
+    if not any(word in ("q", "qb") for line in lines for word in line.split()[1:2]):
+        raise HoldError(f"{name} has no storage node q or qb")
+    ports = body["ports"] + [f"{node}_in", "q", "qb"]
+    suffix = "fwd" if node == "q" else "bwd"
+    return "\n".join([f".subckt {name}_{suffix} {' '.join(ports)}"] + lines + [f".ends {name}_{suffix}"])
 
 
 # ------------------------------------------------------------------------------
 # Deck and run
 # ------------------------------------------------------------------------------
+# The forward curve (q swept, qb read) and the backward curve (qb swept, q read)
+# come from two instances, so each device of the butterfly is used once and
+# keeps its own mismatch draw.
 
 def deck(cells, header):
     """Hold state: wordlines low, write bitlines high, rbl parked low."""
-    lines = ["hold snm butterflies", f".include {header}", "vdd vdd 0 {vdd}", "vsweep sweep 0 0"]
+    lines = ["hold snm butterflies", f".include {header}", ".include cells_open.spice",
+             "vdd vdd 0 {vdd}", "vsweep sweep 0 0"]
     for index, name in enumerate(cells):
-        lines.append(f"x{index} 0 0 vdd vdd 0 vdd 0 sweep sweep q{index} qb{index} {name}_open")
+        lines.append(f"xf{index} 0 0 vdd vdd 0 vdd 0 sweep qf{index} qbf{index} {name}_fwd")
+        lines.append(f"xb{index} 0 0 vdd vdd 0 vdd 0 sweep qbw{index} qbbw{index} {name}_bwd")
     lines.append(f".dc vsweep 0 {{vdd}} {SWEEP_STEP}")
-    saved = " ".join(f"v(qb{index}) v(q{index})" for index in range(len(cells)))
+    saved = " ".join(f"v(qbf{index}) v(qbw{index})" for index in range(len(cells)))
     lines += [".control", "run", f"wrdata butterfly.txt {saved}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -110,10 +112,9 @@ def run(folder, netlist, header):
     if not cells:
         raise HoldError(f"{netlist} holds no cell8t subcircuit")
     bodies = subcircuits(netlist.read_text())
-    opened = "\n".join(open_loop(name, bodies[name]) for name in cells)
+    opened = "\n".join(open_loop(name, bodies[name], node) for name in cells for node in ("q", "qb"))
     (folder / "cells_open.spice").write_text(opened + "\n")
-    text = deck(cells, header).replace(f".include {header}", f".include {header}\n.include cells_open.spice")
-    (folder / "snm.sp").write_text(text)
+    (folder / "snm.sp").write_text(deck(cells, header))
     result = subprocess.run(["ngspice", "-b", "snm.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=600)
     log = result.stdout + result.stderr

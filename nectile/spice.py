@@ -110,7 +110,7 @@ def run(deck_text, folder, entry, cells=(), stdcells=False, timeout=1800):
     text += body
     deck = folder / "run.sp"
     deck.write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     try:
         result = subprocess.run(
             ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,

@@ -1,0 +1,107 @@
+=======================
+Nectile design failures
+=======================
+
+1. Blocks
+=========
+
+Each failure met while the blocks were designed is listed with its cause and
+its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Block
+     - Failure
+     - Cause
+     - Fix
+   * - sense
+     - A skewed inverter with a diode foot had the right DC trip point
+       (1.24 V at ss, 1.51 V at ff) but kept dout at 1 on a read of 0 at ss.
+     - At ss and 0 C the PMOS threshold is near 0.95 V, so a PMOS gated by
+       rbl cannot switch near 75% of a 1.62 V supply, and the pull-down had to
+       be made so weak that it carried about 0.5 uA.
+     - A ratioed first stage: a pull-up switched on by le works against an
+       NMOS gated by rbl, and a small PMOS gated by rbl holds the node while
+       le is low. It draws a static current during a read of 0 (39 uA a
+       column at tt).
+   * - sense
+     - The trip point is 72% of supply at ss, short of the 75% aimed at.
+     - The trip fraction of the ratioed stage rises about 4.5 points from ss
+       to ff, and ff must stay at or below 1.55 V.
+     - Kept at 72% at ss and 1.51 V at ff. The read access bench judges the
+       effect on timing.
+   * - wrdrv
+     - Standby leakage of 57 nA at ff.
+     - The PMOS that drives the hold node (1.0/0.15 um) is off with the
+       supply across it in standby.
+     - Drawn as 1.5/0.25 um, which leaks 0.7 nA.
+   * - wrdrv
+     - Write time of 1.01 ns at ss.
+     - The drivers turned on 480 ps after wen because a 0.42 um NMOS drove
+       about 10 fF.
+     - NMOS widened to 1.5 um and the drive-select PMOS to 2.0/0.25 um,
+       giving 0.77 ns.
+   * - precharge
+     - Turn-off of 358 ps at ss, too slow against the wordline rise.
+     - The gate driver was too small.
+     - A 3 um PMOS and a 1 um NMOS on the gate, giving 220 ps.
+   * - sense
+     - A short transient gave 4.5 nA of standby leakage at ff.
+     - Floating nodes in the latch stacks couple above the supply and take
+       microseconds to discharge.
+     - Leakage is taken from a 5 us run, once for each held value.
+   * - rowdrv
+     - Enable to far-end rwl took 394 ps at ss against a budget of 350 ps.
+     - Driver PMOS too small and the enable at the bottom of the stack.
+     - Larger driver PMOS, the enable device moved to the top of the stack,
+       and a wider stack, giving 305 ps.
+   * - predec3to8
+     - 2.4 ns at ss against 0.84 ns at ff from address to predecoded line.
+     - One delay chain with a complement inverter and an L of 0.25 um decode
+       spread too far over corners.
+     - Matched true and complement rails, and hvt PMOS in the fast stages,
+       giving 1.49 ns at ss and 0.86 ns at ff.
+   * - rowdrv
+     - A short transient gave 79 nA of standby leakage.
+     - Stack nodes were still charging.
+     - Leakage is taken from an operating point with the enables low, a
+       state that has no bistable node.
+
+2. Integration
+==============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - controller wrapper
+     - With a 41-bit input and a 44-bit output port the co-simulated outputs
+       were wrong, and a 33-bit pass-through gave zeros.
+     - The Icarus bridge of ngspice-45 passes nothing through a port wider
+       than 32 bits.
+     - The wrapper has four ports of at most 32 bits. The node lists are
+       unchanged, since they fill the ports in declaration order.
+   * - macro benches
+     - A read access run did not reach its first time step in 15 minutes.
+     - Parameter expansion of the kit's device subcircuits took most of the
+       time (18.8 s for 500 devices).
+     - The kit's own ngspice settings (ngbehavior=hsa, ng_nomodcheck) are set
+       for every run, which cut the expansion about sevenfold.
+   * - benches
+     - A node named le cannot be used in an ngspice expression, because le
+       is an operator there.
+     - ngspice's expression parser.
+     - The sense enable net of the macro is named sense_le.
+   * - selection
+     - With two discharging neighbours at the plan's 0.07 V each the bitline
+       margin was predicted below 0.30 V for every variant.
+     - The 0.07 V budget was for an unshielded neighbour. The layout puts a
+       static line on each side of every rbl.
+     - The coupling estimate is 1.0 fF a neighbour across the shield, and the
+       selection counts two neighbours at that estimate.
