@@ -22,8 +22,11 @@ vvss  vss  0 0
 .include build/macro/nectile_harness.spice
 .include build/benches/power_stimulus.spice
 
+* KLU runs the macro netlist about twice as fast as the default solver
+.options klu
+
 .control
-tran 10p 118n
+tran 10p 118n 0 50p
 * Whole cycles 4 to 21, after the first write and read
 meas tran i_avg avg i(vdd) from=23n to=113n
 let idd_avg_ma = -i_avg*1e3

@@ -35,8 +35,11 @@ xtripld trip_out vss vss vdrv vdrv trip_out_b sky130_fd_sc_hd__inv_1
 ctripld trip_out vss 10f
 .save v(trip_in) v(trip_out) v(rbl_agg)
 
+* KLU runs the macro netlist about twice as fast as the default solver
+.options klu
+
 .control
-tran 5p 28n
+tran 5p 28n 0 50p
 let half = 0.5*v(vdd)[0]
 
 meas tran t_up   when v(trip_out)=half rise=1

@@ -21,8 +21,11 @@ vvss  vss  0 0
 .include build/macro/nectile_harness.spice
 .include build/benches/read_access_stimulus.spice
 
+* KLU runs the macro netlist about twice as fast as the default solver
+.options klu
+
 .control
-tran 5p 58n
+tran 5p 58n 0 50p
 let half = 0.5*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 let low  = 0.1*v(vdd)[0]

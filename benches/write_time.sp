@@ -20,8 +20,11 @@ vvss  vss  0 0
 .include build/macro/nectile_harness.spice
 .include build/benches/write_time_stimulus.spice
 
+* KLU runs the macro netlist about twice as fast as the default solver
+.options klu
+
 .control
-tran 5p 33n
+tran 5p 33n 0 50p
 let half = 0.5*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 

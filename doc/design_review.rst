@@ -121,3 +121,67 @@ The findings of the first review are listed in the following table.
 
 The clock must be stopped low. The read bitline has no keeper, so the macro is
 specified at 200 MHz only.
+
+3. Second review
+================
+
+A second reading of the plan and the specification raised four cases. Each
+was run on the shortest simulation that shows it; the table gives what held
+and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - No.
+     - Failing case
+     - Held
+     - Fix
+     - Covered by
+   * - R1
+     - An en setup time of 1.0 ns is shorter than the time that precharge
+       takes to lift a parked read bitline from ground at ss, so the first
+       read after idle starts on a low bitline.
+     - yes
+     - en setup is specified as 2.0 ns. The precharge block bench measures
+       the lift from ground at 1.49 ns at ss from pre_n, and the precharge
+       turn-on delay is inside that figure.
+     - The checkerboard's tail reads row 63 in the cycle right after an idle
+       cycle, with en raised 2.0 ns before the clock rise.
+   * - R2
+     - Nothing ties the routed delays and skew of the controller's outputs
+       to the tlogic that the benches assume.
+     - yes
+     - The controller's flow must report each output's delay and skew
+       against tlogic of its corner.
+     - Not built yet: ``ctrl_output_delays`` in ``signoff/pending``.
+   * - R3
+     - At the clock fall, park turns on while le is still high, so a latch
+       that is still open can capture a bitline being pulled to ground.
+     - yes
+     - Only the turn-on of the park device is delayed, through the shared
+       column timing block: its gate rises 295 ps at ff and 622 ps at ss
+       after park rises (precharge block bench), while le falls with park,
+       tlogic after the clock fall.
+     - The checkerboard's tail has a read followed by an idle cycle, with
+       en lowered at the hold time, and counts a dout change outside a read.
+   * - R4
+     - Column 31 is at the array's edge and has one neighbour, so the
+       margin bench saw one discharging aggressor where an inner column
+       has two.
+     - yes
+     - The rbl_margin bench adds a second discharging column coupled to
+       rbl31 as an inner neighbour is, and the selection counts two
+       neighbours.
+     - The rbl_margin bench with ``nectile_aggressor.spice``.
+
+4. Changes to the plan made in design
+=====================================
+
+- The delays of the precharge turn-on, the park turn-on and the write
+  driver's release are made once, in the shared column timing block
+  ``coltiming``, and reach the 32 columns as three buses beside pre_n, park
+  and wen. Each column keeps only the gates that combine the undelayed and
+  the delayed signal, so only one edge is delayed. This removes 34
+  transistors a column and keeps one delay for all columns. The block bench
+  loads each delayed bus with the input charge of 32 columns and its wire.

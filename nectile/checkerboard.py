@@ -84,6 +84,83 @@ def hold_errors(vectors, cycles, vdd):
     return errors
 
 
+# ------------------------------------------------------------------------------
+# Falling-edge intervals
+# ------------------------------------------------------------------------------
+# The plan's timing table orders the events after the clock fall. Each interval
+# runs from a wordline or le at 10% of supply (its far end for a wordline) to
+# the shared delayed signal that lets the next action start, crossing half
+# supply: pre_dly falling turns precharge on, park_dly rising turns the park
+# device on, wen_dly falling releases the write drivers. A predecoded line
+# changes when it leaves the rail that it sat on, at 10% or 90% of supply.
+# Taking the delayed bus at half supply, before the column's own gate, makes
+# each interval a little shorter than the real one.
+
+FALL_INTERVALS = (
+    "fall_le_to_precharge_ps",
+    "fall_rwl_to_precharge_ps",
+    "fall_le_to_park_ps",
+    "fall_wwl_to_release_ps",
+    "fall_wl_to_predecode_ps",
+)
+
+
+def predecode_change(vectors, start, stop, vdd):
+    """First time after start at which any pa or pb line leaves its rail, or None."""
+    time = vectors["time"]
+    first = None
+    for name in [f"v(pa{k})" for k in range(8)] + [f"v(pb{k})" for k in range(8)]:
+        found = measure.crossings(time, vectors[name], UNSELECTED_SHARE * vdd, "either", start, stop) + \
+            measure.crossings(time, vectors[name], (1 - UNSELECTED_SHARE) * vdd, "either", start, stop)
+        if found and (first is None or min(found) < first):
+            first = min(found)
+    return first
+
+
+def fall_intervals(vectors, cycles, vdd, misses):
+    """Smallest interval of each kind over the cycles, in ps, and the cycles left out.
+
+    A cycle whose wordline selection already failed has no defined interval and
+    is left out; it is counted among the errors as a wordline miss.
+    """
+    time = vectors["time"]
+    low, half = UNSELECTED_SHARE * vdd, 0.5 * vdd
+    failed = {k for k, _ in misses}
+    found = {name: [] for name in FALL_INTERVALS}
+    skipped = 0
+    for k, cycle in enumerate(cycles[:-1]):
+        if cycle.op == "idle":
+            continue
+        if k in failed:
+            skipped += 1
+            continue
+        start, stop = stimulus.fall(k), stimulus.rise(k + 1)
+        kind = "rwl" if cycle.op == "read" else "wwl"
+        wl_low = measure.first_crossing(time, vectors[f"v({kind}{cycle.row}_{emit.SEGMENTS})"],
+                                        low, "fall", start, stop)
+        if cycle.op == "read":
+            le_low = measure.first_crossing(time, vectors["v(sense_le)"], low, "fall", start, stop)
+            if cycles[k + 1].op == "idle":
+                park_on = measure.first_crossing(time, vectors["v(park_dly)"], half, "rise", start, stop)
+                found["fall_le_to_park_ps"].append(park_on - le_low)
+            else:
+                pre_on = measure.first_crossing(time, vectors["v(pre_dly)"], half, "fall", start, stop)
+                found["fall_le_to_precharge_ps"].append(pre_on - le_low)
+                found["fall_rwl_to_precharge_ps"].append(pre_on - wl_low)
+        else:
+            release = measure.first_crossing(time, vectors["v(wen_dly)"], half, "fall", start, stop)
+            found["fall_wwl_to_release_ps"].append(release - wl_low)
+        change = predecode_change(vectors, start, stop, vdd)
+        if change is not None:
+            found["fall_wl_to_predecode_ps"].append(change - wl_low)
+    result = {}
+    for name, values in found.items():
+        if not values:
+            raise measure.MeasureError(f"no cycle of the sequence gives {name}")
+        result[name] = min(values) * 1e12
+    return result, skipped
+
+
 def judge(vectors, vdd):
     cycles = stimulus.checkerboard_sequence()
     if vectors["time"][-1] < stimulus.rise(len(cycles)) - SAMPLE_BEFORE:
@@ -92,7 +169,10 @@ def judge(vectors, vdd):
     misses = wordline_misses(vectors, cycles, vdd)
     wrong, bits = data_errors(vectors, cycles, pattern, vdd)
     moved = hold_errors(vectors, cycles, vdd)
+    intervals, skipped = fall_intervals(vectors, cycles, vdd, misses)
     return {
+        "intervals": intervals,
+        "intervals_skipped": skipped,
         "pattern": pattern,
         "wordline_misses": misses,
         "data_errors": wrong,
@@ -118,6 +198,9 @@ def main(argv=None):
     print(f"wordline_misses = {len(result['wordline_misses'])}")
     print(f"data_errors = {len(result['data_errors'])}")
     print(f"hold_errors = {len(result['hold_errors'])}")
+    for name, value in result["intervals"].items():
+        print(f"{name} = {value:.1f}")
+    print(f"fall_cycles_skipped = {result['intervals_skipped']}")
     print(f"bits_checked = {result['bits_checked']}")
     print(f"errors = {result['errors']}")
     return 0

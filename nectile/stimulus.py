@@ -198,9 +198,12 @@ def checkerboard_ic(row, column):
 
 
 def saved_nodes():
-    nodes = ["clk", "pat", "sense_le", "pre_n", "park", "wen", "rwlen_g3", "wwlen_g3"]
+    nodes = ["clk", "pat", "sense_le", "pre_n", "park", "wen", "pre_dly", "park_dly", "wen_dly",
+             "rwlen_g3", "wwlen_g3"]
     nodes += [f"rwl{row}" for row in range(emit.ROWS)]
     nodes += [f"wwl{row}" for row in range(emit.ROWS)]
+    nodes += [f"rwl{row}_{emit.SEGMENTS}" for row in range(emit.ROWS)]
+    nodes += [f"wwl{row}_{emit.SEGMENTS}" for row in range(emit.ROWS)]
     nodes += [f"dout{column}" for column in range(emit.COLUMNS)]
     nodes += [f"pa{k}" for k in range(8)] + [f"pb{k}" for k in range(8)]
     nodes += ["rbl31", "wbl31", "wblb31"]
@@ -275,7 +278,7 @@ BENCHES = {
     "power": power_bench,
 }
 
-COMMON_NODES = ["clk", "sense_le", "pre_n", "park", "wen", "rwlen_g3", "wwlen_g3", "rwl63", "rwl63_8",
+COMMON_NODES = ["vdd", "clk", "sense_le", "pre_n", "park", "wen", "rwlen_g3", "wwlen_g3", "rwl63", "rwl63_8",
                 "wwl63", "wwl63_8", "rbl31", "rbl30", "wbl31", "wblb31", "dout31", "dout30"]
 
 

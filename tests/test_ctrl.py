@@ -47,7 +47,7 @@ def stimulus(count, seed):
     return steps
 
 
-def testbench(steps):
+def bench_source(steps):
     lines = ["`timescale 1ps/1ps", "module tb;", "  logic [8:0] in_ctrl;", "  logic [31:0] in_data;",
              "  wire [11:0] out_ctrl;", "  wire [31:0] out_data;",
              "  nectile_ctrl_cosim dut (.in_ctrl, .in_data, .out_ctrl, .out_data);", "  initial begin"]
@@ -66,7 +66,7 @@ def testbench(steps):
 def test_wrapper_matches_reference(tmp_path):
     steps = stimulus(600, seed=7)
     bench = tmp_path / "tb.sv"
-    bench.write_text(testbench(steps))
+    bench.write_text(bench_source(steps))
     binary = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, RTL), str(bench)], check=True)
     result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)

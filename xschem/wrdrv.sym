@@ -7,30 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -50 100 -50 {}
-L 4 100 -50 100 50 {}
-L 4 100 50 -100 50 {}
-L 4 -100 50 -100 -50 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=d dir=in}
-L 4 -120 -20 -100 -20 {}
-T {d} -95 -26 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=wen dir=in}
-L 4 -120 20 -100 20 {}
-T {wen} -95 14 0 0 0.2 0.2 {}
+L 4 -100 -70 100 -70 {}
+L 4 100 -70 100 70 {}
+L 4 100 70 -100 70 {}
+L 4 -100 70 -100 -70 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=d dir=in}
+L 4 -120 -40 -100 -40 {}
+T {d} -95 -46 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=wen dir=in}
+L 4 -120 0 -100 0 {}
+T {wen} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=wen_dly dir=in}
+L 4 -120 40 -100 40 {}
+T {wen_dly} -95 34 0 0 0.2 0.2 {}
 B 5 117.5 -22.5 122.5 -17.5 {name=wbl dir=inout}
 L 4 100 -20 120 -20 {}
 T {wbl} 95 -26 0 1 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=wblb dir=inout}
 L 4 100 20 120 20 {}
 T {wblb} 95 14 0 1 0.2 0.2 {}
-B 5 -42.5 -72.5 -37.5 -67.5 {name=vdd dir=inout}
-L 4 -40 -70 -40 -50 {}
-T {vdd} -48 -46 0 0 0.2 0.2 {}
-B 5 -42.5 67.5 -37.5 72.5 {name=vss dir=inout}
-L 4 -40 50 -40 70 {}
-T {vss} -48 34 0 0 0.2 0.2 {}
+B 5 -42.5 -92.5 -37.5 -87.5 {name=vdd dir=inout}
+L 4 -40 -90 -40 -70 {}
+T {vdd} -48 -66 0 0 0.2 0.2 {}
+B 5 -42.5 87.5 -37.5 92.5 {name=vss dir=inout}
+L 4 -40 70 -40 90 {}
+T {vss} -48 54 0 0 0.2 0.2 {}
 T {@symname} -60 -8 0 0 0.3 0.3 {}
-T {@name} 110 -70 0 0 0.2 0.2 {}
+T {@name} 110 -90 0 0 0.2 0.2 {}
 T {========================================================
 wrdrv.sym  Write driver with data latch
-========================================================} -100 -140 0 0 0.2 0.2 {hide=true}
+========================================================} -100 -160 0 0 0.2 0.2 {hide=true}

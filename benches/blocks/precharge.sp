@@ -26,6 +26,7 @@ precharge block bench
 Vpre   vdd_pre   0  {vdd}
 Vsense vdd_sense 0  {vdd}
 Vcell  vdd_cell  0  {vdd}
+Vtime  vdd_time  0  {vdd}
 Vbuf   vdd_buf   0  {vdd}
 
 * ------------------------------------------------------------------------------
@@ -44,20 +45,28 @@ Vrwl   rwl_src   0  pwl(0 0  {rise2+rowon} 0  {rise2+rowon+edge} {vdd}
 +                      {rise3+rowon} 0  {rise3+rowon+edge} {vdd}
 +                      {fall3+rowoff} {vdd}  {fall3+rowoff+edge} 0)
 
-* Controller output buffers, each loaded by the other 31 columns and wire
+* Controller output buffers
 Xbpre  pre_n_src 0 0 vdd_buf vdd_buf pre_n sky130_fd_sc_hd__buf_8
 Xbpark park_src  0 0 vdd_buf vdd_buf park  sky130_fd_sc_hd__buf_8
 Xble   le_src    0 0 vdd_buf vdd_buf le    sky130_fd_sc_hd__buf_8
 Xbrwl  rwl_src   0 0 vdd_buf vdd_buf rwl   sky130_fd_sc_hd__buf_4
-Cpre_n pre_n 0  150f
-Cpark  park  0  150f
-Cle    le    0  120f
-Crwl   rwl   0  40f
+
+* Shared delays, as placed once for the 32 columns
+Xtime  pre_n park 0 pre_dly park_dly wen_dly vdd_time 0 coltiming
+
+* Other 31 columns and 17 fF of wire on each line. Per-column input
+* charge at tt: pre_n 2.5 fF, pre_dly 2.0 fF, park 1.8 fF, park_dly 1.9 fF.
+Cpre_n    pre_n    0  95f
+Cpre_dly  pre_dly  0  78f
+Cpark     park     0  74f
+Cpark_dly park_dly 0  76f
+Cle       le       0  120f
+Crwl      rwl      0  40f
 
 * ------------------------------------------------------------------------------
 * Column under test
 * ------------------------------------------------------------------------------
-Xpre   pre_n park rbl vdd_pre 0 precharge
+Xpre   pre_n pre_dly park park_dly rbl vdd_pre 0 precharge
 Xsense rbl le dout vdd_sense 0 sense
 Xload  dout 0 0 vdd_cell vdd_cell dout_n sky130_fd_sc_hd__inv_1
 Cdout  dout 0  10f
@@ -89,7 +98,7 @@ Xrdrv  stack vdd_cell 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(pre_n) v(park) v(rwl) v(rbl) v(rbl_far) v(dout) v(vdd_pre)
+.save v(pre_n) v(pre_dly) v(park) v(park_dly) v(rwl) v(rbl) v(rbl_far) v(dout) v(vdd_pre)
 +     v(xpre.pre_gate) v(xpre.park_gate) i(Vpre)
 
 .control

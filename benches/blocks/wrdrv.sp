@@ -24,6 +24,7 @@ wrdrv block bench
 * ------------------------------------------------------------------------------
 Vdrv   vdd_drv   0  {vdd}
 Vcell  vdd_cell  0  {vdd}
+Vtime  vdd_time  0  {vdd}
 Vbuf   vdd_buf   0  {vdd}
 
 * ------------------------------------------------------------------------------
@@ -43,11 +44,18 @@ Vwwl   wwl_src 0  pwl(0 0  {rise1+row} 0  {rise1+row+edge} {vdd}  {fall1+row} {v
 +                    {rise2+row} 0  {rise2+row+edge} {vdd}  {fall2+row} {vdd}  {fall2+row+edge} 0
 +                    {rise3+row} 0  {rise3+row+edge} {vdd}  {fall3+row} {vdd}  {fall3+row+edge} 0)
 
-* Controller output buffers. wen is loaded by the other 31 columns and wire.
+* Controller output buffers
 Xbd    d_src   0 0 vdd_buf vdd_buf d   sky130_fd_sc_hd__buf_2
 Xbwen  wen_src 0 0 vdd_buf vdd_buf wen sky130_fd_sc_hd__buf_8
 Xbwwl  wwl_src 0 0 vdd_buf vdd_buf wwl sky130_fd_sc_hd__buf_8
-Cwen   wen 0  150f
+
+* Shared delays, as placed once for the 32 columns
+Xtime  0 0 wen pre_dly park_dly wen_dly vdd_time 0 coltiming
+
+* Other 31 columns and 17 fF of wire on each line. Per-column input
+* charge at tt: wen 3.6 fF, wen_dly 2.0 fF.
+Cwen     wen     0  127f
+Cwen_dly wen_dly 0  78f
 
 * wwl: 70 fF and 1 kOhm in 8 segments
 Rw1    wwl   wwl1  125
@@ -70,7 +78,7 @@ Cw8    wwl_far 0 8.75f
 * ------------------------------------------------------------------------------
 * Column under test
 * ------------------------------------------------------------------------------
-Xdrv   d wen wbl wblb vdd_drv 0 wrdrv
+Xdrv   d wen wen_dly wbl wblb vdd_drv 0 wrdrv
 
 * wbl and wblb: 60 fF and 1 kOhm each in 8 segments
 Ra1    wbl   wbl1  125
@@ -125,7 +133,7 @@ Xacqb  wblb_far wwl_far qb 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 * Analysis
 * ------------------------------------------------------------------------------
 .save v(wen) v(wwl_far) v(q) v(qb) v(wbl) v(wblb) v(wbl_far) v(wblb_far) v(vdd_drv)
-+     v(xdrv.hold) v(xdrv.pull_wbl) v(xdrv.pull_wblb) i(Vdrv)
++     v(wen_dly) v(xdrv.hold) v(xdrv.hold_n) i(Vdrv)
 
 .control
 tran 2p 25n
@@ -146,19 +154,15 @@ if write_time_1 > write_time
   let write_time = write_time_1
 end
 
-* wen falling to the driver gate and the latch enable leaving 90%
+* wen falling to hold leaving 90%, after the write of 0 and of 1
+* hold gates both driver stacks and the latch, so it marks the release.
 let release_0 = -1
 let release_1 = -1
-let latch_open = -1
-meas tran release_0  trig v(wen) val=$&half fall=1 td=12n targ v(xdrv.pull_wbl)  val=$&high fall=1 td=12n
-meas tran release_1  trig v(wen) val=$&half fall=1 td=17n targ v(xdrv.pull_wblb) val=$&high fall=1 td=17n
-meas tran latch_open trig v(wen) val=$&half fall=1 td=12n targ v(xdrv.hold)      val=$&high fall=1 td=12n
+meas tran release_0 trig v(wen) val=$&half fall=1 td=12n targ v(xdrv.hold) val=$&high fall=1 td=12n
+meas tran release_1 trig v(wen) val=$&half fall=1 td=17n targ v(xdrv.hold) val=$&high fall=1 td=17n
 let release_delay = release_0
 if release_1 < release_delay
   let release_delay = release_1
-end
-if latch_open < release_delay
-  let release_delay = latch_open
 end
 
 * modelled wordline against the release
@@ -174,7 +178,7 @@ meas tran q_final  find v(q) at=24.9n
 meas tran wbl_idle  min v(wbl_far)  from=22n to=25n
 meas tran wblb_idle min v(wblb_far) from=22n to=25n
 
-if write_time_0 < 0 or write_time_1 < 0 or release_0 < 0 or release_1 < 0 or latch_open < 0
+if write_time_0 < 0 or write_time_1 < 0 or release_0 < 0 or release_1 < 0
   let errors = errors + 1
 end
 if q_write1 < high or q_write0 > low or q_final < high
@@ -189,7 +193,6 @@ echo "write_time_1 = $&write_time_1"
 echo "write_time = $&write_time"
 echo "release_0 = $&release_0"
 echo "release_1 = $&release_1"
-echo "latch_open = $&latch_open"
 echo "release_delay = $&release_delay"
 echo "wwl_fall_after_wen = $&wwl_fall_after_wen"
 echo "wwl_low_before_release = $&wwl_low_before_release"
