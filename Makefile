@@ -6,6 +6,10 @@ SHELL   := /bin/bash
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
+# A macro bench holds about 3.5 GB in ngspice, so sign-off runs side by side
+# are limited by the memory available as well as by the cores.
+MEMORY_JOBS  := $(shell awk '/^MemAvailable/ {j = int($$2 / 4194304); print (j < 1) ? 1 : j}' /proc/meminfo)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) < $(MEMORY_JOBS) ? $(JOBS) : $(MEMORY_JOBS) )))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -19,7 +23,8 @@ CTRL_VVP := build/ctrl/nectile_ctrl_cosim.vvp
 RTL      := rtl/nectile_ctrl.sv rtl/nectile_ctrl_cosim.sv
 PACKAGE  := $(wildcard nectile/*.py)
 
-.PHONY: all setup netlist ctrl tables macro stimuli test signoff check pending clean
+.PHONY: all setup netlist ctrl tables macro stimuli test signoff check pending clean \
+        record record-checkerboard fault-predecoder
 
 all: setup netlist ctrl macro stimuli
 
@@ -79,14 +84,54 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/nectile.toml
+	@mkdir -p build
+	signoff run signoff/nectile.toml -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff.log
 
 pending:
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 
-check: all test
-	$(MAKE) --no-print-directory pending
-	signoff run signoff/nectile.toml
+check: all test pending
+	$(MAKE) --no-print-directory signoff
+
+# ------------------------------------------------------------------------------
+# Recorded runs
+# ------------------------------------------------------------------------------
+# Too long for CI. Each keeps its whole output in runs/, failures too.
+
+RECORD := build/record
+BENCH  ?= checkerboard
+CORNER ?= tt
+RUNS   ?= 2
+SIM     = signoff sim signoff/nectile.toml $(BENCH) --corner $(CORNER) -j $(RUNS)
+
+record: all
+	@mkdir -p runs $(RECORD)
+	@{ echo "# $(BENCH) at $(CORNER) on the schematic, $(RUNS) runs side by side"; \
+	   echo "# command: $(SIM)"; \
+	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	   echo "# started: $$(date -u '+%F %T UTC') on $$(nproc) cores"; \
+	   start=$$(date +%s); \
+	   $(SIM) --out $(RECORD)/$(BENCH)_$(CORNER) 2>&1; status=$$?; \
+	   echo "# exit status: $$status"; \
+	   echo "# wall time: $$(( $$(date +%s) - start )) s"; } \
+	 | tee runs/$(BENCH)_$(CORNER).txt
+
+record-checkerboard:
+	$(MAKE) --no-print-directory record BENCH=checkerboard CORNER=tt RUNS=2
+
+fault-predecoder: all
+	@rm -rf $(RECORD)/fault-predecoder && mkdir -p runs $(RECORD)/fault-predecoder
+	rsync -a --exclude build --exclude .venv --exclude .git --exclude runs ./ $(RECORD)/fault-predecoder/
+	ln -s $(CURDIR)/$(VENV) $(RECORD)/fault-predecoder/$(VENV)
+	cd $(RECORD)/fault-predecoder && patch -p1 < tests/faults/swapped_predecoder.patch
+	$(MAKE) -C $(RECORD)/fault-predecoder all JOBS=$(JOBS) >$(RECORD)/fault-predecoder.log 2>&1
+	@{ echo "# checkerboard at tt with tests/faults/swapped_predecoder.patch applied to a copy"; \
+	   echo "# command: $(SIM)"; \
+	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	   echo "# started: $$(date -u '+%F %T UTC')"; \
+	   cd $(RECORD)/fault-predecoder && $(SIM) --out build/sim 2>&1; \
+	   echo "# exit status: $$?"; } \
+	 | tee runs/fault_predecoder.txt
 
 clean:
 	rm -rf build

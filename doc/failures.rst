@@ -88,11 +88,26 @@ its fix.
      - The wrapper has four ports of at most 32 bits. The node lists are
        unchanged, since they fill the ports in declaration order.
    * - macro benches
-     - A read access run did not reach its first time step in 15 minutes.
-     - Parameter expansion of the kit's device subcircuits took most of the
-       time (18.8 s for 500 devices).
-     - The kit's own ngspice settings (ngbehavior=hsa, ng_nomodcheck) are set
-       for every run, which cut the expansion about sevenfold.
+     - A read access run did not reach its first time step in 15 minutes,
+       and a 40 ns piece of the checkerboard took 230 s of transient at tt.
+     - Without a maximum step the transient step of 5 ps capped the internal
+       step, and the default sparse solver was slow on the macro's matrix.
+     - Every macro bench gives its maximum step (50 ps for the access
+       benches, 200 ps for the checkerboard) and uses KLU. The checkerboard,
+       which judges logic levels, also relaxes reltol to 3e-3 and sets
+       bypass, which brought the same piece to 64 s.
+   * - write_time, read_access
+     - Both benches stopped on their first measurement.
+     - The half-supply level was taken from v(vdd), which the benches did
+       not save.
+     - vdd is the first node of the saved list of every macro bench.
+   * - read_access
+     - At tt and 85 C the read of a 1 gave no dout edge, so the access time
+       could not be measured.
+     - The sense latches come up in an arbitrary state. At 85 C the initial
+       solution put dout31 at 1, so the read of a 1 did not move it.
+     - The bench reads row 62, which stores 0 in column 31, two idle cycles
+       before the timed reads.
    * - benches
      - A node named le cannot be used in an ngspice expression, because le
        is an operator there.
@@ -105,3 +120,12 @@ its fix.
        static line on each side of every rbl.
      - The coupling estimate is 1.0 fF a neighbour across the shield, and the
        selection counts two neighbours at that estimate.
+   * - column periphery
+     - Each precharge and write driver carried its own delay chain for the
+       delayed edge, 34 transistors a column, and the park device turned on
+       undelayed at the clock fall while le could still be high.
+     - The delays were drawn inside the column cells before the park race
+       was found.
+     - One shared column timing block makes the delayed precharge, park and
+       write-driver release buses for all 32 columns. Park now turns on
+       295 ps after park rises at ff and 622 ps at ss (precharge block bench).

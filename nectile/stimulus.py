@@ -234,10 +234,12 @@ CHECKERBOARD = checkerboard_word(63)
 
 
 def read_access_bench():
-    cycles = [Cycle("idle")] * 3 + [Cycle("read", 63)] + [Cycle("idle")] * 2 + \
-        [Cycle("write", 63, CHECKERBOARD)] + [Cycle("idle")] * 2 + [Cycle("read", 63)] + \
-        [Cycle("idle")]
-    words = {63: invert(CHECKERBOARD)}
+    # The read of row 62 sets the sense latches to 0, since their power-up
+    # state is arbitrary and a latch already at 1 would hide the timed read.
+    cycles = [Cycle("idle"), Cycle("read", 62)] + [Cycle("idle")] * 2 + [Cycle("read", 63)] + \
+        [Cycle("idle")] * 2 + [Cycle("write", 63, CHECKERBOARD)] + [Cycle("idle")] * 2 + \
+        [Cycle("read", 63)] + [Cycle("idle")]
+    words = {62: CHECKERBOARD, 63: invert(CHECKERBOARD)}
     return cycles, word_bits(words)
 
 
