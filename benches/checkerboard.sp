@@ -21,12 +21,13 @@ vpat  pat  0 {pattern}
 * Sources, preload and saved nodes of the sequence
 .include build/benches/checkerboard_stimulus.spice
 
-* Interpolated output keeps the raw file to about 50 MB. The bench judges
-* logic levels against half and a tenth of supply, so it runs at a relative
-* tolerance of 3e-3 with device bypass; the timing benches keep the default.
-* KLU, relative tolerance and bypass cut the run from about 68 to 19 minutes
-* at tt (40 ns runs of this deck).
-.options interp klu reltol=3e-3 bypass=1
+* The bench judges logic levels against half and a tenth of supply, so it
+* runs at a relative tolerance of 3e-3 with device bypass. The timing benches
+* keep the default. KLU, relative tolerance and bypass cut the run from about
+* 68 to 19 minutes at tt (40 ns runs of this deck). Interpolated output
+* (option interp) is not used, because ngspice 45 stops writing it once it has
+* as many points as the run took steps, halfway through this run.
+.options klu reltol=3e-3 bypass=1
 
 .control
 set filetype=binary

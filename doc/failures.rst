@@ -108,6 +108,14 @@ its fix.
        solution put dout31 at 1, so the read of a 1 did not move it.
      - The bench reads row 62, which stores 0 in column 31, two idle cycles
        before the timed reads.
+   * - checkerboard
+     - The judging script found no samples after 358 ns of a 713 ns run at
+       tt, and both patterns stopped with an error.
+     - With option interp, ngspice 45 writes only as many interpolated points
+       as the run took time steps, then the last point. A small RC deck shows
+       the same (126 ns of 713 ns written).
+     - The bench writes the computed time points. The judging script already
+       interpolates between them.
    * - benches
      - A node named le cannot be used in an ngspice expression, because le
        is an operator there.
