@@ -59,8 +59,9 @@ The findings of the first review are listed in the following table.
      - Every cycle checks that only the addressed wordline passes half supply
        and every other stays below 10%. Rows are written downward and read
        upward.
-     - ``make fault-predecoder`` applies a swapped predecoder output to a copy
-       and records checkerboard.errors in ``runs/``.
+     - ``make fault-predecoder`` applies a swapped pair of predecoder outputs
+       to a copy and records the checkerboard at tt in
+       ``runs/fault_predecoder.txt``.
    * - DR5
      - A split of variants by row group rests on a few picoseconds of
        guard band.
@@ -94,8 +95,8 @@ The findings of the first review are listed in the following table.
      - One checkerboard run of 256 cycles would exceed the 30-minute time-out.
      - medium
      - One run a pattern over a preloaded inverse, 142 cycles, minutes = 45.
-     - The measured time of one checkerboard run at tt is recorded in
-       ``runs/``.
+     - ``make record-checkerboard`` times both patterns at tt side by side
+       and keeps the result in ``runs/checkerboard_tt.txt``.
    * - DR10
      - A write bitline floated in standby after a write.
      - medium
@@ -144,7 +145,7 @@ and what was done.
        read after idle starts on a low bitline.
      - yes
      - en setup is specified as 2.0 ns. The precharge block bench measures
-       the lift from ground at 1.49 ns at ss from pre_n, and the precharge
+       the lift from ground at 1.88 ns at ss from pre_n, and the precharge
        turn-on delay is inside that figure.
      - The checkerboard's tail reads row 63 in the cycle right after an idle
        cycle, with en raised 2.0 ns before the clock rise.

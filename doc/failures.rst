@@ -137,3 +137,14 @@ its fix.
      - One shared column timing block makes the delayed precharge, park and
        write-driver release buses for all 32 columns. Park now turns on
        295 ps after park rises at ff and 622 ps at ss (precharge block bench).
+   * - coltiming
+     - The checkerboard showed the precharge turning on 56 ps before the far
+       end of the read wordline was low at ff (93 ps at ss), against the
+       rule of 100 ps after it. The write drivers released 139 ps after the
+       write wordline was low at ff, against 200 ps.
+     - The delays were sized against the wordline enable, not against the
+       far end of a wordline, which falls through its driver and RC line.
+     - Two more stages in each chain. The precharge chain gains 198 ps at ff
+       (stages of L = 0.4 um), the write-driver release 131 ps. Precharge of
+       a parked bitline from ground now takes 1.88 ns at ss from pre_n, inside
+       the 2.0 ns en setup.

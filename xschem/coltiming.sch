@@ -92,7 +92,83 @@ C {devices/lab_pin.sym} 240 260 0 0 {name=l14 sig_type=std_logic lab=pre_delay_1
 C {devices/lab_pin.sym} 280 290 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 260 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {delay stage: tracks row path} 210 302 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 90 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8.sym} 520 90 0 0 {name=M29
+L=0.4
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 60 0 1 {name=l113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 90 0 0 {name=l114 sig_type=std_logic lab=pre_delay_2}
+C {devices/lab_pin.sym} 540 120 0 1 {name=l115 sig_type=std_logic lab=pre_delay_3}
+C {devices/lab_pin.sym} 540 90 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {delay stage: tracks row path} 470 132 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M30
+L=0.4
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 230 0 1 {name=l117 sig_type=std_logic lab=pre_delay_3}
+C {devices/lab_pin.sym} 500 260 0 0 {name=l118 sig_type=std_logic lab=pre_delay_2}
+C {devices/lab_pin.sym} 540 290 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 260 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {delay stage: tracks row path} 470 302 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 90 0 0 {name=M31
+L=0.4
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 60 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 90 0 0 {name=l122 sig_type=std_logic lab=pre_delay_3}
+C {devices/lab_pin.sym} 800 120 0 1 {name=l123 sig_type=std_logic lab=pre_delay_4}
+C {devices/lab_pin.sym} 800 90 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {delay stage: tracks row path} 730 132 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M32
+L=0.4
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 230 0 1 {name=l125 sig_type=std_logic lab=pre_delay_4}
+C {devices/lab_pin.sym} 760 260 0 0 {name=l126 sig_type=std_logic lab=pre_delay_3}
+C {devices/lab_pin.sym} 800 290 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 260 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {delay stage: tracks row path} 730 302 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 90 0 0 {name=M5
 L=0.25
 W=4
 nf=1
@@ -106,12 +182,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 60 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 90 0 0 {name=l18 sig_type=std_logic lab=pre_delay_2}
-C {devices/lab_pin.sym} 540 120 0 1 {name=l19 sig_type=std_logic lab=pre_delay_3}
-C {devices/lab_pin.sym} 540 90 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {long: off in standby} 470 132 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M6
+C {devices/lab_pin.sym} 1060 60 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 90 0 0 {name=l18 sig_type=std_logic lab=pre_delay_4}
+C {devices/lab_pin.sym} 1060 120 0 1 {name=l19 sig_type=std_logic lab=pre_delay_5}
+C {devices/lab_pin.sym} 1060 90 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {long: off in standby} 990 132 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=M6
 L=0.15
 W=1
 nf=1
@@ -125,12 +201,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 230 0 1 {name=l21 sig_type=std_logic lab=pre_delay_3}
-C {devices/lab_pin.sym} 500 260 0 0 {name=l22 sig_type=std_logic lab=pre_delay_2}
-C {devices/lab_pin.sym} 540 290 0 1 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 260 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {taper} 470 302 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 90 0 0 {name=M7
+C {devices/lab_pin.sym} 1060 230 0 1 {name=l21 sig_type=std_logic lab=pre_delay_5}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l22 sig_type=std_logic lab=pre_delay_4}
+C {devices/lab_pin.sym} 1060 290 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 260 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {taper} 990 302 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 90 0 0 {name=M7
 L=0.15
 W=6
 nf=1
@@ -144,12 +220,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 60 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 760 90 0 0 {name=l26 sig_type=std_logic lab=pre_delay_3}
-C {devices/lab_pin.sym} 800 120 0 1 {name=l27 sig_type=std_logic lab=pre_dly}
-C {devices/lab_pin.sym} 800 90 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {drives 32 columns and wire} 730 132 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M8
+C {devices/lab_pin.sym} 1320 60 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 90 0 0 {name=l26 sig_type=std_logic lab=pre_delay_5}
+C {devices/lab_pin.sym} 1320 120 0 1 {name=l27 sig_type=std_logic lab=pre_dly}
+C {devices/lab_pin.sym} 1320 90 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {drives 32 columns and wire} 1250 132 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=M8
 L=0.15
 W=4
 nf=1
@@ -163,11 +239,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 230 0 1 {name=l29 sig_type=std_logic lab=pre_dly}
-C {devices/lab_pin.sym} 760 260 0 0 {name=l30 sig_type=std_logic lab=pre_delay_3}
-C {devices/lab_pin.sym} 800 290 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 260 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {drives 32 columns and wire} 730 302 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 230 0 1 {name=l29 sig_type=std_logic lab=pre_dly}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l30 sig_type=std_logic lab=pre_delay_5}
+C {devices/lab_pin.sym} 1320 290 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 260 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {drives 32 columns and wire} 1250 302 0 0 0.2 0.2 {}
 T {Park delay} 0 640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 730 0 0 {name=M9
 L=0.3
@@ -398,45 +474,45 @@ C {devices/lab_pin.sym} 240 1540 0 0 {name=l78 sig_type=std_logic lab=wen_delay_
 C {devices/lab_pin.sym} 280 1570 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1540 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {delay stage: tracks row path} 210 1582 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1370 0 0 {name=M21
+C {sky130_fd_pr/pfet_01v8.sym} 520 1370 0 0 {name=M33
 L=0.3
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1340 0 1 {name=l81 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 500 1370 0 0 {name=l82 sig_type=std_logic lab=wen_delay_2}
-C {devices/lab_pin.sym} 540 1400 0 1 {name=l83 sig_type=std_logic lab=wen_delay_3}
-C {devices/lab_pin.sym} 540 1370 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1340 0 1 {name=l129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 1370 0 0 {name=l130 sig_type=std_logic lab=wen_delay_2}
+C {devices/lab_pin.sym} 540 1400 0 1 {name=l131 sig_type=std_logic lab=wen_delay_3}
+C {devices/lab_pin.sym} 540 1370 0 1 {name=l132 sig_type=std_logic lab=vdd}
 T {delay stage: tracks row path} 470 1412 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1540 0 0 {name=M22
+C {sky130_fd_pr/nfet_01v8.sym} 520 1540 0 0 {name=M34
 L=0.3
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 1510 0 1 {name=l85 sig_type=std_logic lab=wen_delay_3}
-C {devices/lab_pin.sym} 500 1540 0 0 {name=l86 sig_type=std_logic lab=wen_delay_2}
-C {devices/lab_pin.sym} 540 1570 0 1 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 540 1540 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1510 0 1 {name=l133 sig_type=std_logic lab=wen_delay_3}
+C {devices/lab_pin.sym} 500 1540 0 0 {name=l134 sig_type=std_logic lab=wen_delay_2}
+C {devices/lab_pin.sym} 540 1570 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 1540 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {delay stage: tracks row path} 470 1582 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1370 0 0 {name=M23
+C {sky130_fd_pr/pfet_01v8.sym} 780 1370 0 0 {name=M35
 L=0.3
 W=0.84
 nf=1
@@ -450,12 +526,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 1340 0 1 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 760 1370 0 0 {name=l90 sig_type=std_logic lab=wen_delay_3}
-C {devices/lab_pin.sym} 800 1400 0 1 {name=l91 sig_type=std_logic lab=wen_delay_4}
-C {devices/lab_pin.sym} 800 1370 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 1340 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 1370 0 0 {name=l138 sig_type=std_logic lab=wen_delay_3}
+C {devices/lab_pin.sym} 800 1400 0 1 {name=l139 sig_type=std_logic lab=wen_delay_4}
+C {devices/lab_pin.sym} 800 1370 0 1 {name=l140 sig_type=std_logic lab=vdd}
 T {delay stage: tracks row path} 730 1412 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1540 0 0 {name=M24
+C {sky130_fd_pr/nfet_01v8.sym} 780 1540 0 0 {name=M36
 L=0.3
 W=0.84
 nf=1
@@ -469,12 +545,88 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 800 1510 0 1 {name=l93 sig_type=std_logic lab=wen_delay_4}
-C {devices/lab_pin.sym} 760 1540 0 0 {name=l94 sig_type=std_logic lab=wen_delay_3}
-C {devices/lab_pin.sym} 800 1570 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 1540 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1510 0 1 {name=l141 sig_type=std_logic lab=wen_delay_4}
+C {devices/lab_pin.sym} 760 1540 0 0 {name=l142 sig_type=std_logic lab=wen_delay_3}
+C {devices/lab_pin.sym} 800 1570 0 1 {name=l143 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1540 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {delay stage: tracks row path} 730 1582 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1370 0 0 {name=M25
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1370 0 0 {name=M21
+L=0.3
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1340 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 1370 0 0 {name=l82 sig_type=std_logic lab=wen_delay_4}
+C {devices/lab_pin.sym} 1060 1400 0 1 {name=l83 sig_type=std_logic lab=wen_delay_5}
+C {devices/lab_pin.sym} 1060 1370 0 1 {name=l84 sig_type=std_logic lab=vdd}
+T {delay stage: tracks row path} 990 1412 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=M22
+L=0.3
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1510 0 1 {name=l85 sig_type=std_logic lab=wen_delay_5}
+C {devices/lab_pin.sym} 1020 1540 0 0 {name=l86 sig_type=std_logic lab=wen_delay_4}
+C {devices/lab_pin.sym} 1060 1570 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1060 1540 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {delay stage: tracks row path} 990 1582 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1370 0 0 {name=M23
+L=0.3
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 1340 0 1 {name=l89 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 1370 0 0 {name=l90 sig_type=std_logic lab=wen_delay_5}
+C {devices/lab_pin.sym} 1320 1400 0 1 {name=l91 sig_type=std_logic lab=wen_delay_6}
+C {devices/lab_pin.sym} 1320 1370 0 1 {name=l92 sig_type=std_logic lab=vdd}
+T {delay stage: tracks row path} 1250 1412 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1540 0 0 {name=M24
+L=0.3
+W=0.84
+nf=1
+mult=1
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 1510 0 1 {name=l93 sig_type=std_logic lab=wen_delay_6}
+C {devices/lab_pin.sym} 1280 1540 0 0 {name=l94 sig_type=std_logic lab=wen_delay_5}
+C {devices/lab_pin.sym} 1320 1570 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 1540 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {delay stage: tracks row path} 1250 1582 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1370 0 0 {name=M25
 L=0.15
 W=2
 nf=1
@@ -488,12 +640,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1340 0 1 {name=l97 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 1370 0 0 {name=l98 sig_type=std_logic lab=wen_delay_4}
-C {devices/lab_pin.sym} 1060 1400 0 1 {name=l99 sig_type=std_logic lab=wen_delay_5}
-C {devices/lab_pin.sym} 1060 1370 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {delay stage: tracks row path} 990 1412 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=M26
+C {devices/lab_pin.sym} 1580 1340 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1540 1370 0 0 {name=l98 sig_type=std_logic lab=wen_delay_6}
+C {devices/lab_pin.sym} 1580 1400 0 1 {name=l99 sig_type=std_logic lab=wen_delay_7}
+C {devices/lab_pin.sym} 1580 1370 0 1 {name=l100 sig_type=std_logic lab=vdd}
+T {delay stage: tracks row path} 1510 1412 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1540 0 0 {name=M26
 L=0.15
 W=1
 nf=1
@@ -507,12 +659,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1510 0 1 {name=l101 sig_type=std_logic lab=wen_delay_5}
-C {devices/lab_pin.sym} 1020 1540 0 0 {name=l102 sig_type=std_logic lab=wen_delay_4}
-C {devices/lab_pin.sym} 1060 1570 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1060 1540 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {delay stage: tracks row path} 990 1582 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1370 0 0 {name=M27
+C {devices/lab_pin.sym} 1580 1510 0 1 {name=l101 sig_type=std_logic lab=wen_delay_7}
+C {devices/lab_pin.sym} 1540 1540 0 0 {name=l102 sig_type=std_logic lab=wen_delay_6}
+C {devices/lab_pin.sym} 1580 1570 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1540 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {delay stage: tracks row path} 1510 1582 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 1370 0 0 {name=M27
 L=0.25
 W=8
 nf=1
@@ -526,12 +678,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 1340 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 1370 0 0 {name=l106 sig_type=std_logic lab=wen_delay_5}
-C {devices/lab_pin.sym} 1320 1400 0 1 {name=l107 sig_type=std_logic lab=wen_dly}
-C {devices/lab_pin.sym} 1320 1370 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {delay stage: tracks row path} 1250 1412 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1540 0 0 {name=M28
+C {devices/lab_pin.sym} 1840 1340 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 1370 0 0 {name=l106 sig_type=std_logic lab=wen_delay_7}
+C {devices/lab_pin.sym} 1840 1400 0 1 {name=l107 sig_type=std_logic lab=wen_dly}
+C {devices/lab_pin.sym} 1840 1370 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {delay stage: tracks row path} 1770 1412 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1540 0 0 {name=M28
 L=0.15
 W=4
 nf=1
@@ -545,8 +697,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 1510 0 1 {name=l109 sig_type=std_logic lab=wen_dly}
-C {devices/lab_pin.sym} 1280 1540 0 0 {name=l110 sig_type=std_logic lab=wen_delay_5}
-C {devices/lab_pin.sym} 1320 1570 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1320 1540 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {delay stage: tracks row path} 1250 1582 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1840 1510 0 1 {name=l109 sig_type=std_logic lab=wen_dly}
+C {devices/lab_pin.sym} 1800 1540 0 0 {name=l110 sig_type=std_logic lab=wen_delay_7}
+C {devices/lab_pin.sym} 1840 1570 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1840 1540 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {delay stage: tracks row path} 1770 1582 0 0 0.2 0.2 {}

@@ -63,7 +63,7 @@ The ports are listed in the following table.
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | input | 1 | Clock. The rising edge starts an access. It must be stopped low |
-| en | input | 1 | Access enable, latched at the rising edge. Setup 2.0 ns, which covers the precharge of a parked read bitline from ground (1.49 ns at ss, precharge block bench) |
+| en | input | 1 | Access enable, latched at the rising edge. Setup 2.0 ns, which covers the precharge of a parked read bitline from ground (1.88 ns at ss from pre_n, precharge block bench) |
 | we | input | 1 | Write when high, read when low, latched at the rising edge |
 | addr | input | 6 | Row address, latched at the rising edge |
 | din | input | 32 | Write data, latched at the rising edge |
