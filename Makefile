@@ -108,7 +108,7 @@ record: all
 	@mkdir -p runs $(RECORD)
 	@{ echo "# $(BENCH) at $(CORNER) on the schematic, $(RUNS) runs side by side"; \
 	   echo "# command: $(SIM)"; \
-	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
 	   echo "# started: $$(date -u '+%F %T UTC') on $$(nproc) cores"; \
 	   start=$$(date +%s); \
 	   $(SIM) --out $(RECORD)/$(BENCH)_$(CORNER) 2>&1; status=$$?; \
@@ -127,7 +127,7 @@ fault-predecoder: all
 	$(MAKE) -C $(RECORD)/fault-predecoder all JOBS=$(JOBS) >$(RECORD)/fault-predecoder.log 2>&1
 	@{ echo "# checkerboard at tt with tests/faults/swapped_predecoder.patch applied to a copy"; \
 	   echo "# command: $(SIM)"; \
-	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
 	   echo "# started: $$(date -u '+%F %T UTC')"; \
 	   cd $(RECORD)/fault-predecoder && $(SIM) --out build/sim 2>&1; \
 	   echo "# exit status: $$?"; } \

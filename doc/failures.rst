@@ -148,3 +148,19 @@ its fix.
        (stages of L = 0.4 um), the write-driver release 131 ps. Precharge of
        a parked bitline from ground now takes 1.88 ns at ss from pre_n, inside
        the 2.0 ns en setup.
+   * - wrdrv
+     - After the longer release delay, the checkerboard at ss (1.62 V, 0 C)
+       wrote the previous word into 19 of the 32 rows that take a 0 in
+       column 31 (21 data errors with pattern 0, 2 with pattern 1). The run
+       also counted one dout edge in the first idle cycle.
+     - The data latch was transparent only while the release signal hold was
+       low. hold falls 1.7 ns after wen at ss, through the release chain and
+       a NOR with two series 0.25 um PMOS, which left the latch about 0.3 ns
+       before the next write's wen rose. The dout edge came from a sense
+       latch that the operating point left near its midpoint.
+     - The latch now opens when wen_dly falls, about 0.6 ns before hold at
+       ss, through a local inverter; its input and output devices are wider
+       (W = 1.0 um PMOS, 0.84 um NMOS). The wrdrv block bench prints
+       latch_margin, the time left between the new data and the next wen
+       rise: 0.86 ns at ss, 0 C (it was not measured before). The benches
+       start every sense latch with dout low.

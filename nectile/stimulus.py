@@ -190,6 +190,16 @@ def preload_lines(preload):
     return lines
 
 
+def sense_ic_lines():
+    """.ic lines that start every sense latch with dout low.
+
+    dout has no defined level before the first read. Without a level the
+    operating point can leave a latch near its midpoint, from which it drifts
+    to a rail within the first cycles at ss, 0 C.
+    """
+    return [f".ic v(xsa{column}.latch_n)={{vdd}} v(dout{column})=0" for column in range(emit.COLUMNS)]
+
+
 def checkerboard_ic(row, column):
     # Preload is 1 - ((r + c) % 2 ^ pattern): for an even r + c that is 1 - pattern.
     if (row + column) % 2 == 0:
@@ -301,6 +311,7 @@ def bench_include(name):
     ]
     lines += input_sources(cycles)
     lines += preload_lines(preload)
+    lines += sense_ic_lines()
     lines.append(".save " + " ".join(f"v({node})" for node in nodes) + " i(vdd)")
     return "\n".join(wrap(line) for line in lines) + "\n"
 

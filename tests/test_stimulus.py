@@ -65,4 +65,12 @@ def test_late_enable_rises_at_its_setup_time():
 def test_include_uses_the_pattern_and_every_real_cell():
     text = stimulus.bench_include("checkerboard")
     assert "{vdd*pattern}" in text
-    assert len(re.findall(r"^\.ic ", text, re.M)) == emit.ROWS + emit.COLUMNS - 1
+    cells = re.findall(r"^\.ic v\(xcell_", text, re.M)
+    assert len(cells) == emit.ROWS + emit.COLUMNS - 1
+
+
+def test_include_starts_every_sense_latch_with_dout_low():
+    text = stimulus.bench_include("checkerboard")
+    for column in (0, emit.CRITICAL_COLUMN):
+        assert f".ic v(xsa{column}.latch_n)={{vdd}} v(dout{column})=0" in text
+    assert len(re.findall(r"^\.ic v\(xsa", text, re.M)) == emit.COLUMNS

@@ -129,17 +129,17 @@ C {devices/lab_pin.sym} 500 230 0 0 {name=l22 sig_type=std_logic lab=hold_n}
 C {devices/lab_pin.sym} 540 260 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 230 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {drives stack gates} 470 272 0 0 0.2 0.2 {}
-T {Data latch} 0 610 0 0 0.4 0.4 {}
+T {Data latch, transparent while wen_dly is low} 0 610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=M7
 L=0.25
-W=0.42
+W=1.0
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -148,55 +148,55 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l26 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l27 sig_type=std_logic lab=latch_in_p}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {long: data dependent in standby} -50 742 0 0 0.2 0.2 {}
+T {long: data dependent in standby; wide: flips the latch within 0.3 ns at ss} -50 742 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 870 0 0 {name=M8
 L=0.25
-W=0.42
+W=1.0
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 840 0 1 {name=l29 sig_type=std_logic lab=latch_in_p}
-C {devices/lab_pin.sym} -20 870 0 0 {name=l30 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} -20 870 0 0 {name=l30 sig_type=std_logic lab=wen_dly}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l31 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {long: data dependent in standby} -50 912 0 0 0.2 0.2 {}
+T {long: data dependent in standby; wide, as M7} -50 912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M9
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l33 sig_type=std_logic lab=latch_n}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l34 sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l34 sig_type=std_logic lab=wen_dly_n}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l35 sig_type=std_logic lab=latch_in_n}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {minimum} -50 1082 0 0 0.2 0.2 {}
+T {as wide as M7 in strength} -50 1082 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1210 0 0 {name=M10
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.2436
+pd=2.26
+as=0.2436
+ps=2.26
+nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -205,17 +205,17 @@ C {devices/lab_pin.sym} 20 1180 0 1 {name=l37 sig_type=std_logic lab=latch_in_n}
 C {devices/lab_pin.sym} -20 1210 0 0 {name=l38 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 20 1240 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1210 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {minimum} -50 1252 0 0 0.2 0.2 {}
+T {as wide as M7 in strength} -50 1252 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 700 0 0 {name=M11
 L=0.25
-W=0.42
+W=1.0
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -224,17 +224,17 @@ C {devices/lab_pin.sym} 280 670 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 700 0 0 {name=l42 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 280 730 0 1 {name=l43 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 280 700 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {long: data dependent in standby} 210 742 0 0 0.2 0.2 {}
+T {long: data dependent in standby; wide: drives the 3 um stack gate} 210 742 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 870 0 0 {name=M12
 L=0.15
-W=0.42
+W=0.5
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 280 840 0 1 {name=l45 sig_type=std_logic lab=data}
 C {devices/lab_pin.sym} 240 870 0 0 {name=l46 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 280 900 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 870 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {minimum} 210 912 0 0 0.2 0.2 {}
+T {drives the 3 um stack gate} 210 912 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 700 0 0 {name=M13
 L=0.25
 W=0.42
@@ -278,7 +278,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 840 0 1 {name=l53 sig_type=std_logic lab=latch_fb_p}
-C {devices/lab_pin.sym} 500 870 0 0 {name=l54 sig_type=std_logic lab=hold_n}
+C {devices/lab_pin.sym} 500 870 0 0 {name=l54 sig_type=std_logic lab=wen_dly_n}
 C {devices/lab_pin.sym} 540 900 0 1 {name=l55 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 540 870 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {long: data dependent in standby} 470 912 0 0 0.2 0.2 {}
@@ -297,7 +297,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 1010 0 1 {name=l57 sig_type=std_logic lab=latch_n}
-C {devices/lab_pin.sym} 500 1040 0 0 {name=l58 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 500 1040 0 0 {name=l58 sig_type=std_logic lab=wen_dly}
 C {devices/lab_pin.sym} 540 1070 0 1 {name=l59 sig_type=std_logic lab=latch_fb_n}
 C {devices/lab_pin.sym} 540 1040 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {minimum} 470 1082 0 0 0.2 0.2 {}
@@ -473,3 +473,41 @@ C {devices/lab_pin.sym} 1020 870 0 0 {name=l94 sig_type=std_logic lab=wbl}
 C {devices/lab_pin.sym} 1060 900 0 1 {name=l95 sig_type=std_logic lab=wblb}
 C {devices/lab_pin.sym} 1060 870 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {keeps undriven line high} 990 912 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1040 0 0 {name=M25
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1010 0 1 {name=lM25d sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 1040 0 0 {name=lM25g sig_type=std_logic lab=wen_dly}
+C {devices/lab_pin.sym} 280 1070 0 1 {name=lM25s sig_type=std_logic lab=wen_dly_n}
+C {devices/lab_pin.sym} 280 1040 0 1 {name=lM25b sig_type=std_logic lab=vdd}
+T {minimum: on in standby; inverts wen_dly for the latch} 210 1082 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1210 0 0 {name=M26
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1180 0 1 {name=lM26d sig_type=std_logic lab=wen_dly_n}
+C {devices/lab_pin.sym} 240 1210 0 0 {name=lM26g sig_type=std_logic lab=wen_dly}
+C {devices/lab_pin.sym} 280 1240 0 1 {name=lM26s sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1210 0 1 {name=lM26b sig_type=std_logic lab=vss}
+T {minimum} 210 1252 0 0 0.2 0.2 {}

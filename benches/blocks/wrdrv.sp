@@ -132,7 +132,7 @@ Xacqb  wblb_far wwl_far qb 0 sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(wen) v(wwl_far) v(q) v(qb) v(wbl) v(wblb) v(wbl_far) v(wblb_far) v(vdd_drv)
+.save v(xdrv.data) v(wen) v(wwl_far) v(q) v(qb) v(wbl) v(wblb) v(wbl_far) v(wblb_far) v(vdd_drv)
 +     v(wen_dly) v(xdrv.hold) v(xdrv.hold_n) i(Vdrv)
 
 .control
@@ -171,6 +171,18 @@ meas tran wen_fall when v(wen)=$&half fall=1 td=12n
 let wwl_fall_after_wen = wwl_low - wen_fall
 let wwl_low_before_release = release_delay - wwl_fall_after_wen
 
+* The latch must take the next write's data after the wordline falls and
+* before wen rises again; latch_margin is the shortest time left between
+* the data node settling and wen at half supply for the next write.
+meas tran data_new_0 when v(xdrv.data)=$&half fall=1 td=7.5n
+meas tran data_new_1 when v(xdrv.data)=$&half rise=1 td=12.5n
+meas tran wen_next_0 when v(wen)=$&half rise=1 td=8n
+meas tran wen_next_1 when v(wen)=$&half rise=1 td=13n
+let latch_margin = wen_next_0 - data_new_0
+if wen_next_1 - data_new_1 < latch_margin
+  let latch_margin = wen_next_1 - data_new_1
+end
+
 * stored data after each write, with new data already on d
 meas tran q_write1 find v(q) at=9.9n
 meas tran q_write0 find v(q) at=14.9n
@@ -187,6 +199,9 @@ end
 if wbl_idle < high or wblb_idle < high
   let errors = errors + 1
 end
+if latch_margin < 0
+  let errors = errors + 1
+end
 
 echo "write_time_0 = $&write_time_0"
 echo "write_time_1 = $&write_time_1"
@@ -196,6 +211,7 @@ echo "release_1 = $&release_1"
 echo "release_delay = $&release_delay"
 echo "wwl_fall_after_wen = $&wwl_fall_after_wen"
 echo "wwl_low_before_release = $&wwl_low_before_release"
+echo "latch_margin = $&latch_margin"
 echo "wrdrv_errors = $&errors"
 
 * standby leakage

@@ -82,7 +82,33 @@ The figures below come from the schematic with estimated wire loads. No
 layout has been drawn yet. Each figure names the file in `runs/` that holds
 the run that made it.
 
-RESULTS_TABLE
+The rows of the specification are listed in the following table.
+
+| Row | Condition | Limit | Figure | Run |
+|---|---|---|---|---|
+| function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits | `runs/checkerboard_tt.txt` |
+| function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | FUNCTION_CORNERS | FUNCTION_RUNS |
+| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 1.851 ns at 0 C, 1.768 ns at 85 C | `runs/read_access_ss.txt` |
+| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.411 ns | `runs/write_time_ss.txt` |
+| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 469 mV (trip 1.545 V) | `runs/rbl_margin_ff.txt` |
+| hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | `runs/hold_snm_*.txt` |
+| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.44 mA | `runs/power_tt.txt` |
+| leakage_saving | ff, 1.98 V, 85 C (model) | at least 50% (stretch 65%) | model not built | none |
+| model_agreement | ff, 85 C | within 15% | model not built | none |
+| ctrl_* | controller bench, reset test and flow | | not built | none |
+
+The selection tool predicts a standby saving of 77.1% for the pick from its
+transistor tables with guard bands. That is a prediction of the build, not a
+figure of the leakage model, which judges the row.
+
+The checkerboard also measures the order of events after the falling clock
+edge. Each figure below is the smallest over the cycles of one run, with
+wordlines taken at 10% of supply at their far end and the delayed column buses
+at half supply.
+
+| Interval | Rule at ff | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+INTERVALS
 
 Rows not met and parts not built yet are listed in `signoff/pending`, with
 their reasons and best figures.
