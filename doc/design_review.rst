@@ -61,7 +61,8 @@ The findings of the first review are listed in the following table.
        upward.
      - ``make fault-predecoder`` applies a swapped pair of predecoder outputs
        to a copy and records the checkerboard at tt in
-       ``runs/fault_predecoder.txt``.
+       ``runs/fault_predecoder.txt``: 119 and 118 errors for the two
+       patterns, 72 of them wordline misses in each.
    * - DR5
      - A split of variants by row group rests on a few picoseconds of
        guard band.
@@ -96,7 +97,9 @@ The findings of the first review are listed in the following table.
      - medium
      - One run a pattern over a preloaded inverse, 142 cycles, minutes = 45.
      - ``make record-checkerboard`` times both patterns at tt side by side
-       and keeps the result in ``runs/checkerboard_tt.txt``.
+       and keeps the result in ``runs/checkerboard_tt.txt``: 1849 s (31
+       minutes) for both, with three more ngspice runs on the 8 cores at
+       the same time.
    * - DR10
      - A write bitline floated in standby after a write.
      - medium

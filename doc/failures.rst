@@ -164,3 +164,12 @@ its fix.
        latch_margin, the time left between the new data and the next wen
        rise: 0.86 ns at ss, 0 C (it was not measured before). The benches
        start every sense latch with dout low.
+   * - checkerboard judge
+     - With two predecoder outputs swapped, the judge stopped with an error
+       instead of counting errors, so the recorded fault run gave no figure.
+     - An interval that no cycle could give raised an error, and every read
+       before an idle cycle addresses row 63, whose wordline the fault moved.
+     - An interval is left out, and printed as not measured, only when cycles
+       were skipped for wordline misses, which are counted as errors. The
+       same waveforms then gave 119 and 118 errors
+       (``runs/fault_predecoder.txt``).

@@ -155,9 +155,13 @@ def fall_intervals(vectors, cycles, vdd, misses):
             found["fall_wl_to_predecode_ps"].append(change - wl_low)
     result = {}
     for name, values in found.items():
-        if not values:
+        if values:
+            result[name] = min(values) * 1e12
+        elif not skipped:
             raise measure.MeasureError(f"no cycle of the sequence gives {name}")
-        result[name] = min(values) * 1e12
+        else:
+            # Every cycle that gives it had a wordline miss, already an error.
+            result[name] = None
     return result, skipped
 
 
@@ -199,7 +203,10 @@ def main(argv=None):
     print(f"data_errors = {len(result['data_errors'])}")
     print(f"hold_errors = {len(result['hold_errors'])}")
     for name, value in result["intervals"].items():
-        print(f"{name} = {value:.1f}")
+        if value is None:
+            print(f"# {name} not measured: every cycle that gives it had a wordline miss")
+        else:
+            print(f"{name} = {value:.1f}")
     print(f"fall_cycles_skipped = {result['intervals_skipped']}")
     print(f"bits_checked = {result['bits_checked']}")
     print(f"errors = {result['errors']}")

@@ -238,3 +238,16 @@ def test_missing_delayed_bus_fails(clean):
     del vectors["v(park_dly)"]
     with pytest.raises(KeyError):
         checkerboard.judge(vectors, VDD)
+
+
+def test_interval_left_out_only_behind_a_counted_miss(clean):
+    # Reads before an idle cycle all address row 63, so a dead rwl63 leaves
+    # no cycle for the park interval; the misses carry the failure.
+    pattern, vectors = clean
+    vectors = copy(vectors)
+    vectors["v(rwl63)"][:] = 0.0
+    vectors["v(rwl63_8)"][:] = 0.0
+    result = checkerboard.judge(vectors, VDD)
+    assert result["intervals"]["fall_le_to_park_ps"] is None
+    assert result["intervals"]["fall_le_to_precharge_ps"] is not None
+    assert result["errors"] >= 3  # the three reads of row 63

@@ -52,7 +52,7 @@ The blocks are listed in the following table.
 | rowdrv | One row: two clocked domino NAND2 gates with keepers, one a wordline |
 | coltiming | Shared delays of the precharge turn-on, the park turn-on and the write-driver release, as three buses to the 32 columns |
 | precharge | PMOS precharge of one read bitline and the NMOS that parks it at ground. Only the turn-on edges are delayed |
-| wrdrv | Cross-coupled write driver with its own data latch. It drives until the delayed wen falls, then pulls both lines high |
+| wrdrv | Cross-coupled write driver with its own data latch. The latch holds the word until the delayed wen falls, after the wordline; the driver stops shortly after and pulls both lines high |
 | sense | Ratioed skewed inverter (trip near 72% of supply at ss), a latch transparent while le is high, and the output driver |
 | nectile_ctrl | Input latches and clock-gated enables: rwlen and le are clk·en·!we, wwlen and wen are clk·en·we |
 
@@ -87,12 +87,12 @@ The rows of the specification are listed in the following table.
 | Row | Condition | Limit | Figure | Run |
 |---|---|---|---|---|
 | function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits | `runs/checkerboard_tt.txt` |
-| function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | FUNCTION_CORNERS | FUNCTION_RUNS |
+| function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner | `runs/checkerboard_ss.txt`, `_ff`, `_sf`, `_fs` |
 | read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 1.851 ns at 0 C, 1.768 ns at 85 C | `runs/read_access_ss.txt` |
-| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.411 ns | `runs/write_time_ss.txt` |
+| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.408 ns | `runs/write_time_ss.txt` |
 | rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 469 mV (trip 1.545 V) | `runs/rbl_margin_ff.txt` |
 | hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | `runs/hold_snm_*.txt` |
-| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.44 mA | `runs/power_tt.txt` |
+| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.47 mA | `runs/power_tt.txt` |
 | leakage_saving | ff, 1.98 V, 85 C (model) | at least 50% (stretch 65%) | model not built | none |
 | model_agreement | ff, 85 C | within 15% | model not built | none |
 | ctrl_* | controller bench, reset test and flow | | not built | none |
@@ -102,13 +102,18 @@ transistor tables with guard bands. That is a prediction of the build, not a
 figure of the leakage model, which judges the row.
 
 The checkerboard also measures the order of events after the falling clock
-edge. Each figure below is the smallest over the cycles of one run, with
-wordlines taken at 10% of supply at their far end and the delayed column buses
-at half supply.
+edge. Each figure below is the smallest over the cycles of both pattern runs
+at that corner (`runs/checkerboard_*.txt`, commit 1922687), with wordlines
+taken at 10% of supply at their far end and the delayed column buses at half
+supply. The rules are those of the plan's timing table.
 
-| Interval | Rule at ff | tt | ss | ff | sf | fs |
+| Interval (ps) | Rule at ff | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-INTERVALS
+| le falling to precharge turn-on | after le | 546 | 810 | 419 | 750 | 656 |
+| rwl low to precharge turn-on | at least 100 | 195 | 291 | 138 | 279 | 253 |
+| le falling to park turn-on | after le | 293 | 466 | 218 | 452 | 313 |
+| wwl low to wen_dly falling (write-driver latch opens) | at least 200 | 410 | 568 | 308 | 584 | 481 |
+| wordline low to first predecoded line change | at least 200 | 434 | 598 | 361 | 516 | 629 |
 
 Rows not met and parts not built yet are listed in `signoff/pending`, with
 their reasons and best figures.
