@@ -62,7 +62,9 @@ The findings of the first review are listed in the following table.
      - ``make fault-predecoder`` applies a swapped pair of predecoder outputs
        to a copy and records the checkerboard at tt in
        ``runs/fault_predecoder.txt``: 119 and 118 errors for the two
-       patterns, 72 of them wordline misses in each.
+       patterns, 72 of them wordline misses in each, from the recorded
+       waveforms judged again after the judge fix listed in the design
+       failures.
    * - DR5
      - A split of variants by row group rests on a few picoseconds of
        guard band.
