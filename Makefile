@@ -6,9 +6,13 @@ SHELL   := /bin/bash
 VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
-# A macro bench holds about 3.5 GB in ngspice, so sign-off runs side by side
-# are limited by the memory available as well as by the cores.
-MEMORY_JOBS  := $(shell awk '/^MemAvailable/ {j = int($$2 / 4194304); print (j < 1) ? 1 : j}' /proc/meminfo)
+# Sign-off runs side by side are limited by memory as well as by cores. The
+# largest run (checkerboard, 713 ns) peaked at 3467 MiB, nearly all of it held
+# from its first step (runs/ci_memory.txt). Each run is given that plus 10%,
+# and 1 GiB is kept back for signoff, make and the system.
+RUN_MIB      := 3820
+RESERVE_MIB  := 1024
+MEMORY_JOBS  := $(shell awk '/^MemAvailable/ {j = int(($$2 / 1024 - $(RESERVE_MIB)) / $(RUN_MIB)); print (j < 1) ? 1 : j}' /proc/meminfo)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) < $(MEMORY_JOBS) ? $(JOBS) : $(MEMORY_JOBS) )))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -24,7 +28,7 @@ RTL      := rtl/nectile_ctrl.sv rtl/nectile_ctrl_cosim.sv
 PACKAGE  := $(wildcard nectile/*.py)
 
 .PHONY: all setup netlist ctrl tables macro stimuli test signoff check pending clean \
-        record record-checkerboard fault-predecoder
+        record record-checkerboard fault-predecoder record-ci
 
 all: setup netlist ctrl macro stimuli
 
@@ -67,15 +71,49 @@ build/tables/tables.json: $(NETLISTS) $(PACKAGE) $(wildcard benches/tables/*.sp)
 
 macro: build/macro/nectile_macro.spice
 
-build/macro/nectile_macro.spice: build/tables/tables.json $(PACKAGE)
+# The selection writes the cell map and the tile's schematic. The loaded
+# netlists follow from the extracted tile, and fail without it.
+build/macro/cellmap.csv: build/tables/tables.json $(PACKAGE)
 	$(PYTHON) -m nectile.selection --tables build/tables/tables.json --out build/macro \
 	  $(if $(EXCLUDE),--exclude $(EXCLUDE)) 2>&1 | tee build/selection.log
+	@test -s $@ && test -s build/macro/nectile_tile.spice
+
+build/macro/nectile_macro.spice: build/macro/cellmap.csv build/extracted/nectile_tile.spice $(PACKAGE)
+	$(PYTHON) -m nectile.emit --cellmap build/macro/cellmap.csv \
+	  --extracted build/extracted/nectile_tile.spice --out build/macro
+	@test -s $@
+
+build/macro/nectile_loads.spice build/macro/nectile_aggressor.spice: build/macro/nectile_macro.spice
 	@test -s $@
 
 stimuli: $(STIMULI)
 
 build/benches/%_stimulus.spice: $(PACKAGE) | setup
 	$(PYTHON) -m nectile.stimulus $* --out $@
+
+# ------------------------------------------------------------------------------
+# Tile layout and extraction
+# ------------------------------------------------------------------------------
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout extract
+
+layout: build/layout/nectile_tile.gds
+
+# The GDS is removed first, so a script that stops early leaves none behind.
+build/layout/nectile_tile.gds: layout/nectile_tile.tcl build/macro/cellmap.csv
+	@mkdir -p build/layout && rm -f $@
+	$(MAGIC) layout/nectile_tile.tcl </dev/null >build/layout/nectile_tile.log 2>&1
+	@! grep -E 'Unrecognized layer|^Error' build/layout/nectile_tile.log
+	@grep -E '^(cell|tile) = ' build/layout/nectile_tile.log
+	@test -s $@
+
+extract: build/extracted/nectile_tile.spice
+
+build/extracted/nectile_tile.spice: build/layout/nectile_tile.gds build/macro/cellmap.csv \
+                                    $(NETLISTS) signoff/tile.toml
+	signoff extract signoff/tile.toml nectile_tile
+	@test -s $@ && touch $@
 
 # ------------------------------------------------------------------------------
 # Checks
@@ -85,6 +123,7 @@ test: setup
 
 signoff: all
 	@mkdir -p build
+	signoff run signoff/tile.toml -j $(JOBS) 2>&1 | tee build/signoff_tile.log
 	signoff run signoff/nectile.toml -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff.log
 
 pending:
@@ -106,7 +145,7 @@ SIM     = signoff sim signoff/nectile.toml $(BENCH) --corner $(CORNER) -j $(RUNS
 
 record: all
 	@mkdir -p runs $(RECORD)
-	@{ echo "# $(BENCH) at $(CORNER) on the schematic, $(RUNS) runs side by side"; \
+	@{ echo "# $(BENCH) at $(CORNER) on the schematic with the extracted tile, $(RUNS) runs side by side"; \
 	   echo "# command: $(SIM)"; \
 	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
 	   echo "# started: $$(date -u '+%F %T UTC') on $$(nproc) cores"; \
@@ -118,6 +157,10 @@ record: all
 
 record-checkerboard:
 	$(MAKE) --no-print-directory record BENCH=checkerboard CORNER=tt RUNS=2
+
+# The whole of .ci/run on a fresh clone of the committed HEAD, timed by phase
+record-ci:
+	.ci/record
 
 fault-predecoder: all
 	@rm -rf $(RECORD)/fault-predecoder && mkdir -p runs $(RECORD)/fault-predecoder
@@ -132,6 +175,68 @@ fault-predecoder: all
 	   cd $(RECORD)/fault-predecoder && $(SIM) --out build/sim 2>&1; \
 	   echo "# exit status: $$?"; } \
 	 | tee runs/fault_predecoder.txt
+
+# ------------------------------------------------------------------------------
+# Crossed corners and mismatch records
+# ------------------------------------------------------------------------------
+# Outside CI. Each corner or row keeps its whole output in runs/, with the
+# figures of every run, failures too, and the target fails if any run did.
+# Start them under taskset to keep them on their own cores.
+
+.PHONY: crossings mismatch
+
+CROSS_CONFIG   := benches/crossings.toml
+CROSS_CORNERS  := ss_cold ff_hot_lowv ff_cold_highv ff_slow_wires ss_fast_wires
+CROSS_VARIANTS := rlvt_slvt rlvt_sstd rstd_slvt rstd_sstd
+CROSS_CELLS    := $(foreach deck,read write,$(CROSS_VARIANTS:%=$(deck)_%))
+CROSS_BENCHES  := coltiming precharge predec3to8 rowdrv sense wrdrv $(CROSS_CELLS) hold_snm
+CROSS_DECKS    := $(CROSS_CELLS:%=build/crossings/decks/%.sp)
+MISMATCH       := sense_trip far_read cell_write
+RECORD_JOBS    ?= 3
+
+# header, run, every figure line of its logs, status and wall time
+define record_sim
+{ echo "# $(1) on the schematic, $(RECORD_JOBS) runs side by side"; \
+  echo "# command: $(2)"; \
+  echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
+  echo "# started: $$(date -u '+%F %T UTC') on $$(nproc) cores ($$(taskset -pc $$$$ | sed 's/.*: //'))"; \
+  start=$$(date +%s); \
+  $(2) --out $(3) 2>&1; status=$$?; \
+  echo "# figures of every run"; \
+  for log in $$(find $(3)/spec -name run.log -o -name command.log | sort -V); do \
+    run=$${log#$(3)/spec/}; \
+    grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' $$log | sed "s|^|$${run%/*}: |"; \
+  done; \
+  echo "# exit status: $$status"; \
+  echo "# wall time: $$(( $$(date +%s) - start )) s"; \
+  test $$status -eq 0; } 2>&1 | tee $(4)
+endef
+
+build/crossings/decks/read_%.sp: benches/tables/read.sp
+	@mkdir -p $(@D)
+	sed -e '1a * Copied from $< by make crossings, with the cell filled in' -e 's/@cell/cell8t_$*/g' $< >$@
+
+build/crossings/decks/write_%.sp: benches/tables/write.sp
+	@mkdir -p $(@D)
+	sed -e '1a * Copied from $< by make crossings, with the cell filled in' -e 's/@cell/cell8t_$*/g' $< >$@
+
+crossings: netlist $(CROSS_DECKS)
+	@mkdir -p runs $(RECORD)
+	@failed=0; \
+	for corner in $(CROSS_CORNERS); do \
+	  $(call record_sim,crossings at $$corner,signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --corner $$corner -j $(RECORD_JOBS),$(RECORD)/crossings_$$corner,runs/crossings_$$corner.txt) \
+	    || failed=1; \
+	done; \
+	test $$failed -eq 0
+
+mismatch: netlist build/macro/nectile_loads.spice
+	@mkdir -p runs $(RECORD)
+	@failed=0; \
+	for bench in $(MISMATCH); do \
+	  $(call record_sim,$$bench over 30 mismatch samples at its row's corner,signoff sim signoff/nectile.toml $$bench -j $(RECORD_JOBS),$(RECORD)/mismatch_$$bench,runs/mismatch_$$bench.txt) \
+	    || failed=1; \
+	done; \
+	test $$failed -eq 0
 
 clean:
 	rm -rf build

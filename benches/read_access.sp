@@ -1,6 +1,6 @@
 Nectile read access of the far cell
 * ==============================================================================
-* read_access.sp  Far cell read as first access after idle
+* read_access.sp  Far cell read after idle and after a read
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -14,9 +14,10 @@ vvss  vss  0 0
 * Macro, controller, harness and sequence
 * ------------------------------------------------------------------------------
 * Row 63 holds the inverse checkerboard, so column 31 stores 1 and its read
-* discharges rbl31 in cycle 4. Cycle 7 writes the checkerboard and cycle 10
-* reads the 0 back. Both reads follow idle cycles with rbl parked low. A read
-* of row 62 in cycle 1 sets dout31 to 0 first.
+* discharges rbl31 in cycle 4. Cycle 5 reads it again with dout31 already at 1.
+* Cycle 7 writes the checkerboard and cycle 10 reads the 0 back. The reads of
+* cycles 4 and 10 follow idle cycles with rbl parked low. A read of row 62 in
+* cycle 1 sets dout31 to 0 first.
 .include build/macro/nectile_ctrl.spice
 .include build/macro/nectile_macro.spice
 .include build/macro/nectile_harness.spice
@@ -41,17 +42,40 @@ meas tran t_dout1  when v(dout31)=high rise=1 from=22n
 meas tran t_pre1   when v(pre_n)=half rise=1 from=22n
 meas tran t_rwlnear1 when v(rwl63)=half rise=1 from=22n
 
+* Read of a 1 after a 1 in cycle 5 (clock rise at 28 ns)
+* The latch opens on the precharged bitline before the wordline rises, so dout
+* dips and the read ends at its last rise through 90% of supply. A dip that
+* stays above 90% leaves dout valid from the edge, and the read counts as 0 ns
+* (dout_dip_11_v shows it). A dout still below 90% at the next edge counts as
+* a read of the whole window.
+meas tran t_clk11   when v(clk)=half rise=6
+meas tran v_dip11   min v(dout31) from=28n to=33n
+meas tran v_end11   find v(dout31) at=32.9n
+if v_end11 lt high
+  let t_dout11 = 33e-9
+else
+  if v_dip11 lt high
+    meas tran t_dout11 when v(dout31)=high rise=last from=28n to=33n
+  else
+    let t_dout11 = t_clk11
+  end
+end
+
 * Read of a 0 in cycle 10 (clock rise at 53 ns)
 meas tran t_clk0   when v(clk)=half rise=11
 meas tran t_dout0  when v(dout31)=low fall=1 from=52n
 
 let t_read_1_ns  = (t_dout1 - t_clk1)*1e9
+let t_read_11_ns = (t_dout11 - t_clk11)*1e9
 let t_read_0_ns  = (t_dout0 - t_clk0)*1e9
-if t_read_1_ns gt t_read_0_ns
-  let t_read_ns = t_read_1_ns
-else
+let t_read_ns = t_read_1_ns
+if t_read_11_ns gt t_read_ns
+  let t_read_ns = t_read_11_ns
+end
+if t_read_0_ns gt t_read_ns
   let t_read_ns = t_read_0_ns
 end
+let dout_dip_11_v = v_dip11
 let t_stage_tree_ns     = (t_tree1 - t_clk1)*1e9
 let t_stage_wordline_ns = (t_rwl1 - t_tree1)*1e9
 let t_stage_bitline_ns  = (t_rbl1 - t_rwl1)*1e9
@@ -59,6 +83,7 @@ let t_stage_sense_ns    = (t_dout1 - t_rbl1)*1e9
 let t_pre_to_rwl_ps     = (t_rwlnear1 - t_pre1)*1e12
 
 echo "t_read_1_ns = $&t_read_1_ns"
+echo "t_read_11_ns = $&t_read_11_ns"
 echo "t_read_0_ns = $&t_read_0_ns"
 echo "t_read_ns = $&t_read_ns"
 echo "t_stage_tree_ns = $&t_stage_tree_ns"
@@ -66,5 +91,16 @@ echo "t_stage_wordline_ns = $&t_stage_wordline_ns"
 echo "t_stage_bitline_ns = $&t_stage_bitline_ns"
 echo "t_stage_sense_ns = $&t_stage_sense_ns"
 echo "t_pre_to_rwl_ps = $&t_pre_to_rwl_ps"
+echo "dout_dip_11_v = $&dout_dip_11_v"
+
+* Width of a dip through half supply, printed only where there is one
+if v_dip11 lt half
+  meas tran t_dip_in  when v(dout31)=half fall=1 from=28n
+  meas tran t_dip_out when v(dout31)=half rise=last from=28n to=33n
+  let dout_dip_11_ps = (t_dip_out - t_dip_in)*1e12
+  let dout_dip_11_at_ns = (t_dip_in - t_clk11)*1e9
+  echo "dout_dip_11_ps = $&dout_dip_11_ps"
+  echo "dout_dip_11_at_ns = $&dout_dip_11_at_ns"
+end
 .endc
 .end

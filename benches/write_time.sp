@@ -29,9 +29,9 @@ let half = 0.5*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 
 meas tran t_wwl1 when v(wwl63_8)=half rise=1 from=12n
-meas tran t_q1   when v(xcell_r63_c31.q)=high rise=1 from=12n
+meas tran t_q1   when v(xtile.xcell_r63_c31.q)=high rise=1 from=12n
 meas tran t_wwl0 when v(wwl63_8)=half rise=1 from=22n
-meas tran t_q0   when v(xcell_r63_c31.qb)=high rise=1 from=22n
+meas tran t_q0   when v(xtile.xcell_r63_c31.qb)=high rise=1 from=22n
 
 let t_write_1_ns = (t_q1 - t_wwl1)*1e9
 let t_write_0_ns = (t_q0 - t_wwl0)*1e9

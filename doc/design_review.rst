@@ -191,3 +191,88 @@ and what was done.
   the delayed signal, so only one edge is delayed. This removes 34
   transistors a column and keeps one delay for all columns. The block bench
   loads each delayed bus with the input charge of 32 columns and its wire.
+
+5. Review of the first circuit
+==============================
+
+The macro as first built on the schematic was read again, with a fresh-clone
+CI run, a standby leakage reading of every block at ff, 1.98 V, 85 C, and a
+transient at a condition between the corners. Its six findings are listed in
+the following table. R5 and R6 are fixed with the leakage model and stay in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - The selection predicts standby leakage with a fixed 90 nA of
+       periphery. At ff, 1.98 V, 85 C the periphery was simulated at about
+       180 nA (controller cells 63 to 68 nA, controller buffers about 68 nA,
+       the columns 30 to 33 nA, the predecoders 12 nA), about half of the
+       chosen macro's standby. The kit's standard-cell SPICE has no junction
+       areas and reads about four times below the kit's Liberty for buf_2
+       and dlxtn_1 at ff, 100 C, 1.95 V.
+     - high
+     - The leakage model simulates every periphery block in its standby
+       state, the kit cells from their extracted layouts, and the selection
+       takes its periphery figure from the same simulations.
+     - Not built yet: ``leakage_model`` and the rows ``leakage_saving`` and
+       ``model_agreement`` in ``signoff/pending``.
+   * - R6
+     - At the default gmin every cell of a leakage deck carries about 10 pA
+       of gmin current, 13 to 16% of a cell with standard storage devices.
+     - medium
+     - Leakage decks set gmin to 1e-15, or show that the figure no longer
+       moves with gmin.
+     - Not built yet: ``leakage_model`` in ``signoff/pending``.
+   * - R7
+     - CI spent 47 minutes in the benches before the tile and the mismatch
+       rows were added, against a hard limit of 120 minutes. A macro run
+       holds about 3.4 GB from its first step, so only five run at once.
+     - medium
+     - One macro run was measured at 3,467 MiB peak (checkerboard at tt,
+       1183 s alone), and a deck of plain nfet_01v8 instances at 777 KiB a
+       device under signoff's start-up file, so the memory is the per-device
+       model card and no setting of the project lowers it. The Makefile
+       runs as many benches as the available memory holds at the measured
+       peak plus 10%. The checkerboard saves only the vectors that its judge
+       reads. Every cycle of its sequence carries a check, so none was cut.
+     - ``runs/ci_memory.txt``, and ``make record-ci``, which times one whole
+       CI run on a fresh clone into ``runs/ci_time.txt``.
+   * - R8
+     - ``nectile/selection.py`` typed the specification's limits again.
+     - low
+     - The selection reads them by row name from
+       ``signoff/nectile.limits.toml`` and stops on a missing row or bound.
+     - ``tests/test_selection.py`` with the cases in
+       ``tests/cases/selection/``.
+   * - R9
+     - The sense trip point and the far cell's read current were judged
+       without mismatch.
+     - high
+     - Three rows of the project's own, each over 30 fixed-seed samples on
+       a short bench: the sense trip point at ff, the far cell's read at ss,
+       85 C, and the write of one cell at ss, 0 C.
+     - ``sense_trip_mismatch``, ``far_read_mismatch`` and ``write_mismatch``
+       in ``signoff/nectile.toml`` (``make mismatch``). The far cell's read
+       misses its 0.55 ns budget and is listed in ``signoff/pending``.
+   * - R10
+     - A read of 1 where dout already holds 1 drives dout through a dip,
+       because the sense latch opens before the wordline rises and passes
+       the precharged bitline as a 0.
+     - medium
+     - The behaviour is kept and timed. Opening the latch only once the
+       bitline has developed needs a delay that tracks the bitline, which is
+       the replica self-timing of the 256-row bank. A fixed delay would have
+       to cover ss and would add its length to the access time at ff. The
+       read_access bench times a read of 1 after a read of 1 at ss, and the
+       datasheet gives an output hold time from a bench at ff.
+     - ``read_access`` prints ``t_read_11_ns`` and ``dout_dip_11_v``, and
+       the ``output_hold`` row judges ``t_hold_ns`` of the rbl_margin bench
+       at ff.

@@ -173,3 +173,47 @@ its fix.
        were skipped for wordline misses, which are counted as errors. The
        same waveforms then gave 119 and 118 errors
        (``runs/fault_predecoder.txt``).
+   * - sense bench
+     - The sense block bench stopped with "too few parameters for
+       subcircuit precharge" and gave no figure.
+     - It still used the precharge ports from before the shared column
+       timing block, and no configuration ran it, so nothing failed.
+     - The bench instances coltiming and the new precharge ports.
+       ``make crossings`` runs it at the crossed corners.
+   * - tile layout
+     - Magic's full rules flagged the read wordline's poly contact 0.195 um
+       from the substrate-tap strip, where 0.235 um is needed.
+     - The tap strip ran the full height of the rail.
+     - The strip was narrowed to the contact's height and centred on the vss
+       rail, which rows drawn upside down share.
+   * - macro benches
+     - With the extracted tile in the macro, the 16 tile cells started half
+       way between 0 and 1 (0.65 V on every cell that was not preloaded).
+     - The preload named the cells as ``xcell_rR_cC``, which now sit inside
+       ``xtile``, and ngspice ignores an ``.ic`` on a missing node without
+       a message.
+     - The stimulus and the write bench name cell nodes through
+       ``emit.cell_node``, which gives ``xtile.xcell_rR_cC`` inside the
+       tile, and every tile cell is preloaded. A test counts the preloads
+       inside and outside the tile.
+   * - read bitline
+     - The far cell's read misses the 0.55 ns bitline stage of the read
+       budget at ss, 1.62 V, 85 C. As first drawn it took 0.596 ns in the
+       read_access bench and 0.629 ns mean plus 3 sigma over mismatch. With
+       estimated loads it was 0.43 ns and 0.504 ns.
+     - The drawn rbl carried 0.79 fF of wire a cell against the 0.51 fF
+       estimate (0.15 fF/um over 3.4 um), mostly side coupling on metal2 to
+       the static line 0.28 um away.
+     - rbl is drawn at minimum width midway between the neighbouring wblb
+       and its own wbl, which gives 0.725 fF a cell, 0.574 ns in the
+       read_access bench and 0.606 ns over mismatch. The row is still
+       missed after three attempts (``runs/far_read_attempts.txt``) and is
+       listed in ``signoff/pending``. The read stack stays at minimum width,
+       and read access is met (2.063 ns at ss, 0 C).
+   * - read bitline
+     - With rbl on metal3 above the write bitlines, a discharging neighbour
+       pulled a high rbl down by 263 mV at ff, and the bitline margin fell
+       to 262 mV against 300 mV.
+     - metal3 has no static line beside rbl, so the extraction gave 0.071 fF
+       a cell of rbl to rbl coupling.
+     - Not taken. rbl stays on metal2 between static lines.

@@ -1,8 +1,12 @@
 # ==============================================================================
 # nectile/emit.py  Macro netlist emission from a cell map
 # ==============================================================================
+import argparse
 import csv
 import pathlib
+import sys
+
+from nectile import parasitics
 
 ROWS = 64
 COLUMNS = 32
@@ -10,17 +14,19 @@ CRITICAL_ROW = ROWS - 1
 CRITICAL_COLUMN = COLUMNS - 1
 SEGMENTS = 8
 VARIANTS = ("rlvt_slvt", "rlvt_sstd", "rstd_slvt", "rstd_sstd")
+TILE_ROWS = range(ROWS - 4, ROWS)
+TILE_COLUMNS = range(COLUMNS - 4, COLUMNS)
+EXTRACTED_TILE = "build/extracted/nectile_tile.spice"
 
 # ------------------------------------------------------------------------------
 # Wire and load estimates
 # ------------------------------------------------------------------------------
-# Cell of about 3.6 um by 3.4 um with 0.15 fF/um of wire. A missing cell is
-# replaced by the gate or junction load it would put on each line; a real cell
-# brings its own devices and only its wire is added. A static line runs on each
-# side of every rbl, so a neighbouring rbl couples only across that shield.
-WIRE_FF_PER_UM   = 0.15
-CELL_WIDTH_UM    = 3.6
-CELL_HEIGHT_UM   = 3.4
+# The wire and rbl coupling of a cell come from the extracted tile. A missing
+# cell adds the gate or junction load it would put on each line as well; a
+# real cell brings its own devices and only its wire is added. The gate and
+# junction loads are estimates, because a capacitance-only extraction leaves
+# them in the devices. RBL_COUPLING_FF is the whole line's estimate, which the
+# selection tool's guard bands still use.
 RWL_GATE_FF      = 0.70
 WWL_GATE_FF      = 1.65
 RBL_JUNCTION_FF  = 0.30
@@ -33,9 +39,6 @@ COLUMN_BUS_FF    = 20.0
 ENABLE_BRANCH_FF = 10.0
 INPUT_PIN_FF     = 2.0
 DOUT_WIRE_FF     = 10.0
-
-ROW_WIRE_FF = WIRE_FF_PER_UM * CELL_WIDTH_UM
-COLUMN_WIRE_FF = WIRE_FF_PER_UM * CELL_HEIGHT_UM
 
 # Controller outputs in the order of the co-simulation wrapper's vector
 CTRL_INPUTS = ["clk", "en", "we"] + [f"addr{k}" for k in range(5, -1, -1)] + \
@@ -108,22 +111,49 @@ def ladder(name, ohms, loads):
     return lines
 
 
-def wordline_loads(row, line):
-    gate = RWL_GATE_FF if line == "rwl" else WWL_GATE_FF
+DEVICE_LOAD_FF = {
+    "rbl": RBL_JUNCTION_FF, "wbl": WBL_JUNCTION_FF, "wblb": WBL_JUNCTION_FF,
+    "rwl": RWL_GATE_FF, "wwl": WWL_GATE_FF,
+}
+
+
+def wordline_loads(row, line, wire):
     loads = [0.0] * SEGMENTS
     for column in range(COLUMNS):
+        if in_tile(row, column):
+            continue
         k = segment_of_column(column) - 1
-        loads[k] += ROW_WIRE_FF + (0.0 if is_real(row, column) else gate)
+        loads[k] += wire[line] + (0.0 if is_real(row, column) else DEVICE_LOAD_FF[line])
     return loads
 
 
-def bitline_loads(column, line):
-    junction = RBL_JUNCTION_FF if line == "rbl" else WBL_JUNCTION_FF
+def bitline_loads(column, line, wire):
     loads = [0.0] * SEGMENTS
     for row in range(ROWS):
+        if in_tile(row, column):
+            continue
         k = segment_of_row(row) - 1
-        loads[k] += COLUMN_WIRE_FF + (0.0 if is_real(row, column) else junction)
+        loads[k] += wire[line] + (0.0 if is_real(row, column) else DEVICE_LOAD_FF[line])
     return loads
+
+
+def coupling_loads(column, wire):
+    """rbl coupling between column and column + 1 in each segment, in fF."""
+    loads = [0.0] * SEGMENTS
+    for row in range(ROWS):
+        if in_tile(row, column) and in_tile(row, column + 1):
+            continue
+        loads[segment_of_row(row) - 1] += wire["rbl_coupling"]
+    return loads
+
+
+def load_sources(wire, source):
+    lines = [f"* Per-cell loads in fF. Wire and rbl coupling: {source}.",
+             "* Gate and junction of an absent cell: estimates in nectile/emit.py."]
+    for line in ("rbl", "wbl", "wblb", "rwl", "wwl"):
+        lines.append(f"*   {line:<5} wire {wire[line]:7.4f}   device {DEVICE_LOAD_FF[line]:5.2f}")
+    lines.append(f"*   rbl to rbl coupling {wire['rbl_coupling']:7.4f}")
+    return lines
 
 
 def kit_buffer(name, size, source, target):
@@ -155,7 +185,7 @@ def controller_buffers():
     return lines
 
 
-def decoder():
+def decoder(wire):
     lines = ["* Predecoders"]
     lines.append("xpredec_a addr_l2 addr_l1 addr_l0 " +
                  " ".join(f"pa{k}" for k in range(7, -1, -1)) + " vdd vss predec3to8")
@@ -170,26 +200,26 @@ def decoder():
         group = row * ENABLE_GROUPS // ROWS
         lines.append(f"xrow{row} pa{row % 8} pb{row // 8} rwlen_g{group} wwlen_g{group} "
                      f"rwl{row} wwl{row} vdd vss rowdrv")
-        lines += ladder(f"rwl{row}", WORDLINE_OHM, wordline_loads(row, "rwl"))
-        lines += ladder(f"wwl{row}", WORDLINE_OHM, wordline_loads(row, "wwl"))
+        lines += ladder(f"rwl{row}", WORDLINE_OHM, wordline_loads(row, "rwl", wire))
+        lines += ladder(f"wwl{row}", WORDLINE_OHM, wordline_loads(row, "wwl", wire))
     return lines
 
 
-def columns():
+def columns(wire):
     lines = ["* Column periphery and bitlines"]
     for column in range(COLUMNS):
         lines.append(f"xpre{column} pre_n pre_dly park park_dly rbl{column} vdd vss precharge")
         lines.append(f"xwd{column} din_l{column} wen wen_dly wbl{column} wblb{column} vdd vss wrdrv")
         lines.append(f"xsa{column} rbl{column} sense_le dout{column} vdd vss sense")
-        lines += ladder(f"rbl{column}", BITLINE_OHM, bitline_loads(column, "rbl"))
-        lines += ladder(f"wbl{column}", BITLINE_OHM, bitline_loads(column, "wbl"))
-        lines += ladder(f"wblb{column}", BITLINE_OHM, bitline_loads(column, "wbl"))
+        lines += ladder(f"rbl{column}", BITLINE_OHM, bitline_loads(column, "rbl", wire))
+        lines += ladder(f"wbl{column}", BITLINE_OHM, bitline_loads(column, "wbl", wire))
+        lines += ladder(f"wblb{column}", BITLINE_OHM, bitline_loads(column, "wblb", wire))
 
     lines.append("* Read bitline coupling between neighbours")
     for column in range(COLUMNS - 1):
-        for k in range(1, SEGMENTS + 1):
-            lines.append(f"ccouple{column}_{k} rbl{column}_{k} rbl{column + 1}_{k} "
-                         f"{RBL_COUPLING_FF / SEGMENTS:.4g}f")
+        for k, load in enumerate(coupling_loads(column, wire), 1):
+            if load > 0.0:
+                lines.append(f"ccouple{column}_{k} rbl{column}_{k} rbl{column + 1}_{k} {load:.4g}f")
     return lines
 
 
@@ -197,7 +227,7 @@ def array(cells):
     lines = ["* Critical row and column as cells"]
     for row in range(ROWS):
         for column in range(COLUMNS):
-            if not is_real(row, column):
+            if not is_real(row, column) or in_tile(row, column):
                 continue
             word = segment_of_column(column)
             bit = segment_of_row(row)
@@ -205,23 +235,94 @@ def array(cells):
                 f"xcell_r{row}_c{column} wwl{row}_{word} rwl{row}_{word} "
                 f"wbl{column}_{bit} wblb{column}_{bit} rbl{column}_{bit} vdd vss "
                 f"cell8t_{cells[(row, column)]}")
-    return lines
+    return lines + tile_instance()
+
+
+# ------------------------------------------------------------------------------
+# Test tile
+# ------------------------------------------------------------------------------
+
+def in_tile(row, column):
+    return row in TILE_ROWS and column in TILE_COLUMNS
+
+
+def tile_ports():
+    return ([f"wwl{row}" for row in TILE_ROWS] + [f"rwl{row}" for row in TILE_ROWS] +
+            [f"wbl{column}" for column in TILE_COLUMNS] +
+            [f"wblb{column}" for column in TILE_COLUMNS] +
+            [f"rbl{column}" for column in TILE_COLUMNS] + ["vdd", "vss"])
+
+
+def tile_netlist(cells):
+    """Schematic of the drawn tile, for layout versus schematic."""
+    cells = check_cellmap(cells)
+    lines = [
+        "* nectile_tile.spice  Schematic of the 4 by 4 test tile",
+        "* Generated by nectile/emit.py from build/macro/cellmap.csv; do not edit.",
+        f".subckt nectile_tile {' '.join(tile_ports())}",
+    ]
+    for row in TILE_ROWS:
+        for column in TILE_COLUMNS:
+            lines.append(f"xcell_r{row}_c{column} wwl{row} rwl{row} wbl{column} wblb{column} "
+                         f"rbl{column} vdd vss cell8t_{cells[(row, column)]}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def cell_node(row, column, node):
+    """Name of a cell's inner node for .ic and probes; tile cells sit in xtile."""
+    if in_tile(row, column):
+        return f"xtile.xcell_r{row}_c{column}.{node}"
+    return f"xcell_r{row}_c{column}.{node}"
+
+
+def tile_instance():
+    nodes = [f"{port}_{SEGMENTS}" if port not in ("vdd", "vss") else port for port in tile_ports()]
+    return ["* Test tile at rows 60 to 63, columns 28 to 31, from its extracted layout",
+            f"xtile {' '.join(nodes)} nectile_tile"]
 
 
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 
-def macro_netlist(cells):
+def macro_netlist(cells, wire, source):
     cells = check_cellmap(cells)
     lines = [
         "* nectile_macro.spice  Critical row and column of the macro, with loads",
-        "* Generated by nectile/emit.py from build/macro/cellmap.csv; do not edit.",
+        "* Generated by nectile/emit.py from build/macro/cellmap.csv and the",
+        "* extracted tile; do not edit.",
     ]
+    lines += load_sources(wire, source)
     lines += controller_buffers()
-    lines += decoder()
-    lines += columns()
+    lines += decoder(wire)
+    lines += columns(wire)
     lines += array(cells)
+    return "\n".join(lines) + "\n"
+
+
+def loads_netlist(cells, wire, source):
+    """Line loads of one cell's neighbours and the chosen variant, for cell benches."""
+    chosen = cells[(CRITICAL_ROW, CRITICAL_COLUMN)]
+    others_in_column, others_in_row = ROWS - 1, COLUMNS - 1
+    lines = [
+        "* nectile_loads.spice  Line loads of one cell and the chosen variant",
+        "* Generated by nectile/emit.py; do not edit.",
+        "* Each load is the wire and device load of the other cells on the line.",
+    ]
+    lines += load_sources(wire, source)
+    for line, count in (("rbl", others_in_column), ("wbl", others_in_column),
+                        ("rwl", others_in_row), ("wwl", others_in_row)):
+        total = count * (wire[line] + DEVICE_LOAD_FF[line])
+        if line == "rbl":
+            # both neighbouring rbls held static, so their coupling loads it
+            total += count * 2 * wire["rbl_coupling"]
+        lines.append(f".param {line}_load_ff = {total:.4g}")
+    lines += [
+        ".subckt cell8t_chosen wwl rwl wbl wblb rbl vdd vss",
+        f"xcell wwl rwl wbl wblb rbl vdd vss cell8t_{chosen}",
+        ".ends",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -264,7 +365,7 @@ def harness_netlist():
     return "\n".join(lines) + "\n"
 
 
-def aggressor_netlist(cells):
+def aggressor_netlist(cells, wire):
     """A discharging column beyond column 31, coupled as an inner neighbour would be.
 
     Column 31 is the array's edge and has one neighbour. The bitline margin bench
@@ -277,14 +378,14 @@ def aggressor_netlist(cells):
         "* Generated by nectile/emit.py; do not edit.",
         "xpre_agg pre_n pre_dly park park_dly rbl_agg vdd vss precharge",
     ]
-    lines += ladder("rbl_agg", BITLINE_OHM, bitline_loads(CRITICAL_COLUMN - 1, "rbl"))
+    lines += ladder("rbl_agg", BITLINE_OHM, bitline_loads(0, "rbl", wire))
     word, bit = segment_of_column(CRITICAL_COLUMN), segment_of_row(CRITICAL_ROW)
     lines.append(f"xcell_agg wwl_agg rwl{CRITICAL_ROW}_{word} vdd vdd rbl_agg_{bit} vdd vss "
                  f"cell8t_{variant}")
     lines.append("rwwl_agg wwl_agg vss 1")
-    for k in range(1, SEGMENTS + 1):
-        lines.append(f"ccouple_agg_{k} rbl{CRITICAL_COLUMN}_{k} rbl_agg_{k} "
-                     f"{RBL_COUPLING_FF / SEGMENTS:.4g}f")
+    for k, load in enumerate(coupling_loads(0, wire), 1):
+        if load > 0.0:
+            lines.append(f"ccouple_agg_{k} rbl{CRITICAL_COLUMN}_{k} rbl_agg_{k} {load:.4g}f")
     return "\n".join(lines) + "\n"
 
 
@@ -298,14 +399,52 @@ def write_cellmap(cells, path):
                 writer.writerow([row, column, cells[(row, column)]])
 
 
-def write_macro(cells, out_dir):
-    """Write the macro, controller and harness netlists for a cell map."""
+def write_macro(cells, out_dir, extracted=None):
+    """Write the netlists of a cell map; the loaded ones only from an extracted tile.
+
+    Without an extraction the tile schematic, controller and harness are
+    written and the loaded netlists of an earlier map are removed, so that no
+    estimate stands in for the layout.
+    """
     if not isinstance(cells, dict):
         cells = {(row, column): variant for row, column, variant in cells}
+    cells = check_cellmap(cells)
     out_dir = pathlib.Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    (out_dir / "nectile_macro.spice").write_text(macro_netlist(cells))
+    (out_dir / "nectile_tile.spice").write_text(tile_netlist(cells))
     (out_dir / "nectile_ctrl.spice").write_text(controller_netlist())
     (out_dir / "nectile_harness.spice").write_text(harness_netlist())
-    (out_dir / "nectile_aggressor.spice").write_text(aggressor_netlist(cells))
+    loaded = ("nectile_macro.spice", "nectile_aggressor.spice", "nectile_loads.spice")
+    if extracted is None:
+        for name in loaded:
+            (out_dir / name).unlink(missing_ok=True)
+        return None
+
+    wire = parasitics.tile_loads(extracted)
+    source = f"extracted tile {extracted}"
+    (out_dir / "nectile_macro.spice").write_text(macro_netlist(cells, wire, source))
+    (out_dir / "nectile_aggressor.spice").write_text(aggressor_netlist(cells, wire))
+    (out_dir / "nectile_loads.spice").write_text(loads_netlist(cells, wire, source))
     return out_dir / "nectile_macro.spice"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the macro netlists from a cell map and the extracted tile")
+    parser.add_argument("--cellmap", default="build/macro/cellmap.csv")
+    parser.add_argument("--extracted", default=EXTRACTED_TILE)
+    parser.add_argument("--out", default="build/macro")
+    args = parser.parse_args(argv)
+    try:
+        wire = parasitics.tile_loads(args.extracted)
+        path = write_macro(read_cellmap(args.cellmap), args.out, args.extracted)
+    except (EmitError, parasitics.ParasiticsError, OSError) as error:
+        print(f"emit: {error}", file=sys.stderr)
+        return 1
+    for line in load_sources(wire, f"extracted tile {args.extracted}"):
+        print(line.removeprefix("* "))
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

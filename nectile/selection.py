@@ -3,12 +3,14 @@
 # ==============================================================================
 import argparse
 import csv
+import functools
 import json
 import math
 import pathlib
 import sys
+import tomllib
 
-from nectile import emit
+from nectile import emit, spice
 
 VARIANTS  = ("rlvt_slvt", "rlvt_sstd", "rstd_slvt", "rstd_sstd")
 REFERENCE = "rlvt_slvt"
@@ -68,15 +70,15 @@ REQUIRED = {
     "leak_rblhigh1_na": LEAK_CONDITIONS,
 }
 
-# figure                        bound   limit  stretch
-LIMITS = (
-    ("read_access.t_read_ns",     "max",  2.5,   2.0),
-    ("write_time.t_write_ns",     "max",  1.5,   None),
-    ("rbl_margin.margin_mv",      "min",  300,   None),
-    ("hold_snm.snm_mv",           "min",  200,   None),
-    ("leakage_model.saving_pct",  "min",  50,    65),
+# Rows of the locked limits file that the predictions are judged against
+# figure                        row               stretch row
+LIMIT_ROWS = (
+    ("read_access.t_read_ns",     "read_access",    "read_access_stretch"),
+    ("write_time.t_write_ns",     "write_time",     None),
+    ("rbl_margin.margin_mv",      "rbl_margin",     None),
+    ("hold_snm.snm_mv",           "hold_snm",       None),
+    ("leakage_model.saving_pct",  "leakage_saving", "leakage_saving_stretch"),
 )
-READ_LIMIT_NS = LIMITS[0][2]
 
 # Test tile at the end of the critical column. Label 0 is the chosen variant
 # and sits at the far corner. Every ordered pair of labels occurs once along a
@@ -93,6 +95,56 @@ TILE = (
 
 class SelectionError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+def row_bound(rows, name, figure, path):
+    """(bound, limit) of a named row, which must judge the figure against one bound."""
+    if name not in rows:
+        raise SelectionError(f"{path}: missing row {name}")
+    row = rows[name]
+    if row.get("figure") != figure:
+        raise SelectionError(f"{path}: row {name} judges {row.get('figure')!r}, not {figure}")
+    bounds = [bound for bound in ("max", "min") if bound in row]
+    if len(bounds) != 1:
+        raise SelectionError(f"{path}: row {name} needs exactly one of max and min")
+    limit = row[bounds[0]]
+    if not isinstance(limit, (int, float)) or isinstance(limit, bool):
+        raise SelectionError(f"{path}: row {name} has a bound that is not a number: {limit!r}")
+    return bounds[0], limit
+
+
+@functools.cache
+def load_limits(path=spice.LIMITS):
+    """(figure, bound, limit, stretch limit) for each predicted figure, from the locked rows."""
+    path = pathlib.Path(path)
+    try:
+        with open(path, "rb") as handle:
+            spec = tomllib.load(handle).get("spec", [])
+    except FileNotFoundError as error:
+        raise SelectionError(f"missing limits file {path}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SelectionError(f"unreadable limits file {path}: {error}") from error
+    rows = {row.get("name"): row for row in spec}
+
+    limits = []
+    for figure, name, stretch_name in LIMIT_ROWS:
+        bound, limit = row_bound(rows, name, figure, path)
+        goal = None
+        if stretch_name:
+            stretch_bound, goal = row_bound(rows, stretch_name, figure, path)
+            if stretch_bound != bound:
+                raise SelectionError(f"{path}: rows {name} and {stretch_name} bound {figure} from "
+                                     f"opposite sides")
+        limits.append((figure, bound, limit, goal))
+    return tuple(limits)
+
+
+def read_limit_ns(limits):
+    return next(limit for figure, bound, limit, goal in limits if figure == "read_access.t_read_ns")
 
 
 # ------------------------------------------------------------------------------
@@ -145,7 +197,8 @@ def saving_pct(entry, reference, high=False):
         for pattern in cell)
 
 
-def predict(tables):
+def predict(tables, limits=None):
+    limits = limits or load_limits()
     rbl_scale = C_RBL_FF / tables["loads"]["rbl_ff"]
     reference = tables["variants"][REFERENCE]
     predictions = {}
@@ -187,15 +240,15 @@ def predict(tables):
             "leakage_model.saving_pct": saving,
             "leakage_model.saving_rblhigh_pct": saving_high,
             "standby_na": standby_na,
-            "read_slack_ns": READ_LIMIT_NS - max(t_read_ns.values()),
+            "read_slack_ns": read_limit_ns(limits) - max(t_read_ns.values()),
         }
     return predictions
 
 
-def misses(prediction, stretch=False):
+def misses(prediction, stretch=False, limits=None):
     """Rows that a prediction misses, as 'figure at condition' strings."""
     failed = []
-    for figure, bound, limit, goal in LIMITS:
+    for figure, bound, limit, goal in limits or load_limits():
         if stretch:
             limit = goal
         if limit is None:
@@ -210,16 +263,16 @@ def misses(prediction, stretch=False):
 # Choice
 # ------------------------------------------------------------------------------
 
-def choose(predictions, excluded=()):
+def choose(predictions, excluded=(), limits=None):
     """Least-leaky variant that meets every row, read slack breaking near ties."""
     unknown = sorted(set(excluded) - set(predictions))
     if unknown:
         raise SelectionError(f"cannot exclude unknown variant {', '.join(unknown)}")
     passing = [variant for variant in sorted(predictions)
-               if variant not in excluded and not misses(predictions[variant])]
+               if variant not in excluded and not misses(predictions[variant], limits=limits)]
     if not passing:
         reasons = "; ".join(
-            f"{variant}: " + ("excluded" if variant in excluded else ", ".join(misses(prediction)))
+            f"{variant}: " + ("excluded" if variant in excluded else ", ".join(misses(prediction, limits=limits)))
             for variant, prediction in sorted(predictions.items()))
         raise SelectionError(f"no variant meets every row ({reasons})")
 
@@ -248,7 +301,7 @@ def cellmap(chosen):
 # Report and outputs
 # ------------------------------------------------------------------------------
 
-def format_predictions(predictions, chosen=None, excluded=()):
+def format_predictions(predictions, chosen=None, excluded=(), limits=None):
     head = (f"{'variant':<10} {'read ss0':>8} {'read ss85':>9} {'write':>6} {'rbl mgn':>7} "
             f"{'snm min':>7} {'standby':>8} {'saving':>6} {'sv rbl hi':>9} {'slack':>6}  verdict")
     units = (f"{'':<10} {'ns':>8} {'ns':>9} {'ns':>6} {'mV':>7} "
@@ -256,13 +309,13 @@ def format_predictions(predictions, chosen=None, excluded=()):
     lines = [head, units, "-" * len(head)]
     for variant in sorted(predictions):
         entry = predictions[variant]
-        failed = misses(entry)
+        failed = misses(entry, limits=limits)
         if variant in excluded:
             verdict = "excluded"
         elif failed:
             verdict = "misses " + ", ".join(failed)
         else:
-            short = misses(entry, stretch=True)
+            short = misses(entry, stretch=True, limits=limits)
             verdict = "meets" + (", short of stretch " + ", ".join(short) if short else ", stretch too")
         if variant == chosen:
             verdict = "CHOSEN, " + verdict
@@ -279,7 +332,7 @@ def format_predictions(predictions, chosen=None, excluded=()):
     return "\n".join(lines)
 
 
-def write_outputs(out, chosen, excluded, predictions, cells):
+def write_outputs(out, chosen, excluded, predictions, cells, limits=None):
     out.mkdir(parents=True, exist_ok=True)
     with open(out / "cellmap.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -290,7 +343,7 @@ def write_outputs(out, chosen, excluded, predictions, cells):
         "excluded": sorted(excluded),
         "reference": REFERENCE,
         "limits": {figure: {"bound": bound, "limit": limit, "stretch": goal}
-                   for figure, bound, limit, goal in LIMITS},
+                   for figure, bound, limit, goal in limits or load_limits()},
         "predictions": predictions,
     }
     (out / "selection.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -305,20 +358,22 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/tables/tables.json")
     parser.add_argument("--out", default="build/macro")
     parser.add_argument("--exclude", nargs="*", default=[], metavar="VARIANT")
+    parser.add_argument("--limits", default=spice.LIMITS, help="locked limits file")
     args = parser.parse_args(argv)
     excluded = [name.removeprefix("cell8t_") for name in args.exclude]
 
     try:
-        predictions = predict(load_tables(args.tables))
-        print(format_predictions(predictions, excluded=excluded))
-        chosen = choose(predictions, excluded)
+        limits = load_limits(args.limits)
+        predictions = predict(load_tables(args.tables), limits)
+        print(format_predictions(predictions, excluded=excluded, limits=limits))
+        chosen = choose(predictions, excluded, limits)
     except SelectionError as error:
         print(f"selection: {error}", file=sys.stderr)
         return 1
 
     out = pathlib.Path(args.out)
     cells = cellmap(chosen)
-    write_outputs(out, chosen, excluded, predictions, cells)
+    write_outputs(out, chosen, excluded, predictions, cells, limits)
     print(f"\nchosen: {chosen} (standby {predictions[chosen]['standby_na']:.1f} nA, "
           f"saving {predictions[chosen]['leakage_model.saving_pct']['ff']:.1f}%)")
     print(f"wrote {out / 'cellmap.csv'} and {out / 'selection.json'}")

@@ -18,6 +18,42 @@ def pick(case, excluded=()):
 
 
 # ------------------------------------------------------------------------------
+# Limits
+# ------------------------------------------------------------------------------
+
+def test_limits_come_from_the_locked_rows():
+    limits = {figure: (bound, limit, goal) for figure, bound, limit, goal in selection.load_limits()}
+    assert limits["read_access.t_read_ns"] == ("max", 2.5, 2.0)
+    assert limits["write_time.t_write_ns"] == ("max", 1.5, None)
+    assert limits["rbl_margin.margin_mv"] == ("min", 300, None)
+    assert limits["hold_snm.snm_mv"] == ("min", 200, None)
+    assert limits["leakage_model.saving_pct"] == ("min", 50, 65)
+
+
+def test_missing_limit_row_is_named():
+    with pytest.raises(selection.SelectionError, match=r"missing row write_time"):
+        selection.load_limits(CASES / "limits_missing_row.toml")
+
+
+def test_limit_row_without_bound_fails():
+    with pytest.raises(selection.SelectionError, match=r"row rbl_margin needs exactly one of max and min"):
+        selection.load_limits(CASES / "limits_missing_bound.toml")
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(selection.SelectionError, match="missing limits file"):
+        selection.load_limits(tmp_path / "nectile.limits.toml")
+
+
+def test_selection_stops_on_missing_limit_row(tmp_path, capsys):
+    code = selection.main(["--tables", str(CASES / "base.json"), "--out", str(tmp_path),
+                           "--limits", str(CASES / "limits_missing_row.toml")])
+    assert code == 1
+    assert "missing row write_time" in capsys.readouterr().err
+    assert not (tmp_path / "cellmap.csv").exists()
+
+
+# ------------------------------------------------------------------------------
 # Table checks
 # ------------------------------------------------------------------------------
 

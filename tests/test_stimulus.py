@@ -65,8 +65,13 @@ def test_late_enable_rises_at_its_setup_time():
 def test_include_uses_the_pattern_and_every_real_cell():
     text = stimulus.bench_include("checkerboard")
     assert "{vdd*pattern}" in text
-    cells = re.findall(r"^\.ic v\(xcell_", text, re.M)
-    assert len(cells) == emit.ROWS + emit.COLUMNS - 1
+    outside = re.findall(r"^\.ic v\(xcell_", text, re.M)
+    inside = re.findall(r"^\.ic v\(xtile\.xcell_", text, re.M)
+    tile = len(emit.TILE_ROWS) * len(emit.TILE_COLUMNS)
+    critical_in_tile = len(emit.TILE_ROWS) + len(emit.TILE_COLUMNS) - 1
+    assert len(outside) == emit.ROWS + emit.COLUMNS - 1 - critical_in_tile
+    assert len(inside) == tile
+    assert ".ic v(xtile.xcell_r63_c31.q)=" in text
 
 
 def test_include_starts_every_sense_latch_with_dout_low():
@@ -74,3 +79,12 @@ def test_include_starts_every_sense_latch_with_dout_low():
     for column in (0, emit.CRITICAL_COLUMN):
         assert f".ic v(xsa{column}.latch_n)={{vdd}} v(dout{column})=0" in text
     assert len(re.findall(r"^\.ic v\(xsa", text, re.M)) == emit.COLUMNS
+
+
+def test_read_access_reads_a_one_after_a_one():
+    cycles, bits = stimulus.read_access_bench()
+    reads = stimulus.expected_reads(cycles, lambda row, column, pattern: bits(row, column), 0)
+    timed = [(index, (word >> emit.CRITICAL_COLUMN) & 1) for index, row, word in reads if row == emit.CRITICAL_ROW]
+    assert timed == [(4, 1), (5, 1), (10, 0)]
+    assert [cycle.op for cycle in cycles[2:4]] == ["idle", "idle"]
+    assert [cycle.op for cycle in cycles[8:10]] == ["idle", "idle"]

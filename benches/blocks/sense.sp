@@ -32,6 +32,7 @@ Vpre   vdd_pre   0  {vdd}
 Vcell  vdd_cell  0  {vdd}
 Vbuf   vdd_buf   0  {vdd}
 Vtrip  vdd_trip  0  {vdd}
+Vtime  vdd_time  0  {vdd}
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -69,11 +70,16 @@ Cpark  park  0  150f
 Cle    le    0  120f
 Crwl   rwl   0  40f
 
+* Shared delays, as placed once for the 32 columns
+Xtime  pre_n park 0 pre_dly park_dly wen_dly vdd_time 0 coltiming
+Cpre_dly  pre_dly  0  78f
+Cpark_dly park_dly 0  76f
+
 * ------------------------------------------------------------------------------
 * Column under test
 * ------------------------------------------------------------------------------
 Xsense rbl le dout vdd_sense 0 sense
-Xpre   pre_n park rbl vdd_pre 0 precharge
+Xpre   pre_n pre_dly park park_dly rbl vdd_pre 0 precharge
 Xload  dout 0 0 vdd_cell vdd_cell dout_n sky130_fd_sc_hd__inv_1
 Cdout  dout 0  10f
 

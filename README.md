@@ -41,7 +41,23 @@ in `xschem/`, apart from the controller, which is SystemVerilog in `rtl/`.
  |                        |-- pre_n, park -------> precharge x32 --> rbl[31:0]
  |                        |-- le ----------------> sense x32 --> dout[31:0]
  +------------------------+      cell array 64 x 32 on wwl, rwl, wbl, wblb, rbl
+
+ cell array, column 0 on the left, row 63 at the bottom
+ +--------------------------------------------+-----------+
+ | cell8t_rlvt_sstd                           | column 31 |
+ | rows 0 to 59 as loads on the lines, column | real cells|
+ | 31 as real cells                           |           |
+ +--------------------------------------------+-----------+
+ | row 63, columns 0 to 27, real cells        | nectile_  |
+ |                                            | tile 4x4  |
+ +--------------------------------------------+-----------+
 ```
+
+The 4 by 4 tile at rows 60 to 63, columns 28 to 31 is drawn in Magic
+(`layout/nectile_tile.tcl`) and mixes all four variants, with the chosen one at
+the far cell (row 63, column 31). Every macro bench simulates its extracted
+netlist in place of those 16 cells, and its extracted per-cell wire
+capacitances set the loads of every other row and column.
 
 The blocks are listed in the following table.
 
@@ -55,6 +71,7 @@ The blocks are listed in the following table.
 | wrdrv | Cross-coupled write driver with its own data latch. The latch holds the word until the delayed wen falls, after the wordline; the driver stops shortly after and pulls both lines high |
 | sense | Ratioed skewed inverter (trip near 72% of supply at ss), a latch transparent while le is high, and the output driver |
 | nectile_ctrl | Input latches and clock-gated enables: rwlen and le are clk·en·!we, wwlen and wen are clk·en·we |
+| nectile_tile | Drawn 4 by 4 tile of the four cell variants under ordinary logic rules, signed off in `signoff/tile.toml` |
 
 ## 2. Ports and timing
 
@@ -76,44 +93,75 @@ time of 4.7 ns are what has been simulated. en is raised 2.0 ns before the
 edge where a read follows an idle cycle. The read bitline has no keeper, so
 the macro is specified at 200 MHz only.
 
+The sense latch opens about 0.4 ns after the rising edge, before the read
+wordline has risen, and passes the precharged bitline as a 0 until the cell
+has pulled it below the trip point. A read of 1 where dout already holds 1
+therefore dips. At ss the dip reaches 1.29 V at 0 C and 1.06 V at 85 C,
+and dout is back above 90% of supply 1.84 ns after the edge
+(`runs/read_access_ss.txt`). At ff it falls through half supply, to 0.67 V
+for 110 ps (`runs/rbl_margin_ff.txt`). The output hold time is the earliest
+dout change after the edge, 0.652 ns at ff, and 0.5 ns is guaranteed.
+
 ## 3. Results
 
-The figures below come from the schematic with estimated wire loads. No
-layout has been drawn yet. Each figure names the file in `runs/` that holds
-the run that made it.
+Every transistor figure below comes from the schematic with the drawn tile
+extracted in place (rows 60 to 63, columns 28 to 31), and with the other rows
+and columns loaded by the tile's extracted wire capacitance and estimated
+gate and junction loads. The runs were made at commit __COMMIT__ with the
+changes of that commit not yet committed, and each figure names the file in
+`runs/` that holds it. The selection's saving is a prediction of the build
+from transistor tables, and no figure comes from the leakage model yet.
 
 The rows of the specification are listed in the following table.
 
-| Row | Condition | Limit | Figure | Run |
-|---|---|---|---|---|
-| function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits | `runs/checkerboard_tt.txt` |
-| function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner | `runs/checkerboard_ss.txt`, `_ff`, `_sf`, `_fs` |
-| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 1.851 ns at 0 C, 1.768 ns at 85 C | `runs/read_access_ss.txt` |
-| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.408 ns | `runs/write_time_ss.txt` |
-| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 469 mV (trip 1.545 V) | `runs/rbl_margin_ff.txt` |
-| hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | `runs/hold_snm_*.txt` |
-| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.47 mA | `runs/power_tt.txt` |
-| leakage_saving | ff, 1.98 V, 85 C (model) | at least 50% (stretch 65%) | model not built | none |
-| model_agreement | ff, 85 C | within 15% | model not built | none |
-| ctrl_* | controller bench, reset test and flow | | not built | none |
+| Row | Condition | Limit | Figure | Source | Run |
+|---|---|---|---|---|---|
+| function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits, before the tile | schematic, estimated loads | `runs/checkerboard_tt.txt` |
+| function | ss, both patterns | 0 errors, 95 bits | __CB_SS__ | extracted tile | `runs/checkerboard_ss.txt` |
+| function | ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner, before the tile | schematic, estimated loads | `runs/checkerboard_ff.txt`, `_sf`, `_fs` |
+| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 2.063 ns at 0 C, 1.995 ns at 85 C | extracted tile | `runs/read_access_ss.txt` |
+| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.537 ns | extracted tile | `runs/write_time_ss.txt` |
+| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/rbl_margin_ff.txt` |
+| hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | schematic cell | `runs/hold_snm_*.txt` |
+| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.599 mA | extracted tile | `runs/power_tt.txt` |
+| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | model not built | model | none |
+| model_agreement | ff, 85 C | within 15% | model not built | model | none |
+| ctrl_* | controller bench, reset test and flow | | not built | | none |
 
-The selection tool predicts a standby saving of 77.1% for the pick from its
-transistor tables with guard bands. That is a prediction of the build, not a
-figure of the leakage model, which judges the row.
+The stretch goal of 2.0 ns read access was met at both temperatures with
+estimated loads (1.851 ns at 0 C) and is met only at 85 C with the extracted
+tile, whose read bitline carries 0.725 fF of
+wire a cell against the 0.51 fF estimate.
 
-The checkerboard also measures the order of events after the falling clock
-edge. Each figure below is the smallest over the cycles of both pattern runs
-at that corner (`runs/checkerboard_*.txt`, commit 1922687), with wordlines
-taken at 10% of supply at their far end and the delayed column buses at half
-supply. The rules are those of the plan's timing table.
+The rows of the project's own are listed in the following table. The
+mismatch rows run 30 fixed-seed samples on a short bench of one cell or one
+block with the extracted line loads.
 
-| Interval (ps) | Rule at ff | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| le falling to precharge turn-on | after le | 546 | 810 | 419 | 750 | 656 |
-| rwl low to precharge turn-on | at least 100 | 195 | 291 | 138 | 279 | 253 |
-| le falling to park turn-on | after le | 293 | 466 | 218 | 452 | 313 |
-| wwl low to wen_dly falling (write-driver latch opens) | at least 200 | 410 | 568 | 308 | 584 | 481 |
-| wordline low to first predecoded line change | at least 200 | 434 | 598 | 361 | 516 | 629 |
+| Row | Condition | Limit | Figure | Source | Run |
+|---|---|---|---|---|---|
+| sense_trip_mismatch | ff, 1.98 V, 85 C | mean + 3 sigma at most 1714 mV | 1611.9 mV (mean 1539.6, sigma 24.1) | schematic sense | `runs/mismatch_sense_trip.txt` |
+| far_read_mismatch | ss, 1.62 V, 85 C | mean + 3 sigma at most 0.55 ns | 0.606 ns (mean 0.561, sigma 0.015), not met (three attempts, `runs/far_read_attempts.txt`) | chosen cell, extracted loads | `runs/mismatch_far_read.txt` |
+| write_mismatch | ss, 1.62 V, 0 C | mean + 3 sigma at most 1.5 ns | 0.539 ns (mean 0.457, sigma 0.027) | chosen cell, extracted loads | `runs/mismatch_cell_write.txt` |
+| output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.652 ns | extracted tile | `runs/rbl_margin_ff.txt` |
+| tile_bitline | ss, 1.62 V, 0 C and 85 C | at most 0.55 ns | 0.353 ns at 0 C, 0.405 ns at 85 C | extracted tile alone | `signoff run signoff/tile.toml` |
+
+The read access bench also splits the access into its stages. At ss, 85 C
+the bitline stage takes 0.574 ns against its 0.55 ns budget, and the sense
+stage 0.532 ns. At 0 C the bitline stage takes 0.514 ns and the sense stage
+0.624 ns, and the access meets its limit with 0.44 ns to spare.
+
+The drawn tile is listed in the following table (`signoff run
+signoff/tile.toml`, layout log `build/layout/nectile_tile.log`).
+
+| Figure | Value |
+|---|---|
+| Cell footprint | 3.890 um by 3.645 um (14.18 um2) |
+| Tile area | 253.39 um2, 15.84 um2 a bit |
+| DRC | 0 errors (the kit's KLayout deck and Magic's full rules) |
+| LVS | match |
+| Extracted wire a cell (fF) | rbl 0.725, wbl 0.729, wblb 0.698, rwl 1.319, wwl 1.237; rbl to rbl 0 |
+
+![The 4 by 4 tile](doc/tile_layout.png)
 
 Rows not met and parts not built yet are listed in `signoff/pending`, with
 their reasons and best figures.
@@ -121,20 +169,21 @@ their reasons and best figures.
 ## 4. Build and test
 
 The build needs the tools of the machine image: ngspice 45, xschem, Icarus
-Verilog, Python 3.11 with venv, GNU make and the SKY130 PDK at `$PDK_ROOT`.
+Verilog, Magic, Python 3.11 with venv, GNU make and the SKY130 PDK at
+`$PDK_ROOT`. signoff runs netgen and KLayout for the tile's checks.
 Two commands set everything up on a fresh machine:
 
 ```
-make        # Python environment, netlists, controller, tables, selection and macro netlist
+make        # Python environment, netlists, controller, tables, selection, tile layout and extraction, macro netlist
 make test   # the tests of the project's own measurement, selection and stimulus code
 ```
 
 `make` prints the selection table, which is kept in `build/selection.log`.
 
 The macro is signed off by `signoff`, a command of the machine image that the
-project needs and does not contain. `make check` runs the build, the tests and
-`signoff run signoff/nectile.toml`. Only SIGNOFF PASS on the last line of that
-run is signed off. SIGNOFF OPEN means that every item that failed is listed in
+project needs and does not contain. `make check` runs the build, the tests,
+`signoff run signoff/tile.toml` and `signoff run signoff/nectile.toml`. Only
+SIGNOFF PASS on the last line of a run is signed off. SIGNOFF OPEN means that every item that failed is listed in
 `signoff/pending`. `.ci/run` runs the same steps in CI.
 
 Runs too long for CI are make targets whose output is kept in `runs/`:
@@ -144,6 +193,9 @@ Runs too long for CI are make targets whose output is kept in `runs/`:
 | `make record BENCH=name CORNER=corner RUNS=n` | One bench at one corner, with its command, commit and wall time |
 | `make record-checkerboard` | Both checkerboard patterns at tt, timed against the 45-minute limit |
 | `make fault-predecoder` | The checkerboard at tt on a copy with two predecoder outputs swapped |
+| `make record-ci` | `.ci/run` on a fresh clone of the committed HEAD with an empty HOME, timed by phase, into `runs/ci_time.txt` |
+| `make crossings` | Every block bench and the cell read, write and hold benches at the crossed corners of `benches/crossings.toml`, one file a corner |
+| `make mismatch` | The three mismatch benches over 30 samples at their rows' conditions, one file a bench |
 
 ## 5. Files
 
@@ -153,6 +205,7 @@ The project is laid out as follows.
 |---|---|
 | `xschem/` | Leaf schematics and symbols |
 | `rtl/` | Controller and its co-simulation wrapper |
+| `layout/` | Magic script of the cell footprint and the 4 by 4 tile, and the plot of the tile |
 | `nectile/` | Tables, selection, macro emission, stimuli and measurement code |
 | `benches/` | ngspice decks of the macro benches, block benches and tables |
 | `signoff/` | Sign-off configuration, locked limits and pending items |
