@@ -107,9 +107,9 @@ dout change after the edge, 0.652 ns at ff, and 0.5 ns is guaranteed.
 Every transistor figure below comes from the schematic with the drawn tile
 extracted in place (rows 60 to 63, columns 28 to 31), and with the other rows
 and columns loaded by the tile's extracted wire capacitance and estimated
-gate and junction loads. The runs were made at commit __COMMIT__ with the
-changes of that commit not yet committed, and each figure names the file in
-`runs/` that holds it. The selection's saving is a prediction of the build
+gate and junction loads. Each figure names the file in `runs/` that holds
+its run. The runs were made on changes over commit 450ae0e (their headers say
+so), which were committed together with the records. The selection's saving is a prediction of the build
 from transistor tables, and no figure comes from the leakage model yet.
 
 The rows of the specification are listed in the following table.
