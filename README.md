@@ -117,8 +117,7 @@ The rows of the specification are listed in the following table.
 | Row | Condition | Limit | Figure | Source | Run |
 |---|---|---|---|---|---|
 | function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits, before the tile | schematic, estimated loads | `runs/checkerboard_tt.txt` |
-| function | ss, both patterns | 0 errors, 95 bits | __CB_SS__ | extracted tile | `runs/checkerboard_ss.txt` |
-| function | ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner, before the tile | schematic, estimated loads | `runs/checkerboard_ff.txt`, `_sf`, `_fs` |
+| function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner, before the tile | schematic, estimated loads | `runs/checkerboard_ss.txt`, `_ff`, `_sf`, `_fs` |
 | read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 2.063 ns at 0 C, 1.995 ns at 85 C | extracted tile | `runs/read_access_ss.txt` |
 | write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.537 ns | extracted tile | `runs/write_time_ss.txt` |
 | rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/rbl_margin_ff.txt` |
