@@ -244,7 +244,9 @@ the following table. R5 and R6 are fixed with the leakage model and stay in
        peak plus 10%. The checkerboard saves only the vectors that its judge
        reads. Every cycle of its sequence carries a check, so none was cut.
      - ``runs/ci_memory.txt``, and ``make record-ci``, which times one whole
-       CI run on a fresh clone into ``runs/ci_time.txt``.
+       CI run on a fresh clone into ``runs/ci_time.txt``. With the extracted
+       tile and the mismatch rows that run took 3760 s on 8 cores, 3646 s
+       of it in the benches, against the 120-minute limit.
    * - R8
      - ``nectile/selection.py`` typed the specification's limits again.
      - low

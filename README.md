@@ -109,19 +109,23 @@ extracted in place (rows 60 to 63, columns 28 to 31), and with the other rows
 and columns loaded by the tile's extracted wire capacitance and estimated
 gate and junction loads. Each figure names the file in `runs/` that holds
 its run. The runs were made on changes over commit 450ae0e (their headers say
-so), which were committed together with the records. The selection's saving is a prediction of the build
+so), which were committed together with the records. The checkerboard
+figures come from one whole CI run on a fresh clone (`runs/ci_figures.md`),
+which took 3760 s on 8 cores, 3646 s of it in the benches
+(`runs/ci_time.txt`). Each checkerboard run took 1354 to 1602 s there, five
+side by side. The selection's saving is a prediction of the build
 from transistor tables, and no figure comes from the leakage model yet.
 
 The rows of the specification are listed in the following table.
 
 | Row | Condition | Limit | Figure | Source | Run |
 |---|---|---|---|---|---|
-| function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits, before the tile | schematic, estimated loads | `runs/checkerboard_tt.txt` |
-| function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner, before the tile | schematic, estimated loads | `runs/checkerboard_ss.txt`, `_ff`, `_sf`, `_fs` |
+| function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits | extracted tile | `runs/ci_figures.md` |
+| function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner | extracted tile | `runs/ci_figures.md` |
 | read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 2.063 ns at 0 C, 1.995 ns at 85 C | extracted tile | `runs/read_access_ss.txt` |
 | write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.537 ns | extracted tile | `runs/write_time_ss.txt` |
 | rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/rbl_margin_ff.txt` |
-| hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | schematic cell | `runs/hold_snm_*.txt` |
+| hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md`, `runs/hold_snm_*.txt` |
 | supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.599 mA | extracted tile | `runs/power_tt.txt` |
 | leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | model not built | model | none |
 | model_agreement | ff, 85 C | within 15% | model not built | model | none |
