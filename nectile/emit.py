@@ -420,7 +420,11 @@ def write_macro(cells, out_dir, extracted=None):
             (out_dir / name).unlink(missing_ok=True)
         return None
 
-    wire = parasitics.tile_loads(extracted)
+    return write_loaded(cells, out_dir, parasitics.tile_loads(extracted), extracted)
+
+
+def write_loaded(cells, out_dir, wire, extracted):
+    """Write the netlists that carry the extracted tile's per-cell loads."""
     source = f"extracted tile {extracted}"
     (out_dir / "nectile_macro.spice").write_text(macro_netlist(cells, wire, source))
     (out_dir / "nectile_aggressor.spice").write_text(aggressor_netlist(cells, wire))
@@ -436,7 +440,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         wire = parasitics.tile_loads(args.extracted)
-        path = write_macro(read_cellmap(args.cellmap), args.out, args.extracted)
+        cells = read_cellmap(args.cellmap)
+        out_dir = pathlib.Path(args.out)
+        out_dir.mkdir(parents=True, exist_ok=True)
+        path = write_loaded(cells, out_dir, wire, args.extracted)
     except (EmitError, parasitics.ParasiticsError, OSError) as error:
         print(f"emit: {error}", file=sys.stderr)
         return 1
