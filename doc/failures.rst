@@ -217,3 +217,12 @@ its fix.
      - metal3 has no static line beside rbl, so the extraction gave 0.071 fF
        a cell of rbl to rbl coupling.
      - Not taken. rbl stays on metal2 between static lines.
+   * - predec3to8
+     - At ff, 1.98 V, 0 C (a crossed corner, outside CI) the block bench
+       shows the first predecoded line moving 137 ps after the wordline is
+       low, against the rule of at least 200 ps (229 ps at ff, 85 C).
+     - The long-channel input delay stage speeds up more at cold, high
+       supply than the wordline's falling path does.
+     - Open. A longer stage would break the bench's own 1.5 ns delay check
+       at ss (1.490 ns). Listed in ``signoff/pending``
+       (``runs/crossings_ff_cold_highv.txt``).
