@@ -240,3 +240,45 @@ mismatch: netlist build/macro/nectile_loads.spice
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Leakage model
+# ------------------------------------------------------------------------------
+# The selection takes its periphery figure from the model's block runs at ff.
+# Kit cells come from their extracted layouts, as in the sign-off benches.
+
+.PHONY: model record-model record-liberty
+
+KIT_CELLS     := buf_2 buf_4 buf_8 inv_1 dlxtn_1 clkinv_1 and3_1 o21ai_0 nor3_1
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+
+model: build/model/periphery.json
+
+$(KIT_EXTRACTED) &: signoff/nectile.toml
+	signoff extract signoff/nectile.toml $(KIT_CELLS:%=sky130_fd_sc_hd__%)
+
+build/model/periphery.json: $(NETLISTS) $(KIT_EXTRACTED) $(PACKAGE) benches/leakage/periphery.sp \
+                            rtl/nectile_ctrl.sv | setup
+	$(PYTHON) -m nectile.model periphery --corner ff --out build/model 2>&1 | tee build/model.log
+	@test -s $@
+
+build/macro/cellmap.csv: build/model/periphery.json
+
+# The model bench at ff, once, with its figures
+record-model: all
+	$(MAKE) --no-print-directory record BENCH=leakage_model CORNER=ff RUNS=1
+	mv runs/leakage_model_ff.txt runs/leakage_model_ff.tmp
+	{ sed -n '1,4p' runs/leakage_model_ff.tmp; \
+	  echo "# figures"; cat $(RECORD)/leakage_model_ff/spec/leakage_model/ff/command.log; \
+	  sed -n '5,$$p' runs/leakage_model_ff.tmp; } >runs/leakage_model_ff.txt
+	rm runs/leakage_model_ff.tmp
+
+# One kit cell's leakage against the kit's Liberty at its own condition
+record-liberty: $(KIT_EXTRACTED) | setup
+	@mkdir -p runs
+	@{ echo "# sky130_fd_sc_hd__buf_2 leakage, ngspice against the kit's Liberty (ff_100C_1v95)"; \
+	   echo "# command: $(PYTHON) -m nectile.model liberty --cell buf_2"; \
+	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
+	   echo "# started: $$(date -u '+%F %T UTC')"; \
+	   $(PYTHON) -m nectile.model liberty --cell buf_2 --out build/model/liberty 2>&1; \
+	   echo "# exit status: $$?"; } | tee runs/kit_leakage_liberty.txt

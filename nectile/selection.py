@@ -53,8 +53,9 @@ SNM_SIGMA_MV        = 40.0
 SNM_SIGMAS          = 3
 SNM_CONDITIONS      = ("tt_lowv", "ss", "ff_lowv", "sf", "fs")
 
-# standby leakage at ff, against the all-lvt macro
-PERIPHERY_NA        = 90.0
+# standby leakage at ff, against the all-lvt macro, with the periphery from
+# the leakage model's block runs at the same condition
+PERIPHERY_TABLE     = "build/model/periphery.json"
 LEAK_CONDITIONS     = ("ff",)
 TIE_FRACTION        = 0.02
 
@@ -189,15 +190,40 @@ def cell_leak_na(entry, high=False):
     return {"all0": zero, "all1": one, "checkerboard": (zero + one) / 2}
 
 
-def saving_pct(entry, reference, high=False):
+def saving_pct(entry, reference, periphery_na, high=False):
     cell = cell_leak_na(entry, high)
     base = cell_leak_na(reference, high)
     return min(
-        100 * (1 - (CELLS * cell[pattern] + PERIPHERY_NA) / (CELLS * base[pattern] + PERIPHERY_NA))
+        100 * (1 - (CELLS * cell[pattern] + periphery_na) / (CELLS * base[pattern] + periphery_na))
         for pattern in cell)
 
 
-def predict(tables, limits=None):
+def load_periphery(path=PERIPHERY_TABLE):
+    """(standby, idle) periphery leakage in nA from the leakage model's table at ff."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SelectionError(f"missing periphery table {path}; run make {PERIPHERY_TABLE}")
+    try:
+        table = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SelectionError(f"unreadable periphery table {path}: {error}") from error
+    if table.get("condition") not in LEAK_CONDITIONS:
+        raise SelectionError(f"{path}: periphery taken at {table.get('condition')!r}, not at "
+                             f"{', '.join(LEAK_CONDITIONS)}")
+    values = []
+    for name in ("periphery_na", "periphery_idle_na"):
+        value = table.get(name)
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SelectionError(f"{path}: {name} = {value!r} is not a leakage")
+        values.append(value)
+    return tuple(values)
+
+
+def predict(tables, limits=None, periphery=None):
+    """Predicted rows of every variant; periphery is (standby, idle) in nA."""
+    if periphery is None:
+        periphery = load_periphery()
+    periphery_na, periphery_idle_na = periphery
     limits = limits or load_limits()
     rbl_scale = C_RBL_FF / tables["loads"]["rbl_ff"]
     reference = tables["variants"][REFERENCE]
@@ -223,12 +249,13 @@ def predict(tables, limits=None):
             condition: rows[condition]["snm_hold_mv"] - SNM_SIGMAS * SNM_SIGMA_MV
             for condition in SNM_CONDITIONS}
 
-        saving = {condition: saving_pct(rows[condition], reference[condition])
+        saving = {condition: saving_pct(rows[condition], reference[condition], periphery_na)
                   for condition in LEAK_CONDITIONS}
-        saving_high = {condition: saving_pct(rows[condition], reference[condition], high=True)
+        saving_high = {condition: saving_pct(rows[condition], reference[condition],
+                                             periphery_idle_na, high=True)
                        for condition in LEAK_CONDITIONS}
         standby_na = max(
-            CELLS * leak + PERIPHERY_NA
+            CELLS * leak + periphery_na
             for condition in LEAK_CONDITIONS
             for leak in cell_leak_na(rows[condition]).values())
 
@@ -359,12 +386,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/macro")
     parser.add_argument("--exclude", nargs="*", default=[], metavar="VARIANT")
     parser.add_argument("--limits", default=spice.LIMITS, help="locked limits file")
+    parser.add_argument("--periphery", default=PERIPHERY_TABLE, help="periphery leakage table at ff")
     args = parser.parse_args(argv)
     excluded = [name.removeprefix("cell8t_") for name in args.exclude]
 
     try:
         limits = load_limits(args.limits)
-        predictions = predict(load_tables(args.tables), limits)
+        periphery = load_periphery(args.periphery)
+        print(f"periphery at ff: {periphery[0]:.1f} nA parked, {periphery[1]:.1f} nA with rbl high "
+              f"({args.periphery})")
+        predictions = predict(load_tables(args.tables), limits, periphery)
         print(format_predictions(predictions, excluded=excluded, limits=limits))
         chosen = choose(predictions, excluded, limits)
     except SelectionError as error:

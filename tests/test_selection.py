@@ -10,10 +10,11 @@ import pytest
 from nectile import selection
 
 CASES = pathlib.Path(__file__).parent / "cases" / "selection"
+PERIPHERY = (90.0, 90.0)   # standby and idle periphery of the cases, nA
 
 
 def pick(case, excluded=()):
-    predictions = selection.predict(selection.load_tables(CASES / case))
+    predictions = selection.predict(selection.load_tables(CASES / case), periphery=PERIPHERY)
     return selection.choose(predictions, excluded), predictions
 
 
@@ -113,7 +114,7 @@ def test_discharge_time_scales_with_table_load(tmp_path):
     table["loads"]["rbl_ff"] = 110.0
     path = tmp_path / "tables.json"
     path.write_text(json.dumps(table))
-    predictions = selection.predict(selection.load_tables(path))
+    predictions = selection.predict(selection.load_tables(path), periphery=PERIPHERY)
     assert predictions["rstd_sstd"]["read_access.t_read_ns"]["ss"] == pytest.approx((1.50 + 0.20) * 1.2)
 
 
@@ -193,6 +194,7 @@ def test_cellmap(chosen):
 def test_main_writes_outputs(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(selection, "emit_macro", lambda cells, out: None)
     code = selection.main(["--tables", str(CASES / "base.json"), "--out", str(tmp_path),
+                           "--periphery", str(CASES / "periphery.json"),
                            "--exclude", "cell8t_rlvt_slvt"])
     assert code == 0
     printed = capsys.readouterr().out
@@ -210,7 +212,40 @@ def test_main_writes_outputs(tmp_path, monkeypatch, capsys):
 
 
 def test_main_stops_on_missing_entry(tmp_path, capsys):
-    code = selection.main(["--tables", str(CASES / "missing_entry.json"), "--out", str(tmp_path)])
+    code = selection.main(["--tables", str(CASES / "missing_entry.json"), "--out", str(tmp_path),
+                           "--periphery", str(CASES / "periphery.json")])
     assert code == 1
     assert "rstd_slvt at ss_hot, t_rbl_ns" in capsys.readouterr().err
     assert not (tmp_path / "cellmap.csv").exists()
+
+
+# ------------------------------------------------------------------------------
+# Periphery table
+# ------------------------------------------------------------------------------
+
+def test_periphery_table_read():
+    assert selection.load_periphery(CASES / "periphery.json") == (90.0, 90.0)
+
+
+def test_periphery_moves_saving():
+    tables = selection.load_tables(CASES / "base.json")
+    light = selection.predict(tables, periphery=(10.0, 10.0))
+    heavy = selection.predict(tables, periphery=(500.0, 500.0))
+    expected = 100 * (1 - (2048 * 0.0702 + 500) / (2048 * 0.455 + 500))
+    assert heavy["rstd_sstd"]["leakage_model.saving_pct"]["ff"] == pytest.approx(expected)
+    assert light["rstd_sstd"]["leakage_model.saving_pct"]["ff"] > expected
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "{not json",
+    '{"condition": "ff", "periphery_na": 90.0}',
+    '{"condition": "tt", "periphery_na": 90.0, "periphery_idle_na": 90.0}',
+    '{"condition": "ff", "periphery_na": -1.0, "periphery_idle_na": 90.0}',
+])
+def test_periphery_table_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "periphery.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(selection.SelectionError):
+        selection.load_periphery(path)
