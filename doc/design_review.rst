@@ -222,15 +222,25 @@ the following table. R5 and R6 are fixed with the leakage model and stay in
      - The leakage model simulates every periphery block in its standby
        state, the kit cells from their extracted layouts, and the selection
        takes its periphery figure from the same simulations.
-     - Not built yet: ``leakage_model`` and the rows ``leakage_saving`` and
-       ``model_agreement`` in ``signoff/pending``.
+     - Fixed. The ``leakage_model`` bench simulates every block and kit cell
+       in its standby state by operating point, with the kit cells and the
+       synthesised controller from their extracted layouts, and
+       ``make model`` gives the selection the same periphery figure. At ff,
+       1.98 V, 85 C this gives 46.0 nA (controller cells 8.7 nA, kit buffers
+       13.7 nA), not 180 nA, with the kit's combined device models. Junction
+       areas move the leakage of buf_2 by less than 1%, and both its netlists
+       read 5% of the kit's Liberty at ff, 100 C, 1.95 V
+       (``runs/kit_leakage_liberty.txt``), so the Liberty gap lies in the
+       device models and not in the junctions.
    * - R6
      - At the default gmin every cell of a leakage deck carries about 10 pA
        of gmin current, 13 to 16% of a cell with standard storage devices.
      - medium
      - Leakage decks set gmin to 1e-15, or show that the figure no longer
        moves with gmin.
-     - Not built yet: ``leakage_model`` in ``signoff/pending``.
+     - Fixed. Every leakage deck of the model sets gmin to 1e-15, and the
+       bench runs the chosen cell again at 1e-17 and fails if its leakage
+       moves by more than 1% (0.016% at ff, figure gmin_shift_pct).
    * - R7
      - CI spent 47 minutes in the benches before the tile and the mismatch
        rows were added, against a hard limit of 120 minutes. A macro run

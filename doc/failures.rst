@@ -226,3 +226,11 @@ its fix.
      - Open. A longer stage would break the bench's own 1.5 ns delay check
        at ss (1.490 ns). Listed in ``signoff/pending``
        (``runs/crossings_ff_cold_highv.txt``).
+   * - leakage model
+     - The agreement transient stopped before its first step with an
+       ``.ic`` syntax error on the test tile's storage nodes.
+     - The preload names tile cells as ``xtile.xcell_rR_cC.q``, but the
+       tile's extracted netlist is flat, so its nodes are
+       ``xcell_rR_cC_q`` inside ``xtile``.
+     - The model renames the tile's preload nodes to the flattened names
+       before the run.
