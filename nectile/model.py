@@ -109,7 +109,7 @@ def gaussian_tail(mean, sigma):
 
 def either_fails(*probabilities):
     """Probability that at least one of independent failures occurs."""
-    return 1 - math.prod(1 - p for p in probabilities)
+    return -math.expm1(sum(math.log1p(-p) for p in probabilities))
 
 
 def macro_failure(bit_probability, bits=BITS):
