@@ -620,7 +620,6 @@ def bench(folder, header, netlist, vdd):
     folder = pathlib.Path(folder)
     cellmap = read_cellmap()
     chosen = chosen_variant(cellmap)
-    start = time.process_time()
 
     cells = cell_leakage(folder / "cells", header, netlist, vdd)
     moved = cell_leakage(folder / "cells", header, netlist, vdd, (chosen,), GMIN_CHECK)[chosen]
@@ -655,7 +654,6 @@ def bench(folder, header, netlist, vdd):
     print(f"# smallest saving over the patterns: {pattern}; rbl held high: {idle_pattern}")
     print(f"saving_idle_pct = {idle_saving:.2f}")
     print(f"saving_pct = {saving:.2f}")
-    model_cpu = time.process_time() - start
 
     parts, census = netlist_model_na(cellmap, cells, blocks)
     model_na = sum(parts.values())
@@ -695,7 +693,6 @@ def bench(folder, header, netlist, vdd):
     stats_cpu = (stats_end.children_user - stats_start.children_user
                  + stats_end.children_system - stats_start.children_system)
     print(f"statistics_cpu_s = {stats_cpu:.1f}")
-    print(f"model_cpu_s = {model_cpu:.1f}")
 
 
 # ------------------------------------------------------------------------------
