@@ -18,9 +18,13 @@ devices and pull-ups leak.
 
 The current pick is **cell8t_rlvt_sstd**: lvt read stack, standard storage
 NMOS, with a predicted standby saving of 77.1% against the all-lvt macro at
-ff, 1.98 V, 85 C (selection table in the build log, `build/selection.log`).
-cell8t_rstd_sstd leaks the same in standby, and the tie goes to the faster
-read stack.
+ff, 1.98 V, 85 C (selection table of the build, recorded in
+`runs/selection.txt`). cell8t_rstd_sstd leaks the same in standby, and the tie
+goes to the faster read stack.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports,
+timing, operating conditions, limits of use and every figure with the run
+that made it. The tables below hold the same figures.
 
 ## 1. Block diagram
 
@@ -127,9 +131,9 @@ The rows of the specification are listed in the following table.
 | rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/rbl_margin_ff.txt` |
 | hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md`, `runs/hold_snm_*.txt` |
 | supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.599 mA | extracted tile | `runs/power_tt.txt` |
-| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | model not built | model | none |
-| model_agreement | ff, 85 C | within 15% | model not built | model | none |
-| ctrl_* | controller bench, reset test and flow | | not built | | none |
+| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | pending | model | none yet |
+| model_agreement | ff, 85 C | within 15% | pending | model against extracted tile | none yet |
+| ctrl_* | controller bench, reset test and flow | 0 failures, at least 100 checks, 0 unknown outputs, slack at least 0 ns, 0 violations | pending | RTL, routed logic | none yet |
 
 The stretch goal of 2.0 ns read access was met at both temperatures with
 estimated loads (1.851 ns at 0 C) and is met only at 85 C with the extracted
@@ -146,20 +150,21 @@ block with the extracted line loads.
 | far_read_mismatch | ss, 1.62 V, 85 C | mean + 3 sigma at most 0.55 ns | 0.606 ns (mean 0.561, sigma 0.015), not met (three attempts, `runs/far_read_attempts.txt`) | chosen cell, extracted loads | `runs/mismatch_far_read.txt` |
 | write_mismatch | ss, 1.62 V, 0 C | mean + 3 sigma at most 1.5 ns | 0.539 ns (mean 0.457, sigma 0.027) | chosen cell, extracted loads | `runs/mismatch_cell_write.txt` |
 | output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.652 ns | extracted tile | `runs/rbl_margin_ff.txt` |
-| tile_bitline | ss, 1.62 V, 0 C and 85 C | at most 0.55 ns | 0.353 ns at 0 C, 0.405 ns at 85 C | extracted tile alone | `signoff run signoff/tile.toml` |
+| tile_bitline | ss, 1.62 V, 0 C and 85 C | at most 0.55 ns | 0.353 ns at 0 C, 0.405 ns at 85 C | extracted tile alone | `runs/tile_checks.txt` |
 
 The read access bench also splits the access into its stages. At ss, 85 C
 the bitline stage takes 0.574 ns against its 0.55 ns budget, and the sense
 stage 0.532 ns. At 0 C the bitline stage takes 0.514 ns and the sense stage
 0.624 ns, and the access meets its limit with 0.44 ns to spare.
 
-The drawn tile is listed in the following table (`signoff run
-signoff/tile.toml`, layout log `build/layout/nectile_tile.log`).
+The drawn tile is listed in the following table (`runs/tile_checks.txt`,
+which holds the layout log's areas, the extracted loads, DRC and LVS by
+`signoff run signoff/tile.toml --only drawn`, and the tile_bitline run).
 
 | Figure | Value |
 |---|---|
 | Cell footprint | 3.890 um by 3.645 um (14.18 um2) |
-| Tile area | 253.39 um2, 15.84 um2 a bit |
+| Tile area | 253.39 um2, 15.84 um2 a bit (bounding box of the GDS, 16.870 um by 15.020 um); the layout script's outline is 250.23 um2, 15.64 um2 a bit |
 | DRC | 0 errors (the kit's KLayout deck and Magic's full rules) |
 | LVS | match |
 | Extracted wire a cell (fF) | rbl 0.725, wbl 0.729, wblb 0.698, rwl 1.319, wwl 1.237; rbl to rbl 0 |
@@ -186,8 +191,9 @@ make test   # the tests of the project's own measurement, selection and stimulus
 The macro is signed off by `signoff`, a command of the machine image that the
 project needs and does not contain. `make check` runs the build, the tests,
 `signoff run signoff/tile.toml` and `signoff run signoff/nectile.toml`. Only
-SIGNOFF PASS on the last line of a run is signed off. SIGNOFF OPEN means that every item that failed is listed in
-`signoff/pending`. `.ci/run` runs the same steps in CI.
+SIGNOFF PASS on the last line of a run is signed off. SIGNOFF OPEN means that
+every item that failed is listed in `signoff/pending`. `.ci/run` runs the same
+steps in CI.
 
 Runs too long for CI are make targets whose output is kept in `runs/`:
 
@@ -199,6 +205,7 @@ Runs too long for CI are make targets whose output is kept in `runs/`:
 | `make record-ci` | `.ci/run` on a fresh clone of the committed HEAD with an empty HOME, timed by phase, into `runs/ci_time.txt` |
 | `make crossings` | Every block bench and the cell read, write and hold benches at the crossed corners of `benches/crossings.toml`, one file a corner |
 | `make mismatch` | The three mismatch benches over 30 samples at their rows' conditions, one file a bench |
+| `make plots` | The datasheet's plots in `doc/plots/` and `doc/tile_layout.png`, with records `runs/plots_*.txt`; the leakage plot fails until `runs/leakage_model_ff.txt` exists |
 
 ## 5. Files
 
@@ -214,4 +221,4 @@ The project is laid out as follows.
 | `signoff/` | Sign-off configuration, locked limits and pending items |
 | `tests/` | pytest tests, test cases and planted faults |
 | `runs/` | Recorded runs |
-| `doc/` | Design review results and design failures |
+| `doc/` | Datasheet, its plots and their script (`doc/plots/`), design review results and design failures |
