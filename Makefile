@@ -247,7 +247,8 @@ clean:
 # Outside CI. Each simulation keeps its record in runs/. The read_access deck
 # writes no waveforms, so its run folder is copied and run again with a write
 # of the plotted nodes, and the copy must print the same access time. The
-# leakage plot fails until the model's record runs/leakage_model_ff.txt exists.
+# simulations come first, so their records name a clean commit. The leakage
+# plot fails until the model's record runs/leakage_model_ff.txt exists.
 
 .PHONY: plots
 
@@ -262,11 +263,7 @@ plots: all
 	@mkdir -p runs $(PLOTS)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE, the Python with the klayout module, is not set"; exit 1; }
 
-# tile layout
-	$(PYTHON_EXE) layout/plot_tile.py build/layout/nectile_tile.gds $(PLOTS)/tile_layout.png
-	$(PLOT) tile $(PLOTS)/tile_layout.png doc/tile_layout.png
-
-# read at ss
+# read at ss and hold butterflies
 	@$(call record_sim,read_access at ss and 0 C for the datasheet plot,signoff sim signoff/nectile.toml read_access --corner ss --at temp=0 -j $(RECORD_JOBS),$(PLOTS)/read_access,runs/plots_read_access_ss.txt)
 	rm -rf $(PLOTS)/wave && cp -a $(PLOT_READ) $(PLOTS)/wave
 	sed -i '/^tran /a set filetype=binary\nwrite read_access.raw $(PLOT_NODES)' $(PLOTS)/wave/run.sp
@@ -274,14 +271,14 @@ plots: all
 	@first=$$(grep -E '^t_read_ns = ' $(PLOT_READ)/run.log); again=$$(grep -E '^t_read_ns = ' $(PLOTS)/wave/run.log); \
 	 echo "# copy run with $(PLOT_NODES) written: $$again" | tee -a runs/plots_read_access_ss.txt; \
 	 test -n "$$first" && test "$$first" = "$$again"
+	@$(call record_sim,hold_snm at sf with nominal devices for the datasheet plot,signoff sim signoff/nectile.toml hold_snm --corner sf --samples 0 -j $(RECORD_JOBS),$(PLOTS)/hold_snm,runs/plots_hold_snm_sf.txt)
+
+# plots
 	$(PLOT) read $(PLOTS)/wave/read_access.raw doc/plots/read_ss.png \
 	  --title "Read of a 1 from row 63, column 31 after idle cycles, ss, 1.62 V, 0 C"
-
-# hold butterflies
-	@$(call record_sim,hold_snm at sf with nominal devices for the datasheet plot,signoff sim signoff/nectile.toml hold_snm --corner sf --samples 0 -j $(RECORD_JOBS),$(PLOTS)/hold_snm,runs/plots_hold_snm_sf.txt)
 	$(PLOT) butterfly $(PLOT_HOLD) doc/plots/hold_butterfly.png \
 	  --title "Hold butterflies, sf, 1.62 V, 0 C, nominal devices (dashed: qb swept)"
-
-# standby leakage
+	$(PYTHON_EXE) layout/plot_tile.py build/layout/nectile_tile.gds $(PLOTS)/tile_layout.png
+	$(PLOT) tile $(PLOTS)/tile_layout.png doc/tile_layout.png
 	$(PLOT) leakage runs/leakage_model_ff.txt doc/plots/leakage_ff.png \
 	  --title "Standby leakage of the macro by variant and pattern, ff, 1.98 V, 85 C"
