@@ -266,7 +266,8 @@ fs     603.6 mV                 ``runs/hold_snm_fs.txt``
 .. figure:: plots/hold_butterfly.png
 
    Hold butterflies of the four variants at sf, 1.62 V, 0 C with nominal
-   devices. Variants with the same storage devices overlap. Written by
+   devices (SNM 503 mV with lvt storage devices, 557 mV with standard ones).
+   Variants with the same storage devices overlap. Written by
    ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
    ``runs/plots_hold_snm_sf.txt``.
 
@@ -380,8 +381,8 @@ results, section 5), so the model's saving is expected to be lower.
 
 The leakage plot by variant and pattern is written by
 ``doc/plots/plot_datasheet.py`` from ``runs/leakage_model_ff.txt`` once the
-model has run. Until then ``make plots`` stops at that plot with an error,
-and the plot is left out of this datasheet.
+model has run. Until then ``make plots`` stops at that plot with an error
+(``runs/plots.txt``), and the plot is left out of this datasheet.
 
 8. Bit-failure estimate
 =======================
@@ -430,7 +431,7 @@ rbl to rbl coupling a cell        0 fF
 
    The drawn 4 by 4 tile. Rendered by ``layout/plot_tile.py`` from the built
    GDS and reduced to a 64-colour palette by ``doc/plots/plot_datasheet.py``
-   (``make plots``).
+   (``make plots``, ``runs/plots.txt``).
 
 10. Limits of use
 =================
