@@ -136,7 +136,8 @@ The rows of the specification are listed in the following table.
 | ctrl_* | controller bench, reset test and flow | 0 failures, at least 100 checks, 0 unknown outputs, slack at least 0 ns, 0 violations | pending | RTL, routed logic | none yet |
 
 The stretch goal of 2.0 ns read access was met at both temperatures with
-estimated loads (1.851 ns at 0 C) and is met only at 85 C with the extracted
+estimated loads (1.851 ns at 0 C, `runs/read_access_ss.txt` as committed in
+c0942a1) and is met only at 85 C with the extracted
 tile, whose read bitline carries 0.725 fF of
 wire a cell against the 0.51 fF estimate.
 
@@ -205,7 +206,7 @@ Runs too long for CI are make targets whose output is kept in `runs/`:
 | `make record-ci` | `.ci/run` on a fresh clone of the committed HEAD with an empty HOME, timed by phase, into `runs/ci_time.txt` |
 | `make crossings` | Every block bench and the cell read, write and hold benches at the crossed corners of `benches/crossings.toml`, one file a corner |
 | `make mismatch` | The three mismatch benches over 30 samples at their rows' conditions, one file a bench |
-| `make plots` | The datasheet's plots in `doc/plots/` and `doc/tile_layout.png`, with records `runs/plots_*.txt`; the leakage plot fails until `runs/leakage_model_ff.txt` exists |
+| `make plots` | The datasheet's plots in `doc/plots/` and `doc/tile_layout.png`, with records `runs/plots.txt` and `runs/plots_*.txt`; the leakage plot fails until `runs/leakage_model_ff.txt` exists |
 
 ## 5. Files
 
