@@ -1,6 +1,6 @@
 # ==============================================================================
 # Makefile  Build, selection and checks of the Nectile macro
-# =======================================================================
+# ==============================================================================
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 VENV    := .venv
@@ -285,7 +285,8 @@ record-liberty: $(KIT_EXTRACTED) | setup
 	   echo "# started: $$(date -u '+%F %T UTC')"; \
 	   $(PYTHON) -m nectile.model liberty --cell buf_2 --out build/model/liberty 2>&1; \
 	   echo "# exit status: $$?"; } | tee runs/kit_leakage_liberty.txt
-=======
+
+# ------------------------------------------------------------------------------
 # Datasheet plots
 # ------------------------------------------------------------------------------
 # Outside CI. Each simulation keeps its record in runs/. The read_access deck
