@@ -52,32 +52,107 @@ def test_repeats_that_differ_fail(text):
 # Leakage table
 # ------------------------------------------------------------------------------
 
+RECORD = (CASES / "leakage_record.txt").read_text()
+
+
+def edited(old, new, text=RECORD):
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
 def test_leakage_table_places_each_figure():
-    figures = plots.record_figures((CASES / "leakage_record.txt").read_text())
-    table, periphery = plots.leakage_table(figures)
-    assert periphery == 180
-    assert table[0].tolist() == [900, 910, 905]
-    assert table[1].tolist() == [130, 140, 135]
-    assert table[3].tolist() == [131, 141, 136]
+    totals, periphery, chosen = plots.leakage_table(RECORD)
+    assert periphery == 40
+    assert chosen == "rlvt_sstd"
+    assert totals.tolist() == [[800, 810, 805], [200, 220, 210], [790, 780, 785], [190, 230, 215]]
 
 
-def test_leakage_table_lists_what_is_missing():
-    figures = plots.record_figures((CASES / "leakage_record.txt").read_text())
-    del figures["leak_rstd_sstd_checker_na"]
-    del figures["leak_periphery_na"]
-    with pytest.raises(plots.PlotError, match="leak_rstd_sstd_checker_na, leak_periphery_na"):
-        plots.leakage_table(figures)
+def test_standby_table_reads_parts_and_savings():
+    _, savings, _, parts = plots.standby_table(RECORD)
+    assert parts["precharge"] == 5 and parts["buffers"] == 10 and len(parts) == 8
+    assert savings[1].tolist() == [75.0, 72.8, 73.9]
 
 
-def test_zero_leakage_fails():
-    figures = plots.record_figures((CASES / "leakage_record.txt").read_text())
-    figures["leak_rlvt_sstd_all1_na"] = 0.0
-    with pytest.raises(plots.PlotError):
-        plots.leakage_table(figures)
+def test_rows_in_either_order():
+    lines = RECORD.splitlines()
+    start = lines.index(plots.STANDBY_TITLE) + 2
+    lines[start:start + 4] = reversed(lines[start:start + 4])
+    totals, _, chosen = plots.leakage_table("\n".join(lines))
+    assert chosen == "rlvt_sstd"
+    assert totals[0].tolist() == [800, 810, 805]
+    assert totals[3].tolist() == [190, 230, 215]
+
+
+def test_idle_table_first_is_not_read():
+    lines = RECORD.splitlines()
+    standby = lines.index(plots.STANDBY_TITLE)
+    idle = lines.index("# macro idle, rbl held high")
+    block = lines[standby:idle]
+    lines[standby:idle] = []
+    after = lines.index("# macro idle, rbl held high") + len(block)
+    lines[after:after] = block
+    totals, periphery, _ = plots.leakage_table("\n".join(lines))
+    assert periphery == 40
+    assert totals[1].tolist() == [200, 220, 210]
+
+
+def test_periphery_share_of_each_variant():
+    totals, periphery, _ = plots.leakage_table(RECORD)
+    shares = plots.periphery_shares(totals, periphery)
+    assert shares == pytest.approx([5.0, 20.0, 100 * 40 / 780, 100 * 40 / 190])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("# macro standby, rbl parked low\n", "", "no line"),
+    ("parked low\n# variant             all0 nA", "parked low\n# variant             all_0 nA", "header"),
+    ("# rstd_sstd             190.0            230.0            215.0"
+     "                76.2%                71.6%                73.3%\n", "", "lacks rstd_sstd"),
+    ("# rlvt_sstd             200.0", "# rlvt_sstd             2O0.0", "unreadable"),
+    ("75.0%", "-75.0%", "savings"),
+    ("73.9% chosen", "73.9%", "0 variants"),
+    ("73.3%\n", "73.3% chosen\n", "2 variants"),
+    ("# periphery by part (nA): precharge 5.0, wrdrv 10.0,", "# periphery by part (nA): precharge 5.0, wrdrv,",
+     "unreadable periphery part"),
+    ("periphery_na = 40.00", "periphery_na = 80.00", "periphery parts"),
+    ("periphery_share_pct = 5.00", "periphery_share_pct = 10.00", "periphery share"),
+    ("standby_all1_na = 220.00", "standby_all1_na = 110.00", "standby of rlvt_sstd"),
+    ("standby_lvt_checkerboard_na = 805.00", "standby_lvt_checkerboard_na = 790.00", "standby of rlvt_slvt"),
+    ("standby_lvt_all0_na = 800.00\n", "", "lacks standby_lvt_all0_na"),
+])
+def test_garbled_record_fails(old, new, message):
+    with pytest.raises(plots.PlotError, match=message):
+        plots.leakage_table(edited(old, new))
+
+
+def test_repeated_row_fails():
+    lines = RECORD.splitlines()
+    start = lines.index(plots.STANDBY_TITLE) + 2
+    lines[start + 3] = lines[start]
+    with pytest.raises(plots.PlotError, match="repeated"):
+        plots.leakage_table("\n".join(lines))
+
+
+def test_record_cut_short_fails():
+    text = RECORD[:RECORD.index("# periphery by part")]
+    with pytest.raises(plots.PlotError, match="no line"):
+        plots.leakage_table(text)
+
+
+def test_committed_record_is_read():
+    totals, periphery, chosen = plots.leakage_table((ROOT / "runs" / "leakage_model_ff.txt").read_text())
+    assert chosen in plots.VARIANTS
+    assert totals.shape == (4, 3) and 0 < periphery < totals.min()
 
 
 def test_missing_record_fails(tmp_path):
     assert plots.main(["leakage", str(tmp_path / "none.txt"), str(tmp_path / "x.png"), "--title", "t"]) == 1
+    assert not (tmp_path / "x.png").exists()
+
+
+def test_garbled_record_writes_no_plot(tmp_path):
+    record = tmp_path / "record.txt"
+    record.write_text(edited("periphery_na = 40.00", "periphery_na = 20.00"))
+    assert plots.main(["leakage", str(record), str(tmp_path / "x.png"), "--title", "t"]) == 1
     assert not (tmp_path / "x.png").exists()
 
 

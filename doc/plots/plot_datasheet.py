@@ -36,15 +36,25 @@ READ_TRACES = (
     ("v(dout31)",  "dout31"),
 )
 
-# Leakage figures that the model prints, in nA at ff, 1.98 V, 85 C
+# Standby table of the leakage model's record, ff, 1.98 V, 85 C
 PATTERNS = (
-    ("all0",    "all 0"),
-    ("all1",    "all 1"),
-    ("checker", "checkerboard"),
+    ("all0",         "all 0"),
+    ("all1",         "all 1"),
+    ("checkerboard", "checkerboard"),
 )
-PERIPHERY_FIGURE = "leak_periphery_na"
+REFERENCE        = "rlvt_slvt"
+STANDBY_TITLE    = "# macro standby, rbl parked low"
+PARTS_TITLE      = "# periphery by part (nA):"
+TABLE_HEADER     = (["variant"] + [word for pattern, _ in PATTERNS for word in (pattern, "nA")]
+                    + [word for pattern, _ in PATTERNS for word in ("saving", pattern)])
+TABLE_ROUNDING   = 0.06     # nA, the table prints 0.1 nA
+SAVING_TOLERANCE = 0.1      # percentage points
 
-NUMBER = re.compile(r"([A-Za-z_]\w*)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?=[,;\s]|$)")
+VALUE     = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+NUMBER    = re.compile(rf"([A-Za-z_]\w*)\s*=\s*({VALUE})(?=[,;\s]|$)")
+TABLE_ROW = re.compile(r"#\s+(?P<variant>\w+)" + rf"\s+({VALUE})" * len(PATTERNS)
+                       + rf"\s+({VALUE})%" * len(PATTERNS) + r"(?P<chosen>\s+chosen)?")
+PART      = re.compile(rf"(?P<name>\w+) (?P<value>{VALUE})")
 AGREEMENT = 1e-3
 
 
@@ -178,9 +188,92 @@ def plot_butterfly(folder, png, title):
 # ------------------------------------------------------------------------------
 # Standby leakage
 # ------------------------------------------------------------------------------
+# The model prints its standby table as comment lines of the record, next to
+# the named figures. The table is read for every variant, and the named
+# figures check it, so a record cut short or edited by hand fails here.
+
+def standby_table(text):
+    """(totals, savings, chosen, parts) of the record's standby table, in nA and %."""
+    lines = [line.rstrip() for line in text.splitlines()]
+    if STANDBY_TITLE not in lines:
+        raise PlotError(f"the leakage record has no line '{STANDBY_TITLE}'")
+    start = lines.index(STANDBY_TITLE) + 1
+    header = lines[start].lstrip("#").split() if start < len(lines) else []
+    if header != TABLE_HEADER:
+        raise PlotError(f"the standby table's header reads {' '.join(header)!r}")
+
+    rows = {}
+    chosen = []
+    index = start + 1
+    while index < len(lines) and not lines[index].startswith(PARTS_TITLE):
+        match = TABLE_ROW.fullmatch(lines[index])
+        if not match:
+            raise PlotError(f"unreadable standby row {lines[index]!r}")
+        variant = match["variant"]
+        if variant not in VARIANTS or variant in rows:
+            raise PlotError(f"standby row of {variant} is unknown or repeated")
+        rows[variant] = [float(value) for value in match.group(*range(2, 2 + 2 * len(PATTERNS)))]
+        if match["chosen"]:
+            chosen.append(variant)
+        index += 1
+    if index == len(lines):
+        raise PlotError(f"the standby table has no line '{PARTS_TITLE}'")
+    missing = [variant for variant in VARIANTS if variant not in rows]
+    if missing:
+        raise PlotError("the standby table lacks " + ", ".join(missing))
+    if len(chosen) != 1:
+        raise PlotError(f"the standby table marks {len(chosen)} variants as chosen")
+
+    parts = {}
+    for item in lines[index].removeprefix(PARTS_TITLE).split(","):
+        match = PART.fullmatch(item.strip())
+        if not match:
+            raise PlotError(f"unreadable periphery part {item.strip()!r}")
+        parts[match["name"]] = float(match["value"])
+
+    table = np.array([rows[variant] for variant in VARIANTS])
+    count = len(PATTERNS)
+    return table[:, :count], table[:, count:], chosen[0], parts
+
+
+def agree(what, found, printed, tolerance):
+    if np.any(np.abs(np.asarray(found) - np.asarray(printed)) > tolerance):
+        raise PlotError(f"{what}: the table gives {np.round(found, 2)}, the record {np.round(printed, 2)}")
+
+
+def leakage_table(text):
+    """Macro standby by variant and pattern, the periphery and the chosen variant, in nA."""
+    totals, savings, chosen, parts = standby_table(text)
+    figures = record_figures(text)
+    wanted = ["periphery_na", "periphery_share_pct"]
+    wanted += [f"standby{kind}_{pattern}_na" for pattern, _ in PATTERNS for kind in ("", "_lvt")]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise PlotError("the leakage record lacks " + ", ".join(missing))
+    periphery = figures["periphery_na"]
+    if np.any(totals <= 0) or not 0 < periphery < totals.min():
+        raise PlotError("a standby figure is zero, negative or below the periphery")
+
+    reference = totals[VARIANTS.index(REFERENCE)]
+    agree("periphery parts", sum(parts.values()), periphery, len(parts) * TABLE_ROUNDING)
+    agree("savings", 100 * (1 - totals / reference), savings, SAVING_TOLERANCE)
+    agree(f"standby of {chosen}", totals[VARIANTS.index(chosen)],
+          [figures[f"standby_{pattern}_na"] for pattern, _ in PATTERNS], TABLE_ROUNDING)
+    agree(f"standby of {REFERENCE}", reference,
+          [figures[f"standby_lvt_{pattern}_na"] for pattern, _ in PATTERNS], TABLE_ROUNDING)
+    agree("periphery share", 100 * periphery / reference[0], figures["periphery_share_pct"],
+          SAVING_TOLERANCE)
+    return totals, periphery, chosen
+
+
+def periphery_shares(totals, periphery):
+    """Periphery share of each variant's smallest standby, in %."""
+    return 100 * periphery / totals.min(axis=1)
+
 
 def plot_leakage(record, png, title):
-    table, periphery = leakage_table(record_figures(read_text(record)))
+    totals, periphery, chosen = leakage_table(read_text(record))
+    shares = periphery_shares(totals, periphery)
 
     figure, axes = plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
     width = 0.8 / len(PATTERNS)
@@ -189,8 +282,13 @@ def plot_leakage(record, png, title):
         offset = positions + (index - (len(PATTERNS) - 1) / 2) * width
         axes.bar(offset, np.full(len(VARIANTS), periphery), width, color="lightgrey", edgecolor="grey",
                  label="periphery" if index == 0 else None)
-        axes.bar(offset, table[:, index], width, bottom=periphery, color=f"C{index}", label=f"cells, {label}")
-    axes.set_xticks(positions, VARIANTS)
+        axes.bar(offset, totals[:, index] - periphery, width, bottom=periphery, color=f"C{index}",
+                 label=f"cells, {label}")
+    for position, total, share in zip(positions, totals.max(axis=1), shares):
+        axes.text(position, total, f"periphery {share:.1f}%", ha="center", va="bottom", fontsize=7)
+    names = [f"{variant}\n(chosen)" if variant == chosen else variant for variant in VARIANTS]
+    axes.set_xticks(positions, names, fontsize=8)
+    axes.set_ylim(0, 1.15 * totals.max())
     axes.set_ylabel("standby current (nA)")
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7)
