@@ -205,12 +205,14 @@ The rows of the specification, as locked in ``signoff/nectile.limits.toml``,
 are listed in the following table with their figures. The function rows come
 from one whole CI run on a fresh clone of commit 2a2c0e6, whose figure table
 is copied in ``runs/ci_figures.md``. The other transistor figures come from
-single-bench runs on the same circuit and agree with that CI run. A row
-marked pending has no figure yet and stands in ``signoff/pending``.
+single-bench runs on the same circuit and agree with that CI run. The rows of
+the leakage model come from its own run on commit 0e9a45c, made after that CI
+run (``runs/leakage_model_ff.txt``). A row marked pending has no figure yet
+and stands in ``signoff/pending``.
 
-====================== ======================= =========== ==================== ============== ============================
+====================== ======================= =========== ==================== ============== =============================
 Row                    Condition               Limit       Figure               Source         Run
-====================== ======================= =========== ==================== ============== ============================
+====================== ======================= =========== ==================== ============== =============================
 function_typical       tt, patterns 0 and 1    0 errors    0 errors             extracted tile ``runs/ci_figures.md``
 function_typical_bits  tt, patterns 0 and 1    >= 95 bits  95 bits              extracted tile ``runs/ci_figures.md``
 function               every corner, patterns  0 errors    0 errors at every    extracted tile ``runs/ci_figures.md``
@@ -227,12 +229,13 @@ rbl_margin             ff                      >= 300 mV   530 mV (trip         
                                                            at latch close)
 hold_snm               every corner at 1.62 V, >= 200 mV   470 mV at sf, the    schematic      ``runs/ci_figures.md``,
                        mean - 3 sigma of 30                worst corner                        ``runs/hold_snm_sf.txt``
-leakage_saving         ff                      >= 50%      pending              model          none yet
-leakage_saving_stretch ff                      >= 65%      pending (stretch)    model          none yet
+leakage_saving         ff                      >= 50%      82.27% (all          model          ``runs/leakage_model_ff.txt``
+                                                           patterns alike)
+leakage_saving_stretch ff                      >= 65%      82.27%, met          model          ``runs/leakage_model_ff.txt``
 supply_current         tt, reads and writes    <= 2 mA     1.599 mA             extracted tile ``runs/power_tt.txt``
                        alternating
-model_agreement        ff                      <= 15%      pending              model against  none yet
-                                                                                extracted tile
+model_agreement        ff                      <= 15%      0.22% (49.32 nA      model against  ``runs/leakage_model_ff.txt``
+                                                           against 49.22 nA)    extracted tile
 ctrl_bench             RTL testbench           0 failures  pending              RTL            none yet
 ctrl_bench_checks      RTL testbench           >= 100      pending              RTL            none yet
 ctrl_reset             Icarus reset test       0 unknown   pending              RTL            none yet
@@ -242,7 +245,7 @@ ctrl_setup_fast        fast library, 5% derate >= 0 ns     pending              
 ctrl_hold_fast         fast library, 5% derate >= 0 ns     pending              routed logic   none yet
 ctrl_route_drc         routed controller       0           pending              routed logic   none yet
 ctrl_route_antenna     routed controller       0           pending              routed logic   none yet
-====================== ======================= =========== ==================== ============== ============================
+====================== ======================= =========== ==================== ============== =============================
 
 The checkerboard compares 95 bits in each run: column 31 of every row and the
 rest of row 63. Pattern 0 writes the checkerboard over its preloaded inverse
@@ -342,63 +345,143 @@ Every wordline low to a predecoded line change   >= 200 ps  361 ps
 Standby means clk and en low, every wordline low, every rbl parked at ground,
 and wbl and wblb held high. The leakage saving is the smallest over the data
 patterns all 0, all 1 and checkerboard, against the all-lvt macro with the
-same periphery in the same standby state. The figures in this section come
-from the leakage model at ff, 1.98 V, 85 C, which has not been run yet, so
-each stands as pending.
+same periphery in the same standby state.
 
-The standby current of the macro in nA, by variant and pattern, is listed in
-the following table.
+The figures in this section come from one run of the leakage model at ff,
+1.98 V, 85 C with the kit's combined model set (``runs/leakage_model_ff.txt``).
+The model finds the operating point of one cell of each variant storing 0 and
+1, and of every periphery block and kit cell in its standby state, and adds
+them up over the 2048 bits and the periphery. The decks set gmin to 1e-15,
+and the chosen cell's leakage moves by 0.016% when gmin is lowered to 1e-17.
 
-================= ========= ========= ============ ====================== =========
-Variant           All 0     All 1     Checkerboard Saving against all-lvt  Run
-================= ========= ========= ============ ====================== =========
-cell8t_rlvt_slvt  pending   pending   pending      reference              none yet
-cell8t_rlvt_sstd  pending   pending   pending      pending                none yet
-cell8t_rstd_slvt  pending   pending   pending      pending                none yet
-cell8t_rstd_sstd  pending   pending   pending      pending                none yet
-================= ========= ========= ============ ====================== =========
+The leakage of one cell is listed in the following table.
 
-The periphery (controller, buffers, predecoders, row drivers and columns),
-the conventional idle state with every rbl held high, and the model's
-agreement with the transistors are listed in the following table.
+================= ============ ============ ============ ============
+Variant           rbl parked,  rbl parked,  rbl high,    rbl high,
+                  stores 0     stores 1     stores 0     stores 1
+================= ============ ============ ============ ============
+cell8t_rlvt_slvt  445.0 pA     445.0 pA     467.0 pA     547.0 pA
+cell8t_rlvt_sstd  60.4 pA      60.4 pA      82.4 pA      162.4 pA
+cell8t_rstd_slvt  445.0 pA     445.0 pA     446.6 pA     458.4 pA
+cell8t_rstd_sstd  60.4 pA      60.4 pA      62.1 pA      73.9 pA
+================= ============ ============ ============ ============
 
-=================================================== ========== =========
-Figure                                              Value      Run
-=================================================== ========== =========
-Periphery standby current                           pending    none yet
-Periphery share of the all-lvt macro's standby      pending    none yet
-Chosen macro with every rbl held high (idle)        pending    none yet
-Model against transistors, simulated row and column pending    none yet
-=================================================== ========== =========
+The standby current of the macro, by variant and pattern, is listed in the
+following table.
 
-Before the model, the selection tool predicts the standby current from the
-transistor tables with a fixed periphery of 90 nA: 1021.8 nA for the all-lvt
-macro and 234.0 nA for cell8t_rlvt_sstd, a saving of 77.1%
-(``runs/selection.txt``). That prediction only ranks the variants and is not
-the figure of the leakage_saving row. The periphery was simulated block by
-block at about 180 nA during the design review (Nectile design review
-results, section 5), so the model's saving is expected to be lower.
+================= ========= ========= ============ ======================
+Variant           All 0     All 1     Checkerboard Saving against all-lvt
+================= ========= ========= ============ ======================
+cell8t_rlvt_slvt  957.2 nA  957.2 nA  957.2 nA     reference
+cell8t_rlvt_sstd  169.7 nA  169.7 nA  169.7 nA     82.3%, chosen
+cell8t_rstd_slvt  957.2 nA  957.2 nA  957.2 nA     0.0%
+cell8t_rstd_sstd  169.7 nA  169.7 nA  169.7 nA     82.3%
+================= ========= ========= ============ ======================
 
-The leakage plot by variant and pattern is written by
-``doc/plots/plot_datasheet.py`` from ``runs/leakage_model_ff.txt`` once the
-model has run. Until then ``make plots`` stops at that plot with an error
-(``runs/plots.txt``), and the plot is left out of this datasheet.
+With rbl parked, the read stack has no voltage across it and a cell leaks the
+same whatever it stores. The variants with the same storage devices therefore
+leak alike, and the saving of the chosen variant is 82.27% with every
+pattern. That figure is the leakage_saving row, and it meets the limit of 50%
+and the stretch goal of 65%.
+
+.. figure:: plots/leakage_ff.png
+
+   Standby current of the macro by variant and pattern at ff, 1.98 V, 85 C,
+   with the periphery (grey) at the foot of every bar and its share of the
+   variant's standby above each group. Written by
+   ``doc/plots/plot_datasheet.py`` from ``runs/leakage_model_ff.txt``, in the
+   run recorded at the end of ``runs/plots.txt``.
+
+The periphery by part, in standby and with every rbl held high (the
+conventional idle state), is listed in the following table.
+
+=============================== ============= ================
+Part                            rbl parked    rbl held high
+=============================== ============= ================
+Precharge, 32 columns           4.4 nA        5549.5 nA
+Write drivers, 32 columns       11.0 nA       11.0 nA
+Sense, 32 columns               3.9 nA        122.3 nA
+Column timing                   0.7 nA        596.4 nA
+Row drivers, 64 rows            1.3 nA        1.3 nA
+Predecoders                     2.3 nA        2.3 nA
+Buffers                         13.7 nA       14.3 nA
+Controller, 45 kit cells        8.7 nA        8.7 nA
+Periphery                       45.95 nA      6305.76 nA
+=============================== ============= ================
+
+The periphery's share, the idle state and the model's agreement with the
+transistors are listed in the following table.
+
+=================================================== ==========================
+Figure                                              Value
+=================================================== ==========================
+Periphery share of the all-lvt macro's standby      4.80%
+Periphery share of the chosen macro's standby       27.08%
+Chosen macro with every rbl held high (idle)        6474.6 nA all 0,
+                                                    6638.4 nA all 1,
+                                                    6556.5 nA checkerboard
+Saving with every rbl held high, smallest (all 1)   10.61%
+Model against transistors, simulated row and column 0.22% (49.32 nA against
+                                                    49.22 nA)
+=================================================== ==========================
+
+With every rbl held high the precharge and column timing blocks dominate. The
+read stack then has the supply across it, so the rstd variants leak less than
+the rlvt ones, most of all where the cells store 1. Parking rbl takes the chosen macro from
+6474.6 nA to 169.7 nA with all 0.
+
+The model is checked against a transient of the macro netlist, which holds
+104 real cells (row 63, column 31 and the extracted tile). The netlist runs an
+idle cycle, a write of row 63 over a preloaded checkerboard and another idle
+cycle, and the clock then stays low for 3 us. The current of every source
+(vdd, the input drivers' supply and the inputs left high) is averaged over
+the last 0.3 us, and that average moved by 0.25% from the window before it.
+The model adds up the same cells in their stored states and the same blocks,
+with the bench's own input drivers and dout loads. It gives 49.32 nA against
+the transient's 49.22 nA, an error of 0.22% against the model_agreement
+limit of 15%.
+
+The selection record (``runs/selection.txt``) was made before the model, with
+a fixed periphery of 90 nA, and predicts 1021.8 nA for the all-lvt macro and
+234.0 nA for cell8t_rlvt_sstd, a saving of 77.1%. That prediction only ranks
+the variants, and the selection now takes its periphery from the model's
+block runs. The model's periphery of 45.95 nA replaces the estimate of about
+180 nA in finding R5 of the Nectile design review results (section 5).
 
 8. Bit-failure estimate
 =======================
 
-The leakage model also takes the hold and write margins of fixed-seed
-mismatch runs and estimates the bit-failure rate of the macro from them. It
-has not been run yet. The figures are listed in the following table.
+The leakage model also runs 30 fixed-seed mismatch samples of the chosen cell
+for its hold and write margins, and estimates from them the failure
+probability of one bit and of the macro (``runs/leakage_model_ff.txt``). The
+hold margin is the hold SNM. The write margin is the supply less the lowest
+write wordline voltage that flips the cell from 1 to 0, with the wordline
+ramped over 100 ns. The margins are listed in the following table.
 
-====================================== ================== ========== =========
-Figure                                 Condition          Value      Run
-====================================== ================== ========== =========
-Hold failure probability of one bit    1.62 V, worst      pending    none yet
-                                       corner
-Write failure probability of one bit   ss, 1.62 V, 0 C    pending    none yet
-Expected failing bits in 2048          worst corner       pending    none yet
-====================================== ================== ========== =========
+============ =============== ========== ========= ========== ================
+Margin       Condition       Mean       Sigma     Lowest     Mean over sigma
+============ =============== ========== ========= ========== ================
+Hold SNM     sf, 1.62 V, 0 C 550.7 mV   11.5 mV   528.6 mV   47.99
+Write        ss, 1.62 V, 0 C 576.1 mV   35.8 mV   508.9 mV   16.08
+Write        sf, 1.62 V, 0 C 782.9 mV   62.2 mV   629.4 mV   12.59
+============ =============== ========== ========= ========== ================
+
+The write margin at sf reaches fewer sigmas than at ss and is the one taken.
+The record states the assumption behind the tail as follows::
+
+   failure rate from a Gaussian fit to each margin, extrapolated past the sampled range (about 2 sigma for 30 samples); hold and the worse write (write_sf) taken as independent
+
+The failure probabilities are listed in the following table.
+
+====================================================== ==========
+Figure                                                 Value
+====================================================== ==========
+Failure probability of one bit                         1.203e-36
+Probability that at least one of the 2048 bits fails   2.464e-33
+====================================================== ==========
+
+Both figures lie far outside what 30 samples can show, so they come from the
+fitted tails and not from any failure that was observed.
 
 9. Area and layout
 ==================
@@ -456,5 +539,5 @@ rbl to rbl coupling a cell        0 fF
 Every row that is not met and every part not built yet stands in
 ``signoff/pending`` with its reason and best figure. Only ``SIGNOFF PASS`` on
 the last line of a ``signoff run`` is a sign-off. When this datasheet was
-written, the open rows were those of the leakage model, the controller's
-testbench, reset test and flow, and far_read_mismatch.
+written, the open rows were those of the controller's testbench, reset test
+and flow, and far_read_mismatch.

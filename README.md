@@ -17,10 +17,10 @@ ground, so the read stack has no voltage across it and only the storage
 devices and pull-ups leak.
 
 The current pick is **cell8t_rlvt_sstd**: lvt read stack, standard storage
-NMOS, with a predicted standby saving of 77.1% against the all-lvt macro at
-ff, 1.98 V, 85 C (selection table of the build, recorded in
-`runs/selection.txt`). cell8t_rstd_sstd leaks the same in standby, and the tie
-goes to the faster read stack.
+NMOS. The leakage model gives it a standby saving of 82.27% against the
+all-lvt macro at ff, 1.98 V, 85 C, 169.7 nA against 957.2 nA
+(`runs/leakage_model_ff.txt`). cell8t_rstd_sstd leaks the same in standby,
+and the tie goes to the faster read stack.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports,
 timing, operating conditions, limits of use and every figure with the run
@@ -117,8 +117,9 @@ so), which were committed together with the records. The checkerboard
 figures come from one whole CI run on a fresh clone (`runs/ci_figures.md`),
 which took 3760 s on 8 cores, 3646 s of it in the benches
 (`runs/ci_time.txt`). Each checkerboard run took 1354 to 1602 s there, five
-side by side. The selection's saving is a prediction of the build
-from transistor tables, and no figure comes from the leakage model yet.
+side by side. The leakage rows come from one run of the leakage model at ff
+on commit 0e9a45c, which adds up cells and periphery blocks simulated at the
+same corner with the kit's combined model set.
 
 The rows of the specification are listed in the following table.
 
@@ -131,8 +132,8 @@ The rows of the specification are listed in the following table.
 | rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/rbl_margin_ff.txt` |
 | hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md`, `runs/hold_snm_*.txt` |
 | supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.599 mA | extracted tile | `runs/power_tt.txt` |
-| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | pending | model | none yet |
-| model_agreement | ff, 85 C | within 15% | pending | model against extracted tile | none yet |
+| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.27% with every pattern, stretch met | model | `runs/leakage_model_ff.txt` |
+| model_agreement | ff, 85 C | within 15% | 0.22% (model 49.32 nA, transient 49.22 nA) | model against extracted tile | `runs/leakage_model_ff.txt` |
 | ctrl_* | controller bench, reset test and flow | 0 failures, at least 100 checks, 0 unknown outputs, slack at least 0 ns, 0 violations | pending | RTL, routed logic | none yet |
 
 The stretch goal of 2.0 ns read access was met at both temperatures with
@@ -206,7 +207,9 @@ Runs too long for CI are make targets whose output is kept in `runs/`:
 | `make record-ci` | `.ci/run` on a fresh clone of the committed HEAD with an empty HOME, timed by phase, into `runs/ci_time.txt` |
 | `make crossings` | Every block bench and the cell read, write and hold benches at the crossed corners of `benches/crossings.toml`, one file a corner |
 | `make mismatch` | The three mismatch benches over 30 samples at their rows' conditions, one file a bench |
-| `make plots` | The datasheet's plots in `doc/plots/` and `doc/tile_layout.png`, with records `runs/plots.txt` and `runs/plots_*.txt`; the leakage plot fails until `runs/leakage_model_ff.txt` exists |
+| `make record-model` | The leakage model bench at ff, once, into `runs/leakage_model_ff.txt` with its standby tables, margins and figures |
+| `make record-liberty` | The leakage of sky130_fd_sc_hd__buf_2 in ngspice against the kit's Liberty, into `runs/kit_leakage_liberty.txt` |
+| `make plots` | The datasheet's plots in `doc/plots/` and `doc/tile_layout.png`, with records `runs/plots.txt` and `runs/plots_*.txt`. The leakage plot is drawn from `runs/leakage_model_ff.txt` |
 
 ## 5. Files
 
@@ -217,7 +220,7 @@ The project is laid out as follows.
 | `xschem/` | Leaf schematics and symbols |
 | `rtl/` | Controller and its co-simulation wrapper |
 | `layout/` | Magic script of the cell footprint and the 4 by 4 tile, and the plot of the tile |
-| `nectile/` | Tables, selection, macro emission, stimuli and measurement code |
+| `nectile/` | Tables, selection, macro emission, leakage model, stimuli and measurement code |
 | `benches/` | ngspice decks of the macro benches, block benches and tables |
 | `signoff/` | Sign-off configuration, locked limits and pending items |
 | `tests/` | pytest tests, test cases and planted faults |
