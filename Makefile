@@ -12,9 +12,10 @@ JOBS    ?= $(shell n=$$(nproc); q=$(or $(CPU_QUOTA),$$n); echo $$(( q < n ? (q <
 # Sign-off runs side by side are limited by memory as well as by cores. The
 # largest run (checkerboard, 713 ns) peaked at 3467 MiB, nearly all of it held
 # from its first step (runs/ci_memory.txt). Each run is given that plus 10%,
-# and 1 GiB is kept back for signoff, make and the system.
+# and 2 GiB are kept back for signoff, make, the system and the page cache,
+# so that a 24 GiB machine runs five and never six at once.
 RUN_MIB      := 3820
-RESERVE_MIB  := 1024
+RESERVE_MIB  := 2048
 MEMORY_JOBS  := $(shell awk '/^MemAvailable/ {j = int(($$2 / 1024 - $(RESERVE_MIB)) / $(RUN_MIB)); print (j < 1) ? 1 : j}' /proc/meminfo)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(JOBS) < $(MEMORY_JOBS) ? $(JOBS) : $(MEMORY_JOBS) )))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
