@@ -240,3 +240,47 @@ mismatch: netlist build/macro/nectile_loads.spice
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Controller testbench, power-up test and flow
+# ------------------------------------------------------------------------------
+.PHONY: ctrl-bench ctrl-reset ctrl-flow record-ctrl fault-ctrl
+
+build/macro/cellmap.csv build/macro/nectile_macro.spice: flow/constraint.sdc
+
+ctrl-bench:
+	tb/run_bench.sh ctrl_bench
+
+ctrl-reset:
+	tb/run_bench.sh ctrl_reset
+
+# FLOW_CORES sets the flow's threads, one by default
+ctrl-flow: setup
+	flow/run_flow.sh
+
+# Both Icarus benches and the flow, one record each
+record-ctrl: setup
+	@mkdir -p runs
+	@for bench in ctrl_bench ctrl_reset ctrl_flow; do \
+	  case $$bench in ctrl_flow) cmd="flow/run_flow.sh" ;; *) cmd="tb/run_bench.sh $$bench" ;; esac; \
+	  { echo "# $$bench"; \
+	    echo "# command: $$cmd"; \
+	    echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
+	    echo "# started: $$(date -u '+%F %T UTC') on $$(nproc) cores ($$(taskset -pc $$$$ | sed 's/.*: //'))"; \
+	    start=$$(date +%s); \
+	    /usr/bin/time -f '# cpu time: %U s user, %S s system' $$cmd 2>&1; status=$$?; \
+	    echo "# exit status: $$status"; \
+	    echo "# wall time: $$(( $$(date +%s) - start )) s"; } | tee runs/$$bench.txt; \
+	done
+
+# The testbench on a copy with the planted logic fault
+fault-ctrl:
+	@rm -rf $(RECORD)/fault-ctrl && mkdir -p runs $(RECORD)/fault-ctrl
+	cp -r rtl tb $(RECORD)/fault-ctrl/
+	cd $(RECORD)/fault-ctrl && patch -p1 < $(CURDIR)/tests/faults/le_without_read_qualifier.patch
+	@{ echo "# ctrl_bench with tests/faults/le_without_read_qualifier.patch applied to a copy"; \
+	   echo "# command: tb/run_bench.sh ctrl_bench"; \
+	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
+	   echo "# started: $$(date -u '+%F %T UTC')"; \
+	   SIGNOFF_DIR=$(CURDIR)/$(RECORD)/fault-ctrl/build $(RECORD)/fault-ctrl/tb/run_bench.sh ctrl_bench 2>&1; \
+	   echo "# exit status: $$?"; } | tee runs/fault_ctrl_bench.txt

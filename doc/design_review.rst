@@ -278,3 +278,20 @@ the following table. R5 and R6 are fixed with the leakage model and stay in
      - ``read_access`` prints ``t_read_11_ns`` and ``dout_dip_11_v``, and
        the ``output_hold`` row judges ``t_hold_ns`` of the rbl_margin bench
        at ff.
+   * - R11
+     - While en is low the input latches are still transparent through
+       every low clock phase, so activity on addr, we and din toggles the
+       predecoders and the write drivers' latches in standby, and standby
+       leakage follows the pins.
+     - medium
+     - The access latches (we, addr, din) open only while clk is low and en
+       is high, and the en latch stays open through every low phase.
+       addr_l and din_l read 0 while the latched en is low, which fixes the
+       standby state and leaves no output unknown after power-up.
+     - The ``idle_pins`` bench co-simulates the controller with both
+       predecoders and one write driver through idle cycles with toggling
+       pins and counts the lines that move (``idle_pins_moved`` at ff), then
+       reads after idle with en at its 2.0 ns setup time and times the
+       predecoded lines against the enable at the domino feet
+       (``idle_pins_setup`` at ss). ``ctrl_bench`` checks the idle outputs
+       in every phase, and ``ctrl_reset`` the power-up state.

@@ -226,3 +226,23 @@ its fix.
      - Open. A longer stage would break the bench's own 1.5 ns delay check
        at ss (1.490 ns). Listed in ``signoff/pending``
        (``runs/crossings_ff_cold_highv.txt``).
+   * - nectile_ctrl
+     - A read after idle cycles with en raised at its 2.0 ns setup time has
+       its predecoded lines settled 0.884 ns after the clock edge at ss,
+       0.135 ns after the enable reaches the domino feet
+       (``runs/idle_pins.txt``).
+     - The access latches now pass the address only once en rises, 0.5 ns
+       into the low phase, and the co-simulation gives addr_l the flow's
+       1.20 ns bound instead of one gate's delay.
+     - Open. The row ``idle_pins_setup`` is listed in ``signoff/pending``.
+   * - nectile_ctrl
+     - The stock flow does not close its timing: after the clock tree the
+       worst setup slack was -1.634 ns and the worst hold slack -0.843 ns
+       over both corners.
+     - The enables are clock-to-output paths through one gate, and the
+       bounds of 0.50 ns for the enables and 1.20 ns for addr_l and din_l
+       at the slow corner with a 5% derate were not met by the flow's
+       repair. The first run also stopped in timing repair after the tree
+       with ODB-0445.
+     - The tree is built without a non-default rule (ODB-0445 cleared).
+       The slack rows are listed in ``signoff/pending``.

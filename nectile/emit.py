@@ -6,7 +6,7 @@ import csv
 import pathlib
 import sys
 
-from nectile import parasitics
+from nectile import ctrl_timing, parasitics
 
 ROWS = 64
 COLUMNS = 32
@@ -337,9 +337,14 @@ def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp"):
         f"actrl [{inputs}] [{outputs}] ctrl_rtl",
         f'.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
     ]
+    # Each output waits for the flow's clock-to-output bound of its group, or
+    # for the corner's tlogic where that is longer.
+    delays = ctrl_timing.read_output_delays()
     for name in CTRL_OUTPUTS:
-        lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay")
-    lines.append(".model ctrl_delay d_buffer(rise_delay={tlogic} fall_delay={tlogic})")
+        lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay_{ctrl_timing.group_of(name)}")
+    for group in ctrl_timing.OUTPUTS:
+        delay = f"{{max(tlogic, {delays[group]:.4g})}}"
+        lines.append(f".model ctrl_delay_{group} d_buffer(rise_delay={delay} fall_delay={delay})")
     delayed = " ".join(f"dly_{name}" for name in CTRL_OUTPUTS)
     analog = " ".join(f"ctl_{name}" for name in CTRL_OUTPUTS)
     lines.append(f"actrl_out [{delayed}] [{analog}] ctrl_dac")

@@ -19,17 +19,37 @@ module nectile_ctrl (
   output logic        park
 );
 
-  logic en_l;
-  logic we_l;
+  logic        en_l;
+  logic        we_l;
+  logic [5:0]  addr_q;
+  logic [31:0] din_q;
 
-  // Input latches, open while clk is low
+  // Enable latch, open while clk is low
   always_latch begin
-    if (!clk) begin
-      en_l   <= en;
+    if (!clk)
+      en_l <= en;
+  end
+
+  // Access latches
+  // These open only while en is high as well, so pin activity in idle cycles
+  // stays out of the predecoders and the write drivers. The gate takes en
+  // from the pin: en_l would still hold the last cycle's 1 for a latch delay
+  // after the clock fall and let the idle cycle's pins through.
+  always_latch begin
+    if (!clk && en) begin
       we_l   <= we;
-      addr_l <= addr;
-      din_l  <= din;
+      addr_q <= addr;
+      din_q  <= din;
     end
+  end
+
+  // Idle outputs
+  // addr_l and din_l read 0 while the latched en is low, so the array sees
+  // one fixed standby state, and no output is unknown after power-up, when
+  // the access latches have not opened yet.
+  always_comb begin
+    addr_l = addr_q & {6{en_l}};
+    din_l  = din_q & {32{en_l}};
   end
 
   // Gated enables

@@ -21,11 +21,15 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iver
 
 def reference(steps):
     """Expected wrapper outputs for each (clk, en, we, addr, din) step."""
-    en_l = we_l = addr_l = din_l = 0
+    en_l = we_l = addr_q = din_q = 0
     expected = []
     for clk, en, we, addr, din in steps:
         if not clk:
-            en_l, we_l, addr_l, din_l = en, we, addr, din
+            en_l = en
+            if en:
+                we_l, addr_q, din_q = we, addr, din
+        addr_l = addr_q if en_l else 0
+        din_l = din_q if en_l else 0
         read = clk & en_l & (1 - we_l)
         write = clk & en_l & we_l
         pre_n = 1 - (en_l & ((1 - clk) | we_l))

@@ -420,21 +420,21 @@ if park_v[930] ne 0
   let seen = park_v[930]
   echo mismatch at 9.3 ns: park_v is $&seen, expected 0
 end
-* 11.5 ns, low phase, cycle 3 inputs
-if addr_v[1150] ne 63
+* 11.5 ns, low phase of the idle cycle 3, addr_l and din_l at 0
+if addr_v[1150] ne 0
   let mismatches = mismatches + 1
   let seen = addr_v[1150]
-  echo mismatch at 11.5 ns: addr_v is $&seen, expected 63
+  echo mismatch at 11.5 ns: addr_v is $&seen, expected 0
 end
-if din_hi[1150] ne 23130
+if din_hi[1150] ne 0
   let mismatches = mismatches + 1
   let seen = din_hi[1150]
-  echo mismatch at 11.5 ns: din_hi is $&seen, expected 23130
+  echo mismatch at 11.5 ns: din_hi is $&seen, expected 0
 end
-if din_lo[1150] ne 23130
+if din_lo[1150] ne 0
   let mismatches = mismatches + 1
   let seen = din_lo[1150]
-  echo mismatch at 11.5 ns: din_lo is $&seen, expected 23130
+  echo mismatch at 11.5 ns: din_lo is $&seen, expected 0
 end
 if rwlen_v[1150] ne 0
   let mismatches = mismatches + 1
@@ -466,21 +466,21 @@ if park_v[1150] ne 1
   let seen = park_v[1150]
   echo mismatch at 11.5 ns: park_v is $&seen, expected 1
 end
-* 14.3 ns, high phase, cycle 3 inputs
-if addr_v[1430] ne 63
+* 14.3 ns, high phase of the idle cycle 3, addr_l and din_l at 0
+if addr_v[1430] ne 0
   let mismatches = mismatches + 1
   let seen = addr_v[1430]
-  echo mismatch at 14.3 ns: addr_v is $&seen, expected 63
+  echo mismatch at 14.3 ns: addr_v is $&seen, expected 0
 end
-if din_hi[1430] ne 23130
+if din_hi[1430] ne 0
   let mismatches = mismatches + 1
   let seen = din_hi[1430]
-  echo mismatch at 14.3 ns: din_hi is $&seen, expected 23130
+  echo mismatch at 14.3 ns: din_hi is $&seen, expected 0
 end
-if din_lo[1430] ne 23130
+if din_lo[1430] ne 0
   let mismatches = mismatches + 1
   let seen = din_lo[1430]
-  echo mismatch at 14.3 ns: din_lo is $&seen, expected 23130
+  echo mismatch at 14.3 ns: din_lo is $&seen, expected 0
 end
 if rwlen_v[1430] ne 0
   let mismatches = mismatches + 1
