@@ -254,7 +254,7 @@ ctrl-bench:
 ctrl-reset:
 	tb/run_bench.sh ctrl_reset
 
-# FLOW_CORES sets the flow's threads, one by default
+# FLOW_CORES sets the flow's threads, two by default
 ctrl-flow: setup
 	flow/run_flow.sh
 

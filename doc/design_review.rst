@@ -284,10 +284,13 @@ the following table. R5 and R6 are fixed with the leakage model and stay in
        predecoders and the write drivers' latches in standby, and standby
        leakage follows the pins.
      - medium
-     - The access latches (we, addr, din) open only while clk is low and en
-       is high, and the en latch stays open through every low phase.
-       addr_l and din_l read 0 while the latched en is low, which fixes the
-       standby state and leaves no output unknown after power-up.
+     - The access latches (we, addr, din) take the pins ANDed with the en
+       pin, so through idle cycles they hold 0 and addr_l and din_l read 0.
+       Every latch opens with the clock low alone, so none sits on a gated
+       clock. This fixes the standby state of the predecoders and the write
+       drivers and leaves no output unknown after power-up. The read after
+       idle misses its setup at ss (``runs/idle_pins.txt``) and is listed
+       in ``signoff/pending``.
      - The ``idle_pins`` bench co-simulates the controller with both
        predecoders and one write driver through idle cycles with toggling
        pins and counts the lines that move (``idle_pins_moved`` at ff), then

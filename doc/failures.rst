@@ -227,22 +227,39 @@ its fix.
        at ss (1.490 ns). Listed in ``signoff/pending``
        (``runs/crossings_ff_cold_highv.txt``).
    * - nectile_ctrl
-     - A read after idle cycles with en raised at its 2.0 ns setup time has
-       its predecoded lines settled 0.884 ns after the clock edge at ss,
-       0.135 ns after the enable reaches the domino feet
-       (``runs/idle_pins.txt``).
-     - The access latches now pass the address only once en rises, 0.5 ns
-       into the low phase, and the co-simulation gives addr_l the flow's
-       1.20 ns bound instead of one gate's delay.
-     - Open. The row ``idle_pins_setup`` is listed in ``signoff/pending``.
-   * - nectile_ctrl
-     - The stock flow does not close its timing: after the clock tree the
+     - The stock flow did not close its timing: after the clock tree the
        worst setup slack was -1.634 ns and the worst hold slack -0.843 ns
-       over both corners.
-     - The enables are clock-to-output paths through one gate, and the
-       bounds of 0.50 ns for the enables and 1.20 ns for addr_l and din_l
-       at the slow corner with a 5% derate were not met by the flow's
-       repair. The first run also stopped in timing repair after the tree
-       with ODB-0445.
-     - The tree is built without a non-default rule (ODB-0445 cleared).
-       The slack rows are listed in ``signoff/pending``.
+       over both corners, and a later routing run went past 10 minutes on
+       two cores without finishing.
+     - The tree builder split the 42 latch gates into a root and four
+       leaves, near 1 ns of latency at the slow corner, and put the enable
+       gates behind it. en reached its 40 loads unbuffered, because the
+       port buffers were switched off. The first run also stopped in timing
+       repair after the tree with ODB-0445. On the 57 um die the detailed
+       router was still clearing violations after 6 minutes.
+     - One clkbuf_16 is placed on the latch gates before the tree step,
+       which then leaves the clock alone, and the enables are clk ANDed with
+       one latched access type. Inputs get port buffers. The die is 90 um
+       square with a 70 um core. The flow closes in about 2 minutes on two
+       cores with no violation (``runs/ctrl_flow.txt``).
+   * - nectile_ctrl
+     - The co-simulation gave each output the latest bound of the slow
+       corner at every corner, so at ff addr_l and din_l moved about 0.7 ns
+       after the enables, which eased the checkerboard's falling-edge race
+       checks.
+     - One delay a corner, taken from the slow corner alone.
+     - The earliest bound (never less than tlogic) is used at the fast
+       process corners and the latest at the others.
+   * - nectile_ctrl
+     - A read after idle cycles with en raised at its 2.0 ns setup time has
+       its predecoded lines settled 1.284 ns after the clock edge at ss,
+       0.445 ns after the enable reaches the domino feet
+       (``runs/idle_pins.txt``). With the 1.20 ns bound of the first flow
+       constraints the miss was 0.135 ns.
+     - Behind a late en the address crosses en's 40-load buffer tree, a
+       gate and a kit latch, 1.53 ns at the slow Liberty corner with the 5%
+       derate in the routed controller, and then the predecoder's 1.5 ns
+       input delay stage. The latch alone takes 0.75 ns from D at that
+       corner, so no controller structure that latches behind en reaches
+       the few hundred picoseconds that the read after idle needs.
+     - Open. The row ``idle_pins_setup`` is listed in ``signoff/pending``.

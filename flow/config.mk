@@ -23,17 +23,20 @@ export SETUP_SLACK_MARGIN = 0.05
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.55
+# About 90 cells (930 um2) in a 4900 um2 core, near 20% utilisation. The die
+# is larger than the cells need so that the 85 pins sit 4 um apart on its
+# edge. On a 57 um die the detailed router was still clearing violations
+# after 6 minutes, and here it finishes in about 10 s.
+export DIE_AREA       = 0 0 90 90
+export CORE_AREA      = 10 10 80 80
+export PLACE_DENSITY  = 0.65
 
-# The port buffers that the flow would add lie inside the clock-to-output
-# bounds of the constraint file, and the benches already place kit buffers
-# on every controller output.
-export DONT_BUFFER_PORTS = 1
+# Inputs get port buffers, so en can be split to its 40 loads. Outputs get
+# none, because the benches already place a kit buffer on every output.
+export DONT_BUFFER_PORTS = 0
+export BUFFER_PORTS_ARGS = -inputs
 
 # ------------------------------------------------------------------------------
 # Clock tree
 # ------------------------------------------------------------------------------
-# Timing repair after the tree stops with ODB-0445 on the tree's non-default
-# routing rule, so the tree is built without one.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+export PRE_CTS_TCL = $(NECTILE_ROOT)/flow/pre_cts.tcl

@@ -18,3 +18,11 @@ foreach corner $::env(CORNERS) {
   puts $report "hold_slack_$corner = [format %.4f [worst_slack -min -corner $corner]]"
 }
 close $report
+
+# Latch openings alone
+# With every input settled at the rising edge no path borrows through a
+# latch, so the bounds then hold each latch output from the clock fall.
+set_input_delay -clock clk -max 0 [get_ports {en we addr[*] din[*]}]
+set report [open $::env(REPORTS_DIR)/opening_slack.rpt w]
+puts $report "opening_slack_slow = [format %.4f [worst_slack -max -corner slow]]"
+close $report

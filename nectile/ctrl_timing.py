@@ -6,21 +6,30 @@ import re
 
 CONSTRAINTS = pathlib.Path(__file__).resolve().parent.parent / "flow" / "constraint.sdc"
 OUTPUTS = ("rwlen", "le", "wwlen", "wen", "pre_n", "park", "addr_l", "din_l")
+TABLES = ("tco_max", "tco_min")
 
-ARRAY_START = re.compile(r"^\s*array\s+set\s+tco_max\s*\{\s*$")
-ENTRY = re.compile(r"^\s*([a-z_]+)\s+([0-9]*\.?[0-9]+)\s*$")
+# An entry gives one bound for both edges of an output, or a rising and a
+# falling one
+ENTRY = re.compile(r"^\s*([a-z_]+)\s+(-?[0-9]*\.?[0-9]+)(?:\s+(-?[0-9]*\.?[0-9]+))?\s*$")
+
+# Only the fast process corners give the controller a one-gate delay (tlogic)
+# below this, 60 ps against 100 ps and more elsewhere.
+FAST_TLOGIC = 80e-12
 
 
 class TimingError(ValueError):
     pass
 
 
-def read_output_delays(path=CONSTRAINTS):
-    """tco_max of every controller output in seconds, from the constraint file."""
+def read_output_delays(path=CONSTRAINTS, table="tco_max"):
+    """One bound table of the constraint file: (rise, fall) in seconds for every output."""
+    if table not in TABLES:
+        raise TimingError(f"unknown bound table {table}")
     lines = pathlib.Path(path).read_text().splitlines()
-    starts = [k for k, line in enumerate(lines) if ARRAY_START.match(line)]
+    start = re.compile(rf"^\s*array\s+set\s+{table}\s*\{{\s*$")
+    starts = [k for k, line in enumerate(lines) if start.match(line)]
     if len(starts) != 1:
-        raise TimingError(f"{path}: expected one 'array set tco_max {{' block, found {len(starts)}")
+        raise TimingError(f"{path}: expected one 'array set {table} {{' block, found {len(starts)}")
 
     delays = {}
     for line in lines[starts[0] + 1:]:
@@ -28,21 +37,50 @@ def read_output_delays(path=CONSTRAINTS):
             break
         match = ENTRY.match(line)
         if not match:
-            raise TimingError(f"{path}: cannot read tco_max entry {line.strip()!r}")
-        name, value = match.group(1), float(match.group(2))
+            raise TimingError(f"{path}: cannot read {table} entry {line.strip()!r}")
+        name = match.group(1)
+        rise = float(match.group(2))
+        fall = float(match.group(3)) if match.group(3) else rise
         if name in delays:
-            raise TimingError(f"{path}: tco_max of {name} given twice")
-        delays[name] = value * 1e-9
+            raise TimingError(f"{path}: {table} of {name} given twice")
+        delays[name] = (rise * 1e-9, fall * 1e-9)
     else:
-        raise TimingError(f"{path}: tco_max block is not closed")
+        raise TimingError(f"{path}: {table} block is not closed")
 
     missing = [name for name in OUTPUTS if name not in delays]
     unknown = [name for name in delays if name not in OUTPUTS]
     if missing or unknown:
-        raise TimingError(f"{path}: tco_max missing {missing}, unknown {unknown}")
-    if any(value <= 0.0 for value in delays.values()):
-        raise TimingError(f"{path}: tco_max must be positive")
+        raise TimingError(f"{path}: {table} missing {missing}, unknown {unknown}")
+    if any(value <= 0.0 for pair in delays.values() for value in pair):
+        raise TimingError(f"{path}: {table} must be positive")
     return delays
+
+
+def read_output_bounds(path=CONSTRAINTS):
+    """{output: {edge: (earliest, latest)}} in seconds, edge "rise" or "fall"."""
+    latest = read_output_delays(path, "tco_max")
+    earliest = read_output_delays(path, "tco_min")
+    bounds = {}
+    for name in OUTPUTS:
+        bounds[name] = {}
+        for index, edge in enumerate(("rise", "fall")):
+            if earliest[name][index] > latest[name][index]:
+                raise TimingError(f"{path}: tco_min of {name} ({edge}) exceeds its tco_max")
+            bounds[name][edge] = (earliest[name][index], latest[name][index])
+    return bounds
+
+
+def cosim_delay(earliest, latest):
+    """ngspice expression for one output's delay at whichever corner is run.
+
+    The latest bound applies where setup and access bind, the earliest at the
+    fast process corners, where hold and the falling-edge races bind. Neither
+    goes below the corner's one-gate delay tlogic.
+    """
+    if not 0.0 < earliest <= latest:
+        raise TimingError(f"bounds {earliest} and {latest} are not ordered")
+    return (f"{{tlogic < {FAST_TLOGIC:.4g} ? max(tlogic, {earliest:.4g}) "
+            f": max(tlogic, {latest:.4g})}}")
 
 
 def group_of(output):

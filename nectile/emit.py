@@ -337,14 +337,17 @@ def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp"):
         f"actrl [{inputs}] [{outputs}] ctrl_rtl",
         f'.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
     ]
-    # Each output waits for the flow's clock-to-output bound of its group, or
-    # for the corner's tlogic where that is longer.
-    delays = ctrl_timing.read_output_delays()
+    # Each output waits for its clock-to-output bound from the flow's
+    # constraints: the latest at the slow and typical corners, where setup and
+    # read access bind, and the earliest at the fast process corners, where
+    # hold and the falling-edge races bind. Never less than tlogic.
+    bounds = ctrl_timing.read_output_bounds()
     for name in CTRL_OUTPUTS:
         lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay_{ctrl_timing.group_of(name)}")
     for group in ctrl_timing.OUTPUTS:
-        delay = f"{{max(tlogic, {delays[group]:.4g})}}"
-        lines.append(f".model ctrl_delay_{group} d_buffer(rise_delay={delay} fall_delay={delay})")
+        rise = ctrl_timing.cosim_delay(*bounds[group]["rise"])
+        fall = ctrl_timing.cosim_delay(*bounds[group]["fall"])
+        lines.append(f".model ctrl_delay_{group} d_buffer(rise_delay={rise} fall_delay={fall})")
     delayed = " ".join(f"dly_{name}" for name in CTRL_OUTPUTS)
     analog = " ".join(f"ctl_{name}" for name in CTRL_OUTPUTS)
     lines.append(f"actrl_out [{delayed}] [{analog}] ctrl_dac")

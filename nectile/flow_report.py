@@ -8,8 +8,10 @@ import sys
 
 CORNERS = ("slow", "fast")
 SLACK = re.compile(r"^(setup|hold)_slack_([a-z]+) = (-?[0-9]+\.[0-9]+)$")
+OPENING = re.compile(r"^opening_slack_slow = (-?[0-9]+\.[0-9]+)$")
 DRC_MARKER = re.compile(r"^\s*violation type:", re.IGNORECASE)
 ANTENNA_TOTAL = re.compile(r"^\s*(?:\[INFO ANT-[0-9]+\]\s*)?Found (\d+) net violations\.\s*$")
+ROUTER_TOTAL = re.compile(r"^\s*(?:\[INFO DRT-[0-9]+\]\s*)?Number of violations = (\d+)\.?\s*$")
 
 
 class ReportError(ValueError):
@@ -35,37 +37,68 @@ def read_slack(text):
     return slack
 
 
+def read_opening(text):
+    """Slow-corner slack with no latch borrowing, from opening_slack.rpt."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    if len(lines) != 1:
+        raise ReportError(f"expected one line of opening slack, found {len(lines)}")
+    match = OPENING.match(lines[0])
+    if not match:
+        raise ReportError(f"unparsed opening slack line {lines[0]!r}")
+    return float(match.group(1))
+
+
 def count_drc(text):
     """Violations in the detailed router's DRC report (empty when clean)."""
     return sum(1 for line in text.splitlines() if DRC_MARKER.match(line))
 
 
 def count_antenna(text):
-    """Net violations from the antenna checker's report."""
+    """Net violations of the last antenna check in the router's log."""
     totals = [int(match.group(1)) for match in map(ANTENNA_TOTAL.match, text.splitlines()) if match]
-    if len(totals) != 1:
-        raise ReportError(f"expected one 'Found N net violations.' line, found {len(totals)}")
-    return totals[0]
+    if not totals:
+        raise ReportError("no 'Found N net violations.' line in the router's log")
+    return totals[-1]
 
 
-def figures(reports):
-    reports = pathlib.Path(reports)
+def last_router_count(text):
+    """Violations left after the detailed router's last iteration."""
+    totals = [int(match.group(1)) for match in map(ROUTER_TOTAL.match, text.splitlines()) if match]
+    if not totals:
+        raise ReportError("no 'Number of violations = N' line in the router's log")
+    return totals[-1]
+
+
+def figures(reports, logs):
+    """The flow's figures from its report and log folders."""
+    reports, logs = pathlib.Path(reports), pathlib.Path(logs)
     slack = read_slack((reports / "corner_slack.rpt").read_text())
-    drc = reports / "5_route_drc.rpt"
     result = {f"{kind}_slack_{corner}_ns": value for (kind, corner), value in sorted(slack.items())}
-    result["drc_violations"] = count_drc(drc.read_text()) if drc.exists() else None
-    if result["drc_violations"] is None:
-        raise ReportError(f"missing {drc}")
-    result["antenna_violations"] = count_antenna((reports / "drt_antennas.log").read_text())
+    result["opening_slack_slow_ns"] = read_opening((reports / "opening_slack.rpt").read_text())
+
+    # The router writes its DRC report only with the final result, empty when
+    # clean, so its count must agree with the log's last iteration.
+    route_log = (logs / "5_2_route.log").read_text()
+    drc = count_drc((reports / "5_route_drc.rpt").read_text())
+    logged = last_router_count(route_log)
+    if drc != logged:
+        raise ReportError(f"DRC report lists {drc} violations, the router's log {logged}")
+    result["drc_violations"] = drc
+
+    # The final antenna check writes its own report, which must exist
+    if not (reports / "drt_antennas.log").exists():
+        raise ReportError(f"missing {reports / 'drt_antennas.log'}")
+    result["antenna_violations"] = count_antenna(route_log)
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the flow's slack and violation figures")
     parser.add_argument("reports", help="the flow's report folder")
+    parser.add_argument("logs", help="the flow's log folder")
     args = parser.parse_args(argv)
     try:
-        values = figures(args.reports)
+        values = figures(args.reports, args.logs)
     except (OSError, ReportError) as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1

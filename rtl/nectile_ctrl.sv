@@ -20,9 +20,8 @@ module nectile_ctrl (
 );
 
   logic        en_l;
-  logic        we_l;
-  logic [5:0]  addr_q;
-  logic [31:0] din_q;
+  logic        read_l;
+  logic        write_l;
 
   // Enable latch, open while clk is low
   always_latch begin
@@ -31,42 +30,38 @@ module nectile_ctrl (
   end
 
   // Access latches
-  // These open only while en is high as well, so pin activity in idle cycles
-  // stays out of the predecoders and the write drivers. The gate takes en
-  // from the pin: en_l would still hold the last cycle's 1 for a latch delay
-  // after the clock fall and let the idle cycle's pins through.
+  // Every latch opens with the clock low, and the access latches take the
+  // pins ANDed with the en pin, so they hold 0 through idle cycles and pin
+  // activity stays out of the predecoders and the write drivers. Gating the
+  // data rather than the latch enable keeps the latches on the plain clock,
+  // and a late en reaches addr_l and din_l through one gate and the latch.
   always_latch begin
-    if (!clk && en) begin
-      we_l   <= we;
-      addr_q <= addr;
-      din_q  <= din;
+    if (!clk) begin
+      read_l  <= en & ~we;
+      write_l <= en & we;
+      addr_l  <= addr & {6{en}};
+      din_l   <= din & {32{en}};
     end
   end
 
-  // Idle outputs
-  // addr_l and din_l read 0 while the latched en is low, so the array sees
-  // one fixed standby state, and no output is unknown after power-up, when
-  // the access latches have not opened yet.
-  always_comb begin
-    addr_l = addr_q & {6{en_l}};
-    din_l  = din_q & {32{en_l}};
-  end
-
   // Gated enables
-  // The enables are ANDed with the latched en and we, as in a clock gate, so
-  // a read enable never pulses in a write cycle and the reverse.
+  // Each enable is clk ANDed with one latched access type, as in a clock
+  // gate, so a read enable never pulses in a write cycle and the reverse, and
+  // the clock reaches every enable through one gate.
   always_comb begin
-    rwlen = clk & en_l & ~we_l;
-    le    = clk & en_l & ~we_l;
-    wwlen = clk & en_l & we_l;
-    wen   = clk & en_l & we_l;
+    rwlen = clk & read_l;
+    le    = clk & read_l;
+    wwlen = clk & write_l;
+    wen   = clk & write_l;
   end
 
   // Precharge and park
   // Precharge runs through the low phase of an enabled cycle and stays on
-  // through the high phase of a write, when rbl is not read.
+  // through the high phase of a write, when rbl is not read. The low-phase
+  // term takes en from the pin, which the open en latch would only pass on a
+  // latch delay later, so precharge starts one gate after en rises.
   always_comb begin
-    pre_n = ~(en_l & (~clk | we_l));
+    pre_n = ~((en & ~clk) | (clk & write_l));
     park  = ~en_l;
   end
 

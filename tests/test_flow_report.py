@@ -2,6 +2,7 @@
 # test_flow_report.py  Flow report parsing and controller output bounds
 # ==============================================================================
 import pathlib
+import re
 
 import pytest
 
@@ -36,6 +37,17 @@ def test_slack_garbled_or_missing_fails():
         flow_report.read_slack(SLACK + "setup_slack_slow = 0.2000\n")
 
 
+def test_opening_slack_known_answer():
+    assert flow_report.read_opening("opening_slack_slow = -0.0420\n") == pytest.approx(-0.042)
+    assert flow_report.read_opening("opening_slack_slow = 0.1250\n") == pytest.approx(0.125)
+    with pytest.raises(flow_report.ReportError):
+        flow_report.read_opening("")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.read_opening("opening_slack_fast = 0.1250\n")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.read_opening("opening_slack_slow = 0.1250\nopening_slack_slow = 0.2\n")
+
+
 def test_drc_and_antenna_counts():
     drc = "violation type: Short\n  srcs: net1 net2\nviolation type: EOL\n  srcs: net3\n"
     assert flow_report.count_drc(drc) == 2
@@ -46,25 +58,109 @@ def test_drc_and_antenna_counts():
         flow_report.count_antenna("antenna check done\n")
 
 
-def test_missing_report_folder_fails(tmp_path, capsys):
-    assert flow_report.main([str(tmp_path)]) == 1
+def test_last_check_counts():
+    log = "[INFO ANT-0002] Found 4 net violations.\n[INFO ANT-0002] Found 1 net violations.\n"
+    assert flow_report.count_antenna(log) == 1
+    log = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0002] Found 5 net violations.\n"
+    assert flow_report.count_antenna(log) == 5
+    log = "[INFO DRT-0199]   Number of violations = 7.\n[INFO DRT-0199]   Number of violations = 2.\n"
+    assert flow_report.last_router_count(log) == 2
+    with pytest.raises(flow_report.ReportError):
+        flow_report.last_router_count("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_figures_of_a_clean_run():
+    values = flow_report.figures(CASES / "flow_clean" / "reports", CASES / "flow_clean" / "logs")
+    assert values == {
+        "hold_slack_fast_ns": pytest.approx(0.085),
+        "hold_slack_slow_ns": pytest.approx(0.31),
+        "setup_slack_fast_ns": pytest.approx(0.0),
+        "setup_slack_slow_ns": pytest.approx(0.062),
+        "opening_slack_slow_ns": pytest.approx(0.017),
+        "drc_violations": 0,
+        "antenna_violations": 0,
+    }
+
+
+def test_drc_report_against_router_log_fails():
+    with pytest.raises(flow_report.ReportError):
+        flow_report.figures(CASES / "flow_mismatch" / "reports", CASES / "flow_mismatch" / "logs")
+
+
+def test_missing_report_folder_fails(tmp_path):
+    assert flow_report.main([str(tmp_path), str(tmp_path)]) == 1
+    assert flow_report.main([str(CASES / "flow_clean" / "reports"), str(tmp_path)]) == 1
 
 
 # ------------------------------------------------------------------------------
 # Output bounds for the co-simulation
 # ------------------------------------------------------------------------------
 
+TERNARY = re.compile(r"^\{tlogic < (\S+) \? max\(tlogic, (\S+)\) : max\(tlogic, (\S+)\)\}$")
+
+
+def delay_at(expression, tlogic):
+    """Value of a co-simulation delay expression at one corner's tlogic."""
+    match = TERNARY.match(expression)
+    assert match, expression
+    threshold, earliest, latest = map(float, match.groups())
+    return max(tlogic, earliest) if tlogic < threshold else max(tlogic, latest)
+
+
 def test_output_delays_known_answer():
-    delays = ctrl_timing.read_output_delays(CASES / "constraint_good.sdc")
-    assert delays["wwlen"] == pytest.approx(0.40e-9)
-    assert delays["din_l"] == pytest.approx(1.00e-9)
-    assert delays["addr_l"] == pytest.approx(1.20e-9)
+    latest = ctrl_timing.read_output_delays(CASES / "constraint_good.sdc")
+    assert latest["wwlen"] == pytest.approx((0.40e-9, 0.40e-9))
+    assert latest["din_l"] == pytest.approx((1.00e-9, 1.00e-9))
+    assert latest["addr_l"] == pytest.approx((1.20e-9, 1.20e-9))
+    earliest = ctrl_timing.read_output_delays(CASES / "constraint_good.sdc", "tco_min")
+    assert earliest["wwlen"] == pytest.approx((0.08e-9, 0.08e-9))
+    assert earliest["addr_l"] == pytest.approx((0.12e-9, 0.12e-9))
+
+
+def test_output_delays_by_edge():
+    latest = ctrl_timing.read_output_delays(CASES / "constraint_good.sdc")
+    assert latest["pre_n"] == pytest.approx((0.30e-9, 0.50e-9))
+    bounds = ctrl_timing.read_output_bounds(CASES / "constraint_good.sdc")
+    assert bounds["pre_n"]["rise"] == pytest.approx((0.05e-9, 0.30e-9))
+    assert bounds["pre_n"]["fall"] == pytest.approx((0.05e-9, 0.50e-9))
+
+
+def test_output_bounds_pair_each_output():
+    bounds = ctrl_timing.read_output_bounds(CASES / "constraint_good.sdc")
+    assert bounds["addr_l"]["rise"] == pytest.approx((0.12e-9, 1.20e-9))
+    assert bounds["wwlen"]["fall"] == pytest.approx((0.08e-9, 0.40e-9))
 
 
 def test_output_delays_garbled_or_missing_fails():
     for name in ("constraint_garbled.sdc", "constraint_missing.sdc", "no_such_file.sdc"):
         with pytest.raises((ctrl_timing.TimingError, OSError)):
             ctrl_timing.read_output_delays(CASES / name)
+    with pytest.raises(ctrl_timing.TimingError):
+        ctrl_timing.read_output_delays(CASES / "constraint_min_garbled.sdc", "tco_min")
+    with pytest.raises(ctrl_timing.TimingError):
+        ctrl_timing.read_output_bounds(CASES / "constraint_min_above_max.sdc")
+    with pytest.raises(ctrl_timing.TimingError):
+        ctrl_timing.read_output_delays(CASES / "constraint_good.sdc", "tco_typ")
+
+
+def test_cosim_delay_takes_latest_slow_and_earliest_fast():
+    expression = ctrl_timing.cosim_delay(0.12e-9, 0.80e-9)
+    assert delay_at(expression, 2.0e-10) == pytest.approx(0.80e-9)
+    assert delay_at(expression, 1.0e-10) == pytest.approx(0.80e-9)
+    assert delay_at(expression, 0.6e-10) == pytest.approx(0.12e-9)
+
+
+def test_cosim_delay_never_below_tlogic():
+    expression = ctrl_timing.cosim_delay(0.05e-9, 0.10e-9)
+    assert delay_at(expression, 0.6e-10) == pytest.approx(0.06e-9)
+    assert delay_at(expression, 2.0e-10) == pytest.approx(0.20e-9)
+
+
+def test_cosim_delay_rejects_swapped_bounds():
+    with pytest.raises(ctrl_timing.TimingError):
+        ctrl_timing.cosim_delay(0.80e-9, 0.12e-9)
+    with pytest.raises(ctrl_timing.TimingError):
+        ctrl_timing.cosim_delay(0.0, 0.12e-9)
 
 
 def test_output_groups():
@@ -76,5 +172,5 @@ def test_output_groups():
 
 
 def test_project_constraints_cover_every_output():
-    delays = ctrl_timing.read_output_delays()
-    assert set(delays) == set(ctrl_timing.OUTPUTS)
+    bounds = ctrl_timing.read_output_bounds()
+    assert set(bounds) == set(ctrl_timing.OUTPUTS)

@@ -7,3 +7,13 @@ array set tco_max {
   addr_l  1.20
   din_l   1.00
 }
+array set tco_min {
+  rwlen   0.05
+  le      0.05
+  wwlen   0.08
+  wen     0.05
+  pre_n   0.05
+  park    0.05
+  addr_l  0.12
+  din_l   0.05
+}
