@@ -174,3 +174,21 @@ def test_output_groups():
 def test_project_constraints_cover_every_output():
     bounds = ctrl_timing.read_output_bounds()
     assert set(bounds) == set(ctrl_timing.OUTPUTS)
+
+
+def test_controller_netlist_delays_follow_the_bounds():
+    from nectile import emit
+
+    models = {}
+    for line in emit.controller_netlist().splitlines():
+        match = re.match(r"^\.model ctrl_delay_(\w+) d_buffer\(rise_delay=(\{.*?\}) fall_delay=(\{.*?\})\)$", line)
+        if match:
+            models[match.group(1)] = (match.group(2), match.group(3))
+    assert set(models) == set(ctrl_timing.OUTPUTS)
+
+    bounds = ctrl_timing.read_output_bounds()
+    for name, (rise, fall) in models.items():
+        for expression, edge in ((rise, "rise"), (fall, "fall")):
+            earliest, latest = bounds[name][edge]
+            assert delay_at(expression, 2.0e-10) == pytest.approx(max(2.0e-10, latest))
+            assert delay_at(expression, 0.6e-10) == pytest.approx(max(0.6e-10, earliest))
