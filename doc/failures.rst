@@ -231,7 +231,7 @@ its fix.
        worst setup slack was -1.634 ns and the worst hold slack -0.843 ns
        over both corners, and a later routing run went past 10 minutes on
        two cores without finishing.
-     - The tree builder split the 42 latch gates into a root and four
+     - The tree builder split the 42 clock sinks into a root and four
        leaves, near 1 ns of latency at the slow corner, and put the enable
        gates behind it. en reached its 40 loads unbuffered, because the
        port buffers were switched off. The first run also stopped in timing

@@ -1,7 +1,7 @@
 # ==============================================================================
 # pre_cts.tcl  One clock buffer for the controller's latches
 # ==============================================================================
-# The tree builder splits the 42 latch gates into a root and four leaves, near
+# The tree builder splits the 41 latch gates into a root and four leaves, near
 # 1 ns of latency at the slow corner, which every latch output then carries.
 # One clkbuf_16 drives them all within the slew limit, so it is placed here
 # and the tree builder is told to leave the clock alone. The enable gates stay
