@@ -263,3 +263,11 @@ its fix.
        corner, so no controller structure that latches behind en reaches
        the few hundred picoseconds that the read after idle needs.
      - Open. The row ``idle_pins_setup`` is listed in ``signoff/pending``.
+   * - nectile_ctrl
+     - The checkerboard at ss (pattern 0) reads row 0 for row 63 after an
+       idle cycle: rwl0 rises to 1.65 V and bit 31 reads 1
+       (``runs/checkerboard_ss_ctrl.txt``).
+     - The same late address as in the read after idle: addr_l at its
+       1.60 ns bound from en and the predecoder's delay stage settle after
+       the enable reaches the domino feet.
+     - Open. Listed in ``signoff/pending`` with ``idle_pins_setup``.
