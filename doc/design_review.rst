@@ -158,9 +158,13 @@ and what was done.
      - Nothing ties the routed delays and skew of the controller's outputs
        to the tlogic that the benches assume.
      - yes
-     - The controller's flow must report each output's delay and skew
-       against tlogic of its corner.
-     - Not built yet: ``ctrl_output_delays`` in ``signoff/pending``.
+     - The controller's SDC bounds every output's delay and the window of
+       the enables, and the routed controller meets them at both Liberty
+       corners (``runs/ctrl_flow.txt``). The bounds are up to 1.60 ns, well
+       above tlogic.
+     - Open: the macro benches still use tlogic, because with the bounds the
+       read after idle fails at ss (``ctrl_output_delays`` in
+       ``signoff/pending``).
    * - R3
      - At the clock fall, park turns on while le is still high, so a latch
        that is still open can capture a bitline being pulled to ground.
@@ -288,3 +292,25 @@ the following table. R5 and R6 are fixed with the leakage model and stay in
      - ``read_access`` prints ``t_read_11_ns`` and ``dout_dip_11_v``, and
        the ``output_hold`` row judges ``t_hold_ns`` of the rbl_margin bench
        at ff.
+   * - R11
+     - While en is low the input latches are still transparent through
+       every low clock phase, so activity on addr, we and din toggles the
+       predecoders and the write drivers' latches in standby, and standby
+       leakage follows the pins.
+     - medium
+     - The access latches (we, addr, din) take the pins ANDed with the en
+       pin, so through idle cycles they hold 0 and addr_l and din_l read 0.
+       Every latch opens with the clock low alone, so none sits on a gated
+       clock. This fixes the standby state of the predecoders and the write
+       drivers and leaves no output unknown after power-up. With one gate's
+       delay on every controller output the read after idle keeps 0.588 ns
+       of setup margin at ss. With the flow's routed bounds it misses by
+       0.445 ns (both in ``runs/idle_pins.txt``), which stays open as
+       ``ctrl_output_delays`` in ``signoff/pending``.
+     - The ``idle_pins`` bench co-simulates the controller with both
+       predecoders and one write driver through idle cycles with toggling
+       pins and counts the lines that move (``idle_pins_moved`` at ff), then
+       reads after idle with en at its 2.0 ns setup time and times the
+       predecoded lines against the enable at the domino feet
+       (``idle_pins_setup`` at ss). ``ctrl_bench`` checks the idle outputs
+       in every phase, and ``ctrl_reset`` the power-up state.

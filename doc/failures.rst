@@ -234,3 +234,52 @@ its fix.
        ``xcell_rR_cC_q`` inside ``xtile``.
      - The model renames the tile's preload nodes to the flattened names
        before the run.
+   * - nectile_ctrl
+     - The stock flow did not close its timing: after the clock tree the
+       worst setup slack was -1.634 ns and the worst hold slack -0.843 ns
+       over both corners, and a later routing run went past 10 minutes on
+       two cores without finishing.
+     - The tree builder split the 42 clock sinks into a root and four
+       leaves, near 1 ns of latency at the slow corner, and put the enable
+       gates behind it. en reached its 40 loads unbuffered, because the
+       port buffers were switched off. The first run also stopped in timing
+       repair after the tree with ODB-0445. On the 57 um die the detailed
+       router was still clearing violations after 6 minutes.
+     - One clkbuf_16 is placed on the latch gates before the tree step,
+       which then leaves the clock alone, and the enables are clk ANDed with
+       one latched access type. Inputs get port buffers. The die is 90 um
+       square with a 70 um core. The flow closes in about 2 minutes on two
+       cores with no violation (``runs/ctrl_flow.txt``).
+   * - nectile_ctrl
+     - The co-simulation gave each output the latest bound of the slow
+       corner at every corner, so at ff addr_l and din_l moved about 0.7 ns
+       after the enables, which eased the checkerboard's falling-edge race
+       checks.
+     - One delay a corner, taken from the slow corner alone.
+     - The earliest bound (never less than tlogic) is used at the fast
+       process corners and the latest at the others.
+   * - nectile_ctrl
+     - A read after idle cycles with en raised at its 2.0 ns setup time has
+       its predecoded lines settled 1.284 ns after the clock edge at ss,
+       0.445 ns after the enable reaches the domino feet
+       (``runs/idle_pins.txt``). With the 1.20 ns bound of the first flow
+       constraints the miss was 0.135 ns.
+     - Behind a late en the address crosses en's 40-load buffer tree, a
+       gate and a kit latch, 1.53 ns at the slow Liberty corner with the 5%
+       derate in the routed controller, and then the predecoder's 1.5 ns
+       input delay stage. The latch alone takes 0.75 ns from D at that
+       corner, so no controller structure that latches behind en reaches
+       the few hundred picoseconds that the read after idle needs.
+     - Open. The macro benches keep one gate's delay (tlogic) on every
+       output, with which the margin is 0.588 ns at ss, and
+       ``ctrl_output_delays`` in ``signoff/pending`` holds the miss with the
+       bounds.
+   * - nectile_ctrl
+     - The checkerboard at ss (pattern 0) reads row 0 for row 63 after an
+       idle cycle: rwl0 rises to 1.65 V and bit 31 reads 1
+       (``runs/checkerboard_ss_ctrl.txt``).
+     - The same late address as in the read after idle: addr_l at its
+       1.60 ns bound from en and the predecoder's delay stage settle after
+       the enable reaches the domino feet.
+     - Open, with the read after idle above. With tlogic on every output
+       the checkerboard passes at ss (``runs/checkerboard_ss_r11.txt``).

@@ -6,7 +6,7 @@ import csv
 import pathlib
 import sys
 
-from nectile import parasitics
+from nectile import ctrl_timing, parasitics
 
 ROWS = 64
 COLUMNS = 32
@@ -326,7 +326,7 @@ def loads_netlist(cells, wire, source):
     return "\n".join(lines) + "\n"
 
 
-def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp"):
+def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp", delays="tlogic"):
     inputs = " ".join(f"dig_{name}" for name in CTRL_INPUTS)
     outputs = " ".join(f"rtl_{name}" for name in CTRL_OUTPUTS)
     lines = [
@@ -337,9 +337,24 @@ def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp"):
         f"actrl [{inputs}] [{outputs}] ctrl_rtl",
         f'.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
     ]
-    for name in CTRL_OUTPUTS:
-        lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay")
-    lines.append(".model ctrl_delay d_buffer(rise_delay={tlogic} fall_delay={tlogic})")
+    # The benches give every output one gate's delay (tlogic). With the
+    # flow's bounds instead (delays="bounds": the latest at the slow and
+    # typical corners, the earliest at ff, never below tlogic) the read after
+    # idle misses at ss, which signoff/pending lists as ctrl_output_delays.
+    if delays == "tlogic":
+        for name in CTRL_OUTPUTS:
+            lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay")
+        lines.append(".model ctrl_delay d_buffer(rise_delay={tlogic} fall_delay={tlogic})")
+    elif delays == "bounds":
+        bounds = ctrl_timing.read_output_bounds()
+        for name in CTRL_OUTPUTS:
+            lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay_{ctrl_timing.group_of(name)}")
+        for group in ctrl_timing.OUTPUTS:
+            rise = ctrl_timing.cosim_delay(*bounds[group]["rise"])
+            fall = ctrl_timing.cosim_delay(*bounds[group]["fall"])
+            lines.append(f".model ctrl_delay_{group} d_buffer(rise_delay={rise} fall_delay={fall})")
+    else:
+        raise EmitError(f"unknown controller delays {delays!r}")
     delayed = " ".join(f"dly_{name}" for name in CTRL_OUTPUTS)
     analog = " ".join(f"ctl_{name}" for name in CTRL_OUTPUTS)
     lines.append(f"actrl_out [{delayed}] [{analog}] ctrl_dac")
@@ -437,8 +452,14 @@ def main(argv=None):
     parser.add_argument("--cellmap", default="build/macro/cellmap.csv")
     parser.add_argument("--extracted", default=EXTRACTED_TILE)
     parser.add_argument("--out", default="build/macro")
+    parser.add_argument("--controller-delays", choices=("tlogic", "bounds"), default=None,
+                        help="also rewrite nectile_ctrl.spice with these output delays")
     args = parser.parse_args(argv)
     try:
+        if args.controller_delays:
+            pathlib.Path(args.out).mkdir(parents=True, exist_ok=True)
+            (pathlib.Path(args.out) / "nectile_ctrl.spice").write_text(
+                controller_netlist(delays=args.controller_delays))
         wire = parasitics.tile_loads(args.extracted)
         cells = read_cellmap(args.cellmap)
         out_dir = pathlib.Path(args.out)

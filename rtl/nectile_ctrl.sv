@@ -19,34 +19,49 @@ module nectile_ctrl (
   output logic        park
 );
 
-  logic en_l;
-  logic we_l;
+  logic        en_l;
+  logic        read_l;
+  logic        write_l;
 
-  // Input latches, open while clk is low
+  // Enable latch, open while clk is low
+  always_latch begin
+    if (!clk)
+      en_l <= en;
+  end
+
+  // Access latches
+  // Every latch opens with the clock low, and the access latches take the
+  // pins ANDed with the en pin, so they hold 0 through idle cycles and pin
+  // activity stays out of the predecoders and the write drivers. Gating the
+  // data rather than the latch enable keeps the latches on the plain clock,
+  // and a late en reaches addr_l and din_l through one gate and the latch.
   always_latch begin
     if (!clk) begin
-      en_l   <= en;
-      we_l   <= we;
-      addr_l <= addr;
-      din_l  <= din;
+      read_l  <= en & ~we;
+      write_l <= en & we;
+      addr_l  <= addr & {6{en}};
+      din_l   <= din & {32{en}};
     end
   end
 
   // Gated enables
-  // The enables are ANDed with the latched en and we, as in a clock gate, so
-  // a read enable never pulses in a write cycle and the reverse.
+  // Each enable is clk ANDed with one latched access type, as in a clock
+  // gate, so a read enable never pulses in a write cycle and the reverse, and
+  // the clock reaches every enable through one gate.
   always_comb begin
-    rwlen = clk & en_l & ~we_l;
-    le    = clk & en_l & ~we_l;
-    wwlen = clk & en_l & we_l;
-    wen   = clk & en_l & we_l;
+    rwlen = clk & read_l;
+    le    = clk & read_l;
+    wwlen = clk & write_l;
+    wen   = clk & write_l;
   end
 
   // Precharge and park
   // Precharge runs through the low phase of an enabled cycle and stays on
-  // through the high phase of a write, when rbl is not read.
+  // through the high phase of a write, when rbl is not read. The low-phase
+  // term takes en from the pin, which the open en latch would only pass on a
+  // latch delay later, so precharge starts one gate after en rises.
   always_comb begin
-    pre_n = ~(en_l & (~clk | we_l));
+    pre_n = ~((en & ~clk) | (clk & write_l));
     park  = ~en_l;
   end
 
