@@ -42,6 +42,9 @@ Each figure also names its source:
   extracted line loads where the bench has lines.
 - model: the leakage model, which simulates cells and periphery blocks at
   the same corner and adds them up.
+- RTL: the controller's SystemVerilog simulated in Icarus.
+- routed logic: the controller after the kit's stock OpenROAD flow, timed at
+  the kit's slow and fast Liberty corners with its extracted wires.
 
 2. Block diagram
 ================
@@ -56,10 +59,10 @@ co-simulated with the transistors.
      |                    |
    +-v--------------------v-+
    | nectile_ctrl           |-- addr_l[5:0] --> predec3to8 x2 --> pa[7:0] pb[7:0]
-   | input latches open     |-- rwlen, wwlen --> enable tree --+       |
-   | while clk is low,      |                                  v       v
-   | gated enables          |                       rowdrv x64 (clocked domino)
-   |                        |                          | rwl[63:0]  | wwl[63:0]
+   | latches open while clk |-- rwlen, wwlen --> enable tree --+       |
+   | is low, we, addr, din  |                                  v       v
+   | ANDed with en, enables |                       rowdrv x64 (clocked domino)
+   | clk AND latched access |                          | rwl[63:0]  | wwl[63:0]
    |                        |-- pre_n, park, wen --> coltiming --> delayed buses
    |                        |-- wen, din_l[31:0] --> wrdrv x32 --> wbl, wblb
    |                        |-- pre_n, park -------> precharge x32 --> rbl[31:0]
@@ -85,8 +88,11 @@ wrdrv          Cross-coupled write driver with its own data latch, which
                holds the word until the delayed wen falls.
 sense          Ratioed skewed inverter (trip near 72% of supply at ss), a
                latch transparent while le is high, and the output driver.
-nectile_ctrl   Input latches and clock-gated enables. rwlen and le are
-               clk·en·!we, wwlen and wen are clk·en·we.
+nectile_ctrl   Input latches and clock-gated enables. The we, addr and din
+               latches take their pins ANDed with en, so addr_l and din_l
+               read 0 in idle cycles. rwlen and le are clk ANDed with a
+               latched read flag, wwlen and wen clk ANDed with a latched
+               write flag.
 ============== ==============================================================
 
 3. Ports
@@ -98,7 +104,8 @@ The ports are listed in the following table.
 Port     Direction Width Function
 ======== ========= ===== =====================================================
 clk      input     1     Clock. The rising edge starts an access.
-en       input     1     Access enable, latched at the rising edge.
+en       input     1     Access enable, latched at the rising edge. While en
+                         is low, we, addr and din are not taken.
 we       input     1     Write when high, read when low, latched at the
                          rising edge.
 addr     input     6     Word address, latched at the rising edge.
@@ -112,13 +119,16 @@ vss      supply    1     Ground.
 4. Timing
 =========
 
-The input latches are transparent while clk is low and close at its rising
-edge. The sense latches are transparent while le is high and close at the
-falling edge of clk. The timing parameters are listed in the following
-table. Setup and hold are the input timing that every macro bench applies, so
-they are what has been simulated, not the least values that work. The
-benches change every input 0.3 ns after a rising edge, through a kit buf_2
-from a source with 100 ps edges.
+Every input latch of the controller is transparent while clk is low and
+closes at its rising edge. The en latch takes the en pin. The we, addr and din
+latches take their pins ANDed with en, so in an idle cycle addr_l and din_l
+read 0, and activity on addr, we and din moves neither the predecoders nor
+the write drivers' latches. The sense latches are transparent while le is
+high and close at the falling edge of clk. The timing parameters are listed
+in the following table. Setup and hold are the input timing that every macro
+bench applies, so they are what has been simulated, not the least values that
+work. The benches change every input 0.3 ns after a rising edge, through a
+kit buf_2 from a source with 100 ps edges.
 
 ============================== ====== ====== ==== =====================================
 Parameter                      Min    Max    Unit Condition and run
@@ -142,6 +152,14 @@ reads counts: the first read after idle cycles, a read of 1 after a read of
 10% of supply. dout is valid from the access time after one rising edge to
 the output hold time after the next.
 
+Because addr_l stays at 0 until en rises, the setup time of en after an idle
+cycle also covers the address on its way through the predecoders. In a read
+after idle cycles with en raised 2.0 ns before the edge, the last predecoded
+line settles 0.588 ns before the read enable reaches the domino feet at ss
+(idle_pins_setup, last record of ``runs/idle_pins.txt``). That margin holds
+with one gate's delay on every controller output, and not with the output
+bounds of the controller's flow (section 5.3).
+
 dout can move during a read even when the new word equals the held one. The
 sense latch opens about 0.4 ns after the rising edge, before the read
 wordline has risen, and passes the precharged bitline as a 0 until the cell
@@ -151,20 +169,136 @@ to 1.06 V at 85 C, and is back above 90% of supply 1.84 ns after the edge
 0.67 V, for 110 ps (``runs/rbl_margin_ff.txt``). A receiver must therefore
 sample dout only between the access time and the output hold time.
 
-clk and en must be low from power-up. With en low the controller keeps every
-rbl parked and every wordline low, so no cell is disturbed while the supply
-settles. The array content and dout are undefined after power-up, and dout
-takes a defined value at the first read. There is no reset input.
+clk and en must be low from power-up. In the first low phase the access
+latches take 0, every wordline stays low and every rbl is parked, so no cell
+is disturbed while the supply settles. Every controller output is known at
+the end of the first low phase even while we, addr and din are still
+unknown. The power-up test in Icarus starts clk and en low with the other
+inputs unknown, and finds no unknown output at the end of that phase or
+through the three idle cycles after it (ctrl_reset, ``runs/ctrl_reset.txt``).
+The array content and dout are undefined after power-up, and dout takes a
+defined value at the first read. There is no reset input.
 
 The read of a 1 at ss, 1.62 V, 0 C is shown below.
 
 .. figure:: plots/read_ss.png
 
    Far cell read after two idle cycles at ss, 1.62 V, 0 C, with the extracted
-   tile. Written by ``doc/plots/plot_datasheet.py`` (``make plots``) from
-   the run recorded in ``runs/plots_read_access_ss.txt``.
+   tile, one gate's delay on every controller output and the controller as
+   it was before its access latches were gated by en. Written by
+   ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
+   ``runs/plots_read_access_ss.txt``.
 
-5. Operating conditions
+5. Controller
+=============
+
+5.1 Function
+------------
+
+The controller nectile_ctrl is synthesisable SystemVerilog. Every macro bench
+co-simulates it with the transistors, and the kit's stock OpenROAD flow
+synthesises, places and routes it on its own (``flow/run_flow.sh``). Its
+outputs in each phase of the clock are listed in the following table.
+
+============= ================================== ============================
+Output        clk low                            clk high
+============= ================================== ============================
+addr_l, din_l addr and din while en is high,     held from the rising edge
+              0 while en is low
+rwlen, le     low                                high in a read
+wwlen, wen    low                                high in a write
+pre_n         low (precharge on) while en is     low in a write
+              high
+park          high while en is low               high in an idle cycle
+============= ================================== ============================
+
+Each enable is clk ANDed with a latched read flag (en and not we) or a
+latched write flag (en and we), as in a clock gate. A read enable therefore
+never rises in a write cycle, nor a write enable in a read, and the clock
+reaches every enable through one gate. In the low phase pre_n takes en from
+the pin rather than from the en latch, so the precharge of a parked rbl
+starts one gate after en rises. park is the inverse of the latched en. In the
+routed controller one clkbuf_16 drives the 41 latch gates, and the enable
+gates stay on the clk pin ahead of it.
+
+5.2 Output timing
+-----------------
+
+The controller's constraints hold every output to a latest change (tco_max)
+after the clock edge that moves it, or after en when en arrives at its
+2.0 ns setup time and that is later. They hold every output to an earliest
+change (tco_min) after either clock edge. The inputs are set up 2.0 ns before
+the rising edge and held 0.3 ns after it, each driven by a kit buf_2, and the
+timer applies a derate of 5% (0.95 early, 1.05 late). The bounds are listed
+in the following table (``flow/constraint.sdc``).
+
+============= ========== ========== ======================
+Output        Latest     Earliest   Load
+============= ========== ========== ======================
+rwlen, le     0.60 ns    0.10 ns    4.5 fF
+wwlen, wen    0.60 ns    0.10 ns    4.5 fF
+pre_n         0.95 ns    0.10 ns    4.5 fF
+park          1.50 ns    0.10 ns    4.5 fF
+addr_l, din_l 1.60 ns    0.10 ns    2.5 fF each bit
+============= ========== ========== ======================
+
+The timer cannot tell a latch opening at the clock fall from a path that
+borrows through the latch, so it holds an opening only to tco_max plus the
+late part of en's setup window (0.5 ns). The flow therefore times the routed
+controller a second time with every input settled at the rising edge, which
+holds each opening to tco_max alone (ctrl_latch_opening).
+
+The flow repairs setup at the kit's slow Liberty (ss, 100 C, 1.60 V) and
+hold at its fast Liberty (ff, -40 C, 1.95 V), and then times each corner
+alone on the routed database with its extracted parasitics. The routed
+controller is listed in the following table (``runs/ctrl_flow.txt``).
+
+======================================= ============= =============
+Figure                                  Slow Liberty  Fast Liberty
+======================================= ============= =============
+Worst setup slack, every bound          0.000 ns      0.000 ns
+Worst hold slack, every bound           0.155 ns      0.031 ns
+Worst setup slack, latch openings alone 0.017 ns      not timed
+======================================= ============= =============
+
+Detailed routing left no routing violation and no antenna violation. The flow
+took 103 s of wall time and 128 s of CPU on two cores.
+
+5.3 Delays in the macro benches
+-------------------------------
+
+The macro benches do not take these bounds. In every macro bench each
+controller output passes a delay of one gate, tlogic of the corner
+(section 6), then a bridge with 50 ps edges and a kit buffer. With the flow's
+bounds in place of tlogic (the latest at tt, ss, sf and fs, the earliest at
+ff, never less than tlogic), the checkerboard's read of row 63 after an idle
+cycle fails at ss, and so does idle_pins_setup. The address reaches the predecoders only once en rises, and behind a late en it
+crosses en's buffer tree, a gate and a latch in the controller and then the
+predecoder's input delay stage, which together take longer than the 2.0 ns
+setup of en. The figures at ss with each set of delays are listed in the
+following table.
+
+======================== ============== =============== ==================================
+Figure at ss             tlogic         Flow's bounds   Runs
+======================== ============== =============== ==================================
+idle_pins_setup          0.588 ns       -0.445 ns       ``runs/idle_pins.txt``
+Checkerboard, pattern 0  0 errors       2 errors        ``runs/checkerboard_corners.txt``,
+                                                        ``runs/checkerboard_ss_ctrl.txt``
+Read access, 0 C         2.063 ns       2.466 ns        ``runs/read_access_ss.txt``,
+                                                        ``runs/read_access_ctrl.txt``
+Read access, 85 C        1.995 ns       2.397 ns        the same
+Write time               0.537 ns       0.537 ns        ``runs/write_time_ss.txt``,
+                                                        ``runs/write_time_ctrl.txt``
+======================== ============== =============== ==================================
+
+With the bounds, that read raises rwl0 to 1.65 V beside rwl63, and bit 31
+reads 1 where 0 was written. Pattern 1 was not
+run. Every figure with tlogic in the table, apart from idle_pins_setup, was
+recorded with the controller as it was before its access latches were gated
+by en. The case stands in ``signoff/pending`` as ctrl_output_delays, and
+every figure in this datasheet comes from benches with tlogic.
+
+6. Operating conditions
 =======================
 
 The macro is specified and simulated over the conditions in the following
@@ -182,8 +316,9 @@ Process corners       tt, ss, ff, sf, fs      see the next table
 ===================== ======================= ================================
 
 The corners at which the rows are judged are listed in the following table.
-tlogic is the controller's clock-to-output delay, one gate of the kit's
-standard cells, because the co-simulated RTL has none.
+tlogic is the delay that every macro bench gives each controller output,
+one gate of the kit's standard cells, because the co-simulated RTL has none
+(section 5.3).
 
 ====== ======= ====== ===== =========== ======
 Corner Process Supply Temp  Wires       tlogic
@@ -195,20 +330,23 @@ sf     sf      1.62 V 0 C   typical     150 ps
 fs     fs      1.62 V 85 C  typical     150 ps
 ====== ======= ====== ===== =========== ======
 
-6. Results
+7. Results
 ==========
 
-6.1 Rows of the specification
+7.1 Rows of the specification
 -----------------------------
 
 The rows of the specification, as locked in ``signoff/nectile.limits.toml``,
 are listed in the following table with their figures. The function rows come
 from one whole CI run on a fresh clone of commit 2a2c0e6, whose figure table
 is copied in ``runs/ci_figures.md``. The other transistor figures come from
-single-bench runs on the same circuit and agree with that CI run. The rows of
-the leakage model come from its own run on commit 0e9a45c, made after that CI
-run (``runs/leakage_model_ff.txt``). A row marked pending has no figure yet
-and stands in ``signoff/pending``.
+single-bench runs on the same circuit and agree with that CI run. Every
+macro bench in them ran the controller as it was before its access latches
+were gated by en. The rows of the leakage model come from its own run
+on commit 0e9a45c, made after that CI run (``runs/leakage_model_ff.txt``).
+The controller's rows come from its testbench, power-up test and flow on
+commit 99b5eae, and the controller, its testbenches and its constraints have
+not changed since.
 
 ====================== ======================= =========== ==================== ============== =============================
 Row                    Condition               Limit       Figure               Source         Run
@@ -236,15 +374,16 @@ supply_current         tt, reads and writes    <= 2 mA     1.599 mA             
                        alternating
 model_agreement        ff                      <= 15%      0.22% (49.32 nA      model against  ``runs/leakage_model_ff.txt``
                                                            against 49.22 nA)    extracted tile
-ctrl_bench             RTL testbench           0 failures  pending              RTL            none yet
-ctrl_bench_checks      RTL testbench           >= 100      pending              RTL            none yet
-ctrl_reset             Icarus reset test       0 unknown   pending              RTL            none yet
-ctrl_setup_slow        slow library, 5% derate >= 0 ns     pending              routed logic   none yet
-ctrl_hold_slow         slow library, 5% derate >= 0 ns     pending              routed logic   none yet
-ctrl_setup_fast        fast library, 5% derate >= 0 ns     pending              routed logic   none yet
-ctrl_hold_fast         fast library, 5% derate >= 0 ns     pending              routed logic   none yet
-ctrl_route_drc         routed controller       0           pending              routed logic   none yet
-ctrl_route_antenna     routed controller       0           pending              routed logic   none yet
+ctrl_bench             Icarus, RTL testbench   0 failures  0 failures           RTL            ``runs/ctrl_bench.txt``
+ctrl_bench_checks      Icarus, RTL testbench   >= 100      960 checks of every  RTL            ``runs/ctrl_bench.txt``
+                                                           output
+ctrl_reset             Icarus, power-up test   0 unknown   0 unknown outputs    RTL            ``runs/ctrl_reset.txt``
+ctrl_setup_slow        slow Liberty, 5% derate >= 0 ns     0.000 ns             routed logic   ``runs/ctrl_flow.txt``
+ctrl_hold_slow         slow Liberty, 5% derate >= 0 ns     0.155 ns             routed logic   ``runs/ctrl_flow.txt``
+ctrl_setup_fast        fast Liberty, 5% derate >= 0 ns     0.000 ns             routed logic   ``runs/ctrl_flow.txt``
+ctrl_hold_fast         fast Liberty, 5% derate >= 0 ns     0.031 ns             routed logic   ``runs/ctrl_flow.txt``
+ctrl_route_drc         routed controller       0           0 violations         routed logic   ``runs/ctrl_flow.txt``
+ctrl_route_antenna     routed controller       0           0 violations         routed logic   ``runs/ctrl_flow.txt``
 ====================== ======================= =========== ==================== ============== =============================
 
 The checkerboard compares 95 bits in each run: column 31 of every row and the
@@ -252,6 +391,15 @@ rest of row 63. Pattern 0 writes the checkerboard over its preloaded inverse
 and reads it back, and pattern 1 does the reverse, so every real cell flips.
 Every cycle also checks that only the addressed wordline rises and that dout
 moves only in a read.
+
+The controller testbench runs 160 cycles against a cycle model of the
+controller: 20 directed cycles, then random traffic from a fixed seed with a
+quarter of the cycles idle, and two idle cycles at the end. en and we move at
+the hold time after one edge or at the setup time before the next, and in
+idle cycles addr, we and din toggle through the low phase. Every output is
+compared at six points of every cycle, one before the hold limit and one
+after the setup limit among them, and the checks figure is the count of the
+output compared least often.
 
 The hold margin at each corner is listed in the following table, as mean
 minus 3 sigma of 30 fixed-seed samples of the weakest variant at 1.62 V.
@@ -274,13 +422,19 @@ fs     603.6 mV                 ``runs/hold_snm_fs.txt``
    ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
    ``runs/plots_hold_snm_sf.txt``.
 
-6.2 Rows of the project
+7.2 Rows of the project
 -----------------------
 
 The rows that the project adds in ``signoff/nectile.toml`` and
 ``signoff/tile.toml`` are listed in the following table. The mismatch rows
 run 30 fixed-seed samples of one cell or one block with the extracted line
-loads, and are judged on mean plus 3 sigma.
+loads, and are judged on mean plus 3 sigma. The idle_pins bench co-simulates
+the controller with both predecoders and one write driver from their
+schematics. It toggles addr, we and din through idle cycles and counts the
+predecoded lines and write-driver latch nodes that move, then reads after
+idle with en raised at its 2.0 ns setup time. Its figures below come from the
+last record in ``runs/idle_pins.txt``, with one gate's delay on every
+controller output.
 
 =================== ==================== ========== ======================== ============== ================================
 Row                 Condition            Limit      Figure                   Source         Run
@@ -294,13 +448,19 @@ write_mismatch      ss, 30 samples       <= 1.5 ns  0.539 ns (mean 0.457,    sch
 output_hold         ff                   >= 0.5 ns  0.652 ns                 extracted tile ``runs/rbl_margin_ff.txt``
 tile_bitline        ss, 0 C and 85 C     <= 0.55 ns 0.353 ns at 0 C,         extracted tile ``runs/tile_checks.txt``
                                                     0.405 ns at 85 C         alone
+ctrl_latch_opening  slow Liberty, 5%     >= 0 ns    0.017 ns                 routed logic   ``runs/ctrl_flow.txt``
+                    derate, inputs
+                    settled at the rise
+idle_pins_moved     ff, idle cycles      <= 0 lines 0 lines (0 at ss too)    schematic      ``runs/idle_pins.txt``
+idle_pins_setup     ss, read after idle  >= 0 ns    0.588 ns (1.150 ns at    schematic      ``runs/idle_pins.txt``
+                                                    ff)
 =================== ==================== ========== ======================== ============== ================================
 
 far_read_mismatch is the bitline stage of the read budget. It is missed after
 three attempts on the read bitline's wire, while the read stack stays at
 minimum width and read access is met, and it stays in ``signoff/pending``.
 
-6.3 Read access stages
+7.3 Read access stages
 ----------------------
 
 The read access bench splits the read of the far cell into stages, which are
@@ -322,24 +482,67 @@ stage is slowest. With estimated loads, before the tile was drawn, the access
 took 1.851 ns at 0 C (``runs/read_access_ss.txt`` as committed in c0942a1).
 The drawn rbl carries 0.725 fF of wire a cell against the 0.51 fF estimate.
 
-6.4 Falling-edge intervals
+7.4 Falling-edge intervals
 --------------------------
 
-After the clock falls, every action that could disturb a selected cell waits
-for the wordlines. The checkerboard bench prints each interval at every
-corner. The intervals at ff, where they are shortest, are listed in the
-following table (``runs/checkerboard_ff.txt``, a run made before the tile was
-extracted into the macro).
+After the clock falls, every action that could disturb a selected cell must
+wait for the wordlines. The checkerboard bench prints each interval at every
+corner, and no row judges them. The intervals at ff are listed in the
+following table from two records. The first was made before the tile was
+extracted into the macro (``runs/checkerboard_ff.txt``), the second with the
+extracted tile and the current solver settings
+(``runs/checkerboard_corners.txt``). Both ran the controller as it was before
+its access latches were gated by en.
 
-================================================ ========== =========
-Interval at ff, 1.98 V, 85 C                     Rule       Figure
-================================================ ========== =========
-Every rwl low to precharge turn-on               >= 100 ps  138 ps
-Every wwl low to write-driver release            >= 200 ps  308 ps
-Every wordline low to a predecoded line change   >= 200 ps  361 ps
-================================================ ========== =========
+================================================ ========== =========== ==============
+Interval at ff, 1.98 V, 85 C                     Rule       Before tile Extracted tile
+================================================ ========== =========== ==============
+Every rwl low to precharge turn-on               >= 100 ps  138 ps      -129 ps
+Every wwl low to write-driver release            >= 200 ps  308 ps      -103 ps
+Every wordline low to a predecoded line change   >= 200 ps  361 ps      -351 ps
+================================================ ========== =========== ==============
 
-7. Standby leakage
+In the record with the extracted tile the rwl and predecoded-line intervals
+are negative at ss, ff, sf and fs, and the write-driver release is negative
+at every corner but sf (254 ps). The same deck at tt gives -200 ps, -188 ps
+and -446 ps (``runs/checkerboard_solver.txt``). The function rows pass in
+both records. The rules of this table are therefore not met in the latest
+records, and the cause has not been analysed.
+
+7.5 Planted faults
+------------------
+
+Each planted fault is a patch that the sign-off applies to a copy of the
+project, and the named check must fail on that copy. The faults are listed in
+the following table.
+
+========================= ================================== =============== ================================
+Fault                     Slip                               Must fail       Record
+========================= ================================== =============== ================================
+diode_pulldown            The chosen cell's right pull-down  hold_snm        faults check passed in the CI
+                          has its gate on its own drain                      run on commit 2a2c0e6
+                          (qb).                                              (``runs/ci_time.txt``), when
+                                                                             this was the macro's only fault
+short_pullup              The chosen cell's right pull-up is leakage_saving  -701.96% on the patched copy
+                          drawn at minimum length.                           (``runs/fault_short_pullup.txt``)
+tile_swapped_lvt          The tile script gives              LVS of the tile not recorded in ``runs/``
+                          cell8t_rstd_slvt the layers of
+                          the other mixed variant, so its
+                          four tile cells are drawn with an
+                          lvt read stack and standard
+                          storage devices
+                          (``signoff/tile.toml``).
+le_without_read_qualifier le is clk ANDed with the latched   ctrl_bench      99 failures in 960 checks
+                          en, without the read flag, so the                  (``runs/fault_ctrl_bench.txt``)
+                          sense latches also open in writes.
+========================= ================================== =============== ================================
+
+A fifth patch swaps two outputs of the upper predecoder. It is not a sign-off
+fault, because no fault is aimed at the checkerboard's rows, and
+``make fault-predecoder`` records it on the checkerboard at tt: 119 and 118
+errors for the two patterns (``runs/fault_predecoder.txt``).
+
+8. Standby leakage
 ==================
 
 Standby means clk and en low, every wordline low, every rbl parked at ground,
@@ -409,6 +612,11 @@ Controller, 45 kit cells        8.7 nA        8.7 nA
 Periphery                       45.95 nA      6305.76 nA
 =============================== ============= ================
 
+This run of the model took the controller as it was synthesised before its
+access latches were gated by en. The controller has been synthesised again
+since, with more kit cells, so its line, the periphery and every total and
+saving in this section will change with the next run of the leakage model.
+
 The periphery's share, the idle state and the model's agreement with the
 transistors are listed in the following table.
 
@@ -448,7 +656,7 @@ the variants, and the selection now takes its periphery from the model's
 block runs. The model's periphery of 45.95 nA replaces the estimate of about
 180 nA in finding R5 of the Nectile design review results (section 5).
 
-8. Bit-failure estimate
+9. Bit-failure estimate
 =======================
 
 The leakage model also runs 30 fixed-seed mismatch samples of the chosen cell
@@ -483,8 +691,8 @@ Probability that at least one of the 2048 bits fails   2.464e-33
 Both figures lie far outside what 30 samples can show, so they come from the
 fitted tails and not from any failure that was observed.
 
-9. Area and layout
-==================
+10. Area and layout
+===================
 
 Only the 4 by 4 test tile is drawn. It mixes the four variants under the
 kit's ordinary logic rules, with every variant beside every other one in
@@ -516,7 +724,7 @@ rbl to rbl coupling a cell        0 fF
    GDS and reduced to a 64-colour palette by ``doc/plots/plot_datasheet.py``
    (``make plots``, ``runs/plots.txt``).
 
-10. Limits of use
+11. Limits of use
 =================
 
 - The macro is specified at 200 MHz only. rbl has no keeper, so a
@@ -533,11 +741,24 @@ rbl to rbl coupling a cell        0 fF
   (``runs/crossings_ff_cold_highv.txt``). The macro has not been run at that
   condition, and the case stands in ``signoff/pending``.
 
-11. Open items
+12. Open items
 ==============
 
 Every row that is not met and every part not built yet stands in
 ``signoff/pending`` with its reason and best figure. Only ``SIGNOFF PASS`` on
 the last line of a ``signoff run`` is a sign-off. When this datasheet was
-written, the open rows were those of the controller's testbench, reset test
-and flow, and far_read_mismatch.
+written, ``signoff/pending`` held the following items:
+
+- far_read_mismatch, missed after three attempts (section 7.2).
+- The stretch goal of read access, 2.466 ns at ss, 0 C with the flow's
+  output bounds on the controller and 2.063 ns with tlogic.
+- ctrl_output_delays, the read after idle with the flow's output bounds
+  (section 5.3).
+- Three cases at crossed corners outside the sign-off corners: the
+  predecoder margin at ff, 1.98 V, 0 C (section 11), the controller's
+  co-simulation bench, which is not run there, and the wire corners, which
+  move the kit's resistor and capacitor models but not the plain wire
+  ladders and tile capacitances.
+
+The falling-edge intervals of section 7.4 are not judged by any row and are
+not listed there.
