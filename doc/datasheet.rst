@@ -225,8 +225,8 @@ gates stay on the clk pin ahead of it.
 -----------------
 
 The controller's constraints hold every output to a latest change (tco_max)
-after the clock edge that moves it, or after en when en arrives at its
-2.0 ns setup time and that is later. They hold every output to an earliest
+after the clock edge that moves it, or after en arriving at its 2.0 ns setup
+time, whichever is later. They hold every output to an earliest
 change (tco_min) after either clock edge. The inputs are set up 2.0 ns before
 the rising edge and held 0.3 ns after it, each driven by a kit buf_2, and the
 timer applies a derate of 5% (0.95 early, 1.05 late). The bounds are listed
@@ -272,10 +272,10 @@ controller output passes a delay of one gate, tlogic of the corner
 (section 6), then a bridge with 50 ps edges and a kit buffer. With the flow's
 bounds in place of tlogic (the latest at tt, ss, sf and fs, the earliest at
 ff, never less than tlogic), the checkerboard's read of row 63 after an idle
-cycle fails at ss, and so does idle_pins_setup. The address reaches the predecoders only once en rises, and behind a late en it
-crosses en's buffer tree, a gate and a latch in the controller and then the
-predecoder's input delay stage, which together take longer than the 2.0 ns
-setup of en. The figures at ss with each set of delays are listed in the
+cycle fails at ss, and so does idle_pins_setup. The address reaches the
+predecoders only once en rises. Behind a late en it crosses en's buffer tree,
+a gate and a latch in the controller and then the predecoder's input delay
+stage, which together take longer than the 2.0 ns setup of en. The figures at ss with each set of delays are listed in the
 following table.
 
 ======================== ============== =============== ==================================
@@ -292,11 +292,11 @@ Write time               0.537 ns       0.537 ns        ``runs/write_time_ss.txt
 ======================== ============== =============== ==================================
 
 With the bounds, that read raises rwl0 to 1.65 V beside rwl63, and bit 31
-reads 1 where 0 was written. Pattern 1 was not
-run. Every figure with tlogic in the table, apart from idle_pins_setup, was
-recorded with the controller as it was before its access latches were gated
-by en. The case stands in ``signoff/pending`` as ctrl_output_delays, and
-every figure in this datasheet comes from benches with tlogic.
+reads 1 where 0 was written. Pattern 1 was not run with the bounds. Every
+figure with tlogic in the table, apart from idle_pins_setup, was recorded
+with the controller as it was before its access latches were gated by en.
+The case stands in ``signoff/pending`` as ctrl_output_delays. Every macro
+bench figure outside this table comes from benches with tlogic.
 
 6. Operating conditions
 =======================

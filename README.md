@@ -23,8 +23,8 @@ all-lvt macro at ff, 1.98 V, 85 C, 169.7 nA against 957.2 nA
 and the tie goes to the faster read stack.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports,
-timing, operating conditions, limits of use and every figure with the run
-that made it. The tables below hold the same figures.
+timing, controller, operating conditions, limits of use and every figure with
+the run that made it. The tables below hold the same figures.
 
 ## 1. Block diagram
 
@@ -36,10 +36,10 @@ in `xschem/`, apart from the controller, which is SystemVerilog in `rtl/`.
    |                    |
  +-v--------------------v-+
  | nectile_ctrl           |-- addr_l[5:0] --> predec3to8 x2 --> pa[7:0] pb[7:0]
- | input latches open     |-- rwlen, wwlen --> enable tree --+       |
- | while clk is low,      |                                  v       v
- | gated enables          |                       rowdrv x64 (clocked domino)
- |                        |                          | rwl[63:0]  | wwl[63:0]
+ | latches open while clk |-- rwlen, wwlen --> enable tree --+       |
+ | is low, we, addr, din  |                                  v       v
+ | ANDed with en, enables |                       rowdrv x64 (clocked domino)
+ | clk AND latched access |                          | rwl[63:0]  | wwl[63:0]
  |                        |-- pre_n, park, wen --> coltiming --> delayed buses
  |                        |-- wen, din_l[31:0] --> wrdrv x32 --> wbl, wblb
  |                        |-- pre_n, park -------> precharge x32 --> rbl[31:0]
@@ -74,7 +74,7 @@ The blocks are listed in the following table.
 | precharge | PMOS precharge of one read bitline and the NMOS that parks it at ground. Only the turn-on edges are delayed |
 | wrdrv | Cross-coupled write driver with its own data latch. The latch holds the word until the delayed wen falls, after the wordline; the driver stops shortly after and pulls both lines high |
 | sense | Ratioed skewed inverter (trip near 72% of supply at ss), a latch transparent while le is high, and the output driver |
-| nectile_ctrl | Input latches and clock-gated enables: rwlen and le are clk·en·!we, wwlen and wen are clk·en·we |
+| nectile_ctrl | Input latches and clock-gated enables. The we, addr and din latches take their pins ANDed with en, so addr_l and din_l read 0 in idle cycles. rwlen and le are clk ANDed with a latched read flag, wwlen and wen clk ANDed with a latched write flag |
 | nectile_tile | Drawn 4 by 4 tile of the four cell variants under ordinary logic rules, signed off in `signoff/tile.toml` |
 
 ## 2. Ports and timing
@@ -84,18 +84,28 @@ The ports are listed in the following table.
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | input | 1 | Clock. The rising edge starts an access. It must be stopped low |
-| en | input | 1 | Access enable, latched at the rising edge. Setup 2.0 ns, which covers the precharge of a parked read bitline from ground (1.88 ns at ss from pre_n, precharge block bench) |
+| en | input | 1 | Access enable, latched at the rising edge. While en is low, we, addr and din are not taken. Setup 2.0 ns, which covers the precharge of a parked read bitline from ground (1.88 ns at ss from pre_n, precharge block bench) |
 | we | input | 1 | Write when high, read when low, latched at the rising edge |
 | addr | input | 6 | Row address, latched at the rising edge |
 | din | input | 32 | Write data, latched at the rising edge |
 | dout | output | 32 | Read data, held through write and idle cycles until the next read |
 | vdd, vss | supply | 1 each | 1.62 to 1.98 V |
 
-The input latches are transparent while clk is low. The benches change addr,
-we and din 0.3 ns after each rising edge, so a hold time of 0.3 ns and a setup
-time of 4.7 ns are what has been simulated. en is raised 2.0 ns before the
-edge where a read follows an idle cycle. The read bitline has no keeper, so
-the macro is specified at 200 MHz only.
+Every input latch of the controller is transparent while clk is low. The en
+latch takes the en pin, and the we, addr and din latches take their pins
+ANDed with en. In an idle cycle addr_l and din_l therefore read 0, and
+activity on the pins moves neither the predecoders nor the write drivers'
+latches. In the low phase pre_n takes en from the pin, so precharge starts
+one gate after en rises. The benches change addr, we and din 0.3 ns after
+each rising edge, so a hold time of 0.3 ns and a setup time of 4.7 ns are
+what has been simulated. en is raised 2.0 ns before the edge where a read
+follows an idle cycle, and that setup also covers the address, which leaves 0
+only once en rises. The read bitline has no keeper, so the macro is specified
+at 200 MHz only.
+
+clk and en must be low from power-up. Every controller output is known at
+the end of the first low phase, with we, addr and din still unknown
+(`runs/ctrl_reset.txt`). There is no reset input.
 
 The sense latch opens about 0.4 ns after the rising edge, before the read
 wordline has risen, and passes the precharged bitline as a 0 until the cell
@@ -119,7 +129,12 @@ which took 3760 s on 8 cores, 3646 s of it in the benches
 (`runs/ci_time.txt`). Each checkerboard run took 1354 to 1602 s there, five
 side by side. The leakage rows come from one run of the leakage model at ff
 on commit 0e9a45c, which adds up cells and periphery blocks simulated at the
-same corner with the kit's combined model set.
+same corner with the kit's combined model set. The macro benches and the
+leakage model in these runs took the controller as it was before its access
+latches were gated by en, and the macro benches gave each controller output
+one gate's delay (tlogic of the corner). The controller's rows come from its testbench, power-up test and
+flow on commit 99b5eae, and the controller, its testbenches and its
+constraints have not changed since.
 
 The rows of the specification are listed in the following table.
 
@@ -134,13 +149,26 @@ The rows of the specification are listed in the following table.
 | supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.599 mA | extracted tile | `runs/power_tt.txt` |
 | leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.27% with every pattern, stretch met | model | `runs/leakage_model_ff.txt` |
 | model_agreement | ff, 85 C | within 15% | 0.22% (model 49.32 nA, transient 49.22 nA) | model against extracted tile | `runs/leakage_model_ff.txt` |
-| ctrl_* | controller bench, reset test and flow | 0 failures, at least 100 checks, 0 unknown outputs, slack at least 0 ns, 0 violations | pending | RTL, routed logic | none yet |
+| ctrl_bench | Icarus, RTL testbench | 0 failures | 0 failures | RTL | `runs/ctrl_bench.txt` |
+| ctrl_bench_checks | Icarus, RTL testbench | at least 100 | 960 checks of every output | RTL | `runs/ctrl_bench.txt` |
+| ctrl_reset | Icarus, power-up test | 0 unknown outputs | 0 unknown outputs | RTL | `runs/ctrl_reset.txt` |
+| ctrl_setup_slow | slow Liberty, 5% derate | at least 0 ns | 0.000 ns | routed logic | `runs/ctrl_flow.txt` |
+| ctrl_hold_slow | slow Liberty, 5% derate | at least 0 ns | 0.155 ns | routed logic | `runs/ctrl_flow.txt` |
+| ctrl_setup_fast | fast Liberty, 5% derate | at least 0 ns | 0.000 ns | routed logic | `runs/ctrl_flow.txt` |
+| ctrl_hold_fast | fast Liberty, 5% derate | at least 0 ns | 0.031 ns | routed logic | `runs/ctrl_flow.txt` |
+| ctrl_route_drc | routed controller | 0 violations | 0 violations | routed logic | `runs/ctrl_flow.txt` |
+| ctrl_route_antenna | routed controller | 0 violations | 0 violations | routed logic | `runs/ctrl_flow.txt` |
 
 The stretch goal of 2.0 ns read access was met at both temperatures with
 estimated loads (1.851 ns at 0 C, `runs/read_access_ss.txt` as committed in
 c0942a1) and is met only at 85 C with the extracted
 tile, whose read bitline carries 0.725 fF of
 wire a cell against the 0.51 fF estimate.
+
+The read access bench also splits the access into its stages. At ss, 85 C
+the bitline stage takes 0.574 ns against its 0.55 ns budget, and the sense
+stage 0.532 ns. At 0 C the bitline stage takes 0.514 ns and the sense stage
+0.624 ns, and the access meets its limit with 0.44 ns to spare.
 
 The rows of the project's own are listed in the following table. The
 mismatch rows run 30 fixed-seed samples on a short bench of one cell or one
@@ -153,11 +181,52 @@ block with the extracted line loads.
 | write_mismatch | ss, 1.62 V, 0 C | mean + 3 sigma at most 1.5 ns | 0.539 ns (mean 0.457, sigma 0.027) | chosen cell, extracted loads | `runs/mismatch_cell_write.txt` |
 | output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.652 ns | extracted tile | `runs/rbl_margin_ff.txt` |
 | tile_bitline | ss, 1.62 V, 0 C and 85 C | at most 0.55 ns | 0.353 ns at 0 C, 0.405 ns at 85 C | extracted tile alone | `runs/tile_checks.txt` |
+| ctrl_latch_opening | slow Liberty, 5% derate, inputs settled at the rise | at least 0 ns | 0.017 ns | routed logic | `runs/ctrl_flow.txt` |
+| idle_pins_moved | ff, idle cycles with toggling pins | at most 0 lines | 0 lines (0 at ss too) | schematic | `runs/idle_pins.txt` |
+| idle_pins_setup | ss, read after idle, en at 2.0 ns setup | at least 0 ns | 0.588 ns (1.150 ns at ff) | schematic | `runs/idle_pins.txt` |
 
-The read access bench also splits the access into its stages. At ss, 85 C
-the bitline stage takes 0.574 ns against its 0.55 ns budget, and the sense
-stage 0.532 ns. At 0 C the bitline stage takes 0.514 ns and the sense stage
-0.624 ns, and the access meets its limit with 0.44 ns to spare.
+The idle_pins figures are from the last record in `runs/idle_pins.txt`,
+with tlogic on every controller output.
+
+The controller's constraints (`flow/constraint.sdc`) hold each output to a
+latest change after the clock edge or after en at its setup time, and to an
+earliest change after either clock edge. The bounds are listed in the
+following table.
+
+| Output | Latest | Earliest |
+|---|---|---|
+| rwlen, le, wwlen, wen | 0.60 ns | 0.10 ns |
+| pre_n | 0.95 ns | 0.10 ns |
+| park | 1.50 ns | 0.10 ns |
+| addr_l, din_l | 1.60 ns | 0.10 ns |
+
+The routed controller meets every bound, with a worst setup slack of
+0.000 ns at both the slow and the fast Liberty corner and a worst hold slack
+of 0.155 ns and 0.031 ns (`runs/ctrl_flow.txt`). The flow took 103 s of wall
+time and 128 s of CPU on two cores.
+
+The macro benches do not take these bounds, and give every controller output
+tlogic instead. With the bounds in their place the checkerboard's read of row
+63 after an idle cycle at ss also raises rwl0 and reads bit 31 wrong (2
+errors, `runs/checkerboard_ss_ctrl.txt`), idle_pins_setup falls to -0.445 ns
+(`runs/idle_pins.txt`), and read access rises to 2.466 ns at 0 C
+(`runs/read_access_ctrl.txt`). The case stands in `signoff/pending` as
+ctrl_output_delays.
+
+Four faults are planted, each a patch that the sign-off applies to a copy:
+diode_pulldown must fail hold_snm, short_pullup must fail leakage_saving
+(-701.96% on the copy, `runs/fault_short_pullup.txt`), tile_swapped_lvt in
+`signoff/tile.toml` must fail the tile's LVS, and le_without_read_qualifier
+must fail ctrl_bench (99 failures in 960 checks,
+`runs/fault_ctrl_bench.txt`).
+
+The falling-edge intervals that the checkerboard prints (wordline low to
+precharge turn-on, to write-driver release and to a predecoded line change)
+are judged by no row. In the latest records with the extracted tile
+(`runs/checkerboard_corners.txt`, `runs/checkerboard_solver.txt`) every
+interval at every corner is below zero, apart from the write-driver release
+at sf, while the function rows pass.
+The datasheet gives them in section 7.4.
 
 The drawn tile is listed in the following table (`runs/tile_checks.txt`,
 which holds the layout log's areas, the extracted loads, DRC and LVS by
@@ -180,15 +249,18 @@ their reasons and best figures.
 
 The build needs the tools of the machine image: ngspice 45, xschem, Icarus
 Verilog, Magic, Python 3.11 with venv, GNU make and the SKY130 PDK at
-`$PDK_ROOT`. signoff runs netgen and KLayout for the tile's checks.
+`$PDK_ROOT`, and the OpenROAD flow scripts at `$FLOW_HOME` for the
+controller's flow. signoff runs netgen and KLayout for the tile's checks.
 Two commands set everything up on a fresh machine:
 
 ```
 make        # Python environment, netlists, controller, tables, selection, tile layout and extraction, macro netlist
-make test   # the tests of the project's own measurement, selection and stimulus code
+make test   # the tests of the project's own measurement, selection, stimulus, constraint and flow-report code
 ```
 
 `make` prints the selection table, which is kept in `build/selection.log`.
+`make ctrl-bench`, `make ctrl-reset` and `make ctrl-flow` run the
+controller's testbench, power-up test and flow on their own.
 
 The macro is signed off by `signoff`, a command of the machine image that the
 project needs and does not contain. `make check` runs the build, the tests,
@@ -209,6 +281,8 @@ Runs too long for CI are make targets whose output is kept in `runs/`:
 | `make mismatch` | The three mismatch benches over 30 samples at their rows' conditions, one file a bench |
 | `make record-model` | The leakage model bench at ff, once, into `runs/leakage_model_ff.txt` with its standby tables, margins and figures |
 | `make record-liberty` | The leakage of sky130_fd_sc_hd__buf_2 in ngspice against the kit's Liberty, into `runs/kit_leakage_liberty.txt` |
+| `make record-ctrl` | The controller's testbench, power-up test and flow, into `runs/ctrl_bench.txt`, `runs/ctrl_reset.txt` and `runs/ctrl_flow.txt` |
+| `make fault-ctrl` | The controller's testbench on a copy with le_without_read_qualifier applied, into `runs/fault_ctrl_bench.txt` |
 | `make plots` | The datasheet's plots in `doc/plots/` and `doc/tile_layout.png`, with records `runs/plots.txt` and `runs/plots_*.txt`. The leakage plot is drawn from `runs/leakage_model_ff.txt` |
 
 ## 5. Files
@@ -219,6 +293,8 @@ The project is laid out as follows.
 |---|---|
 | `xschem/` | Leaf schematics and symbols |
 | `rtl/` | Controller and its co-simulation wrapper |
+| `tb/` | Controller testbench, its reference model and the power-up test |
+| `flow/` | Constraints, settings and scripts of the controller's OpenROAD flow |
 | `layout/` | Magic script of the cell footprint and the 4 by 4 tile, and the plot of the tile |
 | `nectile/` | Tables, selection, macro emission, leakage model, stimuli and measurement code |
 | `benches/` | ngspice decks of the macro benches, block benches and tables |
