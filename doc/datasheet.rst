@@ -342,8 +342,9 @@ from one whole CI run on a fresh clone of commit 2a2c0e6, whose figure table
 is copied in ``runs/ci_figures.md``. The other transistor figures come from
 single-bench runs on the same circuit and agree with that CI run. Every
 macro bench in them ran the controller as it was before its access latches
-were gated by en. The rows of the leakage model come from its own run
-on commit 0e9a45c, made after that CI run (``runs/leakage_model_ff.txt``).
+were gated by en. The rows of the leakage model come from its own run on
+commit cc58fc5, made after that CI run with the controller whose access
+latches are gated by en (``runs/leakage_model_ff.txt``).
 The controller's rows come from its testbench, power-up test and flow on
 commit 99b5eae, and the controller, its testbenches and its constraints have
 not changed since.
@@ -367,13 +368,13 @@ rbl_margin             ff                      >= 300 mV   530 mV (trip         
                                                            at latch close)
 hold_snm               every corner at 1.62 V, >= 200 mV   470 mV at sf, the    schematic      ``runs/ci_figures.md``,
                        mean - 3 sigma of 30                worst corner                        ``runs/hold_snm_sf.txt``
-leakage_saving         ff                      >= 50%      82.27% (all          model          ``runs/leakage_model_ff.txt``
+leakage_saving         ff                      >= 50%      82.06% (all          model          ``runs/leakage_model_ff.txt``
                                                            patterns alike)
-leakage_saving_stretch ff                      >= 65%      82.27%, met          model          ``runs/leakage_model_ff.txt``
+leakage_saving_stretch ff                      >= 65%      82.06%, met          model          ``runs/leakage_model_ff.txt``
 supply_current         tt, reads and writes    <= 2 mA     1.599 mA             extracted tile ``runs/power_tt.txt``
                        alternating
-model_agreement        ff                      <= 15%      0.22% (49.32 nA      model against  ``runs/leakage_model_ff.txt``
-                                                           against 49.22 nA)    extracted tile
+model_agreement        ff                      <= 15%      4.81% (49.32 nA      model against  ``runs/leakage_model_ff.txt``
+                                                           against 51.82 nA)    extracted tile
 ctrl_bench             Icarus, RTL testbench   0 failures  0 failures           RTL            ``runs/ctrl_bench.txt``
 ctrl_bench_checks      Icarus, RTL testbench   >= 100      960 checks of every  RTL            ``runs/ctrl_bench.txt``
                                                            output
@@ -575,15 +576,15 @@ following table.
 ================= ========= ========= ============ ======================
 Variant           All 0     All 1     Checkerboard Saving against all-lvt
 ================= ========= ========= ============ ======================
-cell8t_rlvt_slvt  957.2 nA  957.2 nA  957.2 nA     reference
-cell8t_rlvt_sstd  169.7 nA  169.7 nA  169.7 nA     82.3%, chosen
-cell8t_rstd_slvt  957.2 nA  957.2 nA  957.2 nA     0.0%
-cell8t_rstd_sstd  169.7 nA  169.7 nA  169.7 nA     82.3%
+cell8t_rlvt_slvt  959.7 nA  959.7 nA  959.7 nA     reference
+cell8t_rlvt_sstd  172.1 nA  172.1 nA  172.1 nA     82.1%, chosen
+cell8t_rstd_slvt  959.7 nA  959.7 nA  959.7 nA     0.0%
+cell8t_rstd_sstd  172.1 nA  172.1 nA  172.1 nA     82.1%
 ================= ========= ========= ============ ======================
 
 With rbl parked, the read stack has no voltage across it and a cell leaks the
 same whatever it stores. The variants with the same storage devices therefore
-leak alike, and the saving of the chosen variant is 82.27% with every
+leak alike, and the saving of the chosen variant is 82.06% with every
 pattern. That figure is the leakage_saving row, and it meets the limit of 50%
 and the stretch goal of 65%.
 
@@ -608,14 +609,9 @@ Column timing                   0.7 nA        596.4 nA
 Row drivers, 64 rows            1.3 nA        1.3 nA
 Predecoders                     2.3 nA        2.3 nA
 Buffers                         13.7 nA       14.3 nA
-Controller, 45 kit cells        8.7 nA        8.7 nA
-Periphery                       45.95 nA      6305.76 nA
+Controller, 85 kit cells        11.1 nA       11.1 nA
+Periphery                       48.38 nA      6308.19 nA
 =============================== ============= ================
-
-This run of the model took the controller as it was synthesised before its
-access latches were gated by en. The controller has been synthesised again
-since, with more kit cells, so its line, the periphery and every total and
-saving in this section will change with the next run of the leakage model.
 
 The periphery's share, the idle state and the model's agreement with the
 transistors are listed in the following table.
@@ -623,38 +619,49 @@ transistors are listed in the following table.
 =================================================== ==========================
 Figure                                              Value
 =================================================== ==========================
-Periphery share of the all-lvt macro's standby      4.80%
-Periphery share of the chosen macro's standby       27.08%
-Chosen macro with every rbl held high (idle)        6474.6 nA all 0,
-                                                    6638.4 nA all 1,
-                                                    6556.5 nA checkerboard
-Saving with every rbl held high, smallest (all 1)   10.61%
-Model against transistors, simulated row and column 0.22% (49.32 nA against
-                                                    49.22 nA)
+Periphery share of the all-lvt macro's standby      5.04%
+Periphery share of the chosen macro's standby       28.11%
+Chosen macro with every rbl held high (idle)        6477.0 nA all 0,
+                                                    6640.8 nA all 1,
+                                                    6558.9 nA checkerboard
+Saving with every rbl held high, smallest (all 1)   10.60%
+Model against transistors, simulated row and column 4.81% (49.32 nA against
+                                                    51.82 nA)
 =================================================== ==========================
 
 With every rbl held high the precharge and column timing blocks dominate. The
 read stack then has the supply across it, so the rstd variants leak less than
 the rlvt ones, most of all where the cells store 1. Parking rbl takes the chosen macro from
-6474.6 nA to 169.7 nA with all 0.
+6477.0 nA to 172.1 nA with all 0.
 
 The model is checked against a transient of the macro netlist, which holds
 104 real cells (row 63, column 31 and the extracted tile). The netlist runs an
 idle cycle, a write of row 63 over a preloaded checkerboard and another idle
 cycle, and the clock then stays low for 3 us. The current of every source
 (vdd, the input drivers' supply and the inputs left high) is averaged over
-the last 0.3 us, and that average moved by 0.25% from the window before it.
+the last 0.3 us, and that average moved by 0.425% from the window before it.
 The model adds up the same cells in their stored states and the same blocks,
 with the bench's own input drivers and dout loads. It gives 49.32 nA against
-the transient's 49.22 nA, an error of 0.22% against the model_agreement
+the transient's 51.82 nA, an error of 4.81% against the model_agreement
 limit of 15%.
+
+The error was 0.22% in the model's run on commit 0e9a45c, before the
+controller's access latches were gated by en (``runs/leakage_model_ff.txt``
+as committed in 474c8d9). The model's sum was the same 49.32 nA there, and
+the transient gave 49.22 nA. The cause of the rise has not been analysed.
+One candidate, which has not been checked, is that the controller now clears
+din_l in idle cycles, so the write drivers may hold other data in standby
+than the state that the model assumes.
 
 The selection record (``runs/selection.txt``) was made before the model, with
 a fixed periphery of 90 nA, and predicts 1021.8 nA for the all-lvt macro and
 234.0 nA for cell8t_rlvt_sstd, a saving of 77.1%. That prediction only ranks
 the variants, and the selection now takes its periphery from the model's
-block runs. The model's periphery of 45.95 nA replaces the estimate of about
-180 nA in finding R5 of the Nectile design review results (section 5).
+block runs. With the model's periphery of 48.4 nA, the selection in the
+build now prints a saving of 80.4% for cell8t_rlvt_sstd. That is the
+figure of the build log (``build/selection.log``), which is not a record.
+The model's periphery of 48.38 nA replaces the estimate of about 180 nA in
+finding R5 of the Nectile design review results (section 5).
 
 9. Bit-failure estimate
 =======================

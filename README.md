@@ -17,8 +17,8 @@ ground, so the read stack has no voltage across it and only the storage
 devices and pull-ups leak.
 
 The current pick is **cell8t_rlvt_sstd**: lvt read stack, standard storage
-NMOS. The leakage model gives it a standby saving of 82.27% against the
-all-lvt macro at ff, 1.98 V, 85 C, 169.7 nA against 957.2 nA
+NMOS. The leakage model gives it a standby saving of 82.06% against the
+all-lvt macro at ff, 1.98 V, 85 C, 172.1 nA against 959.7 nA
 (`runs/leakage_model_ff.txt`). cell8t_rstd_sstd leaks the same in standby,
 and the tie goes to the faster read stack.
 
@@ -128,11 +128,11 @@ figures come from one whole CI run on a fresh clone (`runs/ci_figures.md`),
 which took 3760 s on 8 cores, 3646 s of it in the benches
 (`runs/ci_time.txt`). Each checkerboard run took 1354 to 1602 s there, five
 side by side. The leakage rows come from one run of the leakage model at ff
-on commit 0e9a45c, which adds up cells and periphery blocks simulated at the
-same corner with the kit's combined model set. The macro benches and the
-leakage model in these runs took the controller as it was before its access
-latches were gated by en, and the macro benches gave each controller output
-one gate's delay (tlogic of the corner). The controller's rows come from its testbench, power-up test and
+on commit cc58fc5, with the controller whose access latches are gated by en.
+The model adds up cells and periphery blocks simulated at the same corner
+with the kit's combined model set. The macro benches in these runs took the
+controller as it was before its access latches were gated by en, and gave
+each controller output one gate's delay (tlogic of the corner). The controller's rows come from its testbench, power-up test and
 flow on commit 99b5eae, and the controller, its testbenches and its
 constraints have not changed since.
 
@@ -147,8 +147,8 @@ The rows of the specification are listed in the following table.
 | rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/rbl_margin_ff.txt` |
 | hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md`, `runs/hold_snm_*.txt` |
 | supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.599 mA | extracted tile | `runs/power_tt.txt` |
-| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.27% with every pattern, stretch met | model | `runs/leakage_model_ff.txt` |
-| model_agreement | ff, 85 C | within 15% | 0.22% (model 49.32 nA, transient 49.22 nA) | model against extracted tile | `runs/leakage_model_ff.txt` |
+| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.06% with every pattern, stretch met | model | `runs/leakage_model_ff.txt` |
+| model_agreement | ff, 85 C | within 15% | 4.81% (model 49.32 nA, transient 51.82 nA) | model against extracted tile | `runs/leakage_model_ff.txt` |
 | ctrl_bench | Icarus, RTL testbench | 0 failures | 0 failures | RTL | `runs/ctrl_bench.txt` |
 | ctrl_bench_checks | Icarus, RTL testbench | at least 100 | 960 checks of every output | RTL | `runs/ctrl_bench.txt` |
 | ctrl_reset | Icarus, power-up test | 0 unknown outputs | 0 unknown outputs | RTL | `runs/ctrl_reset.txt` |
@@ -164,6 +164,11 @@ estimated loads (1.851 ns at 0 C, `runs/read_access_ss.txt` as committed in
 c0942a1) and is met only at 85 C with the extracted
 tile, whose read bitline carries 0.725 fF of
 wire a cell against the 0.51 fF estimate.
+
+The model_agreement error was 0.22% in the model's earlier run, before the
+controller's access latches were gated by en, with the same model sum and
+the transient at 49.22 nA (`runs/leakage_model_ff.txt` as committed in
+474c8d9). The cause of the rise has not been analysed (datasheet, section 8).
 
 The read access bench also splits the access into its stages. At ss, 85 C
 the bitline stage takes 0.574 ns against its 0.55 ns budget, and the sense
