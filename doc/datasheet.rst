@@ -758,7 +758,8 @@ written, ``signoff/pending`` held the following items:
 
 - far_read_mismatch, missed after three attempts (section 7.2).
 - The stretch goal of read access, 2.466 ns at ss, 0 C with the flow's
-  output bounds on the controller and 2.063 ns with tlogic.
+  output bounds on the controller and 2.133 ns with tlogic
+  (``runs/read_access_ss_r11.txt``).
 - ctrl_output_delays, the read after idle with the flow's output bounds
   (section 5.3).
 - Three cases at crossed corners outside the sign-off corners: the
@@ -767,5 +768,6 @@ written, ``signoff/pending`` held the following items:
   move the kit's resistor and capacitor models but not the plain wire
   ladders and tile capacitances.
 
-The falling-edge intervals of section 7.4 are not judged by any row and are
-not listed there.
+- falling_edge_order, the falling-edge intervals of section 7.4, which are
+  negative at every corner with the extracted tile. No row judges them, and
+  the overlap has not been analysed yet.

@@ -1,4 +1,4 @@
-# Figures of the CI run recorded in runs/ci_time.txt (commit 2a2c0e6, fresh clone, empty HOME)
+# Figures of the CI run recorded in runs/ci_time.txt (commit c518c47, fresh clone, empty HOME)
 # Copied unchanged from build/signoff/nectile/spec/table.md of that run, which signoff wrote.
 # signoff's status text says 'on the schematic' for every bench; the macro benches simulate the
 # extracted tile in place of rows 60 to 63, columns 28 to 31.
@@ -9,25 +9,28 @@
 | Bits compared in each typical checkerboard run | at least 95 | 95 | bits | tt pattern=0 | 95 | 95 | met on the schematic |
 | Errors writing and reading back the checkerboard and its inverse at every corner | at most 0 | 0 | errors | tt pattern=0 | 0 | 0 | met on the schematic |
 | Bits compared in each checkerboard run at every corner | at least 95 | 95 | bits | tt pattern=0 | 95 | 95 | met on the schematic |
-| Read access, clock rise to settled latch output, far cell | at most 2.5 | 2.0633 | ns | ss temp=0 | 1.9953 | 2.0633 | met on the schematic |
-| Read access stretch goal | at most 2 | 2.0633 | ns | ss temp=0 | 1.9953 | 2.0633 | missed on the schematic (stretch) |
-| Write, wordline rise to far cell's rising node at 90% of supply | at most 1.5 | 0.53686 | ns | ss | 0.53686 | 0.53686 | met on the schematic |
-| Read bitline above sense trip at latch close, non-discharging read, worst pattern | at least 300 | 530.24 | mV | ff | 530.24 | 530.24 | met on the schematic |
+| Read access, clock rise to settled latch output, far cell | at most 2.5 | 2.133 | ns | ss temp=0 | 2.0747 | 2.133 | met on the schematic |
+| Read access stretch goal | at most 2 | 2.133 | ns | ss temp=0 | 2.0747 | 2.133 | missed on the schematic (stretch) |
+| Write, wordline rise to far cell's rising node at 90% of supply | at most 1.5 | 0.53019 | ns | ss | 0.53019 | 0.53019 | met on the schematic |
+| Read bitline above sense trip at latch close, non-discharging read, worst pattern | at least 300 | 529.76 | mV | ff | 529.76 | 529.76 | met on the schematic |
 | Hold static noise margin, mean minus 3 sigma over mismatch, 1.62 V | at least 200 | 469.57 | mV | sf vdd=1.62, 3sigma of 30 samples | 469.57 | 644.44 | met on the schematic |
-| Standby leakage saving against the all-lvt macro (model on transistor tables) | at least 50 |  | % |  |  |  | not measured |
-| Standby leakage saving stretch goal (model on transistor tables) | at least 65 |  | % |  |  |  | not measured (stretch) |
-| Average supply current, alternating full-word reads and writes at 200 MHz | at most 2 | 1.5992 | mA | tt | 1.5992 | 1.5992 | met on the schematic |
-| Model leakage of the simulated row and column against transistors | at most 15 |  | % |  |  |  | not measured |
-| Self-checking controller testbench against its reference model | at most 0 |  | checks |  |  |  | not measured |
-| Comparisons made by the controller testbench | at least 100 |  | checks |  |  |  | not measured |
-| Controller outputs left unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Controller setup slack, slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller hold slack, slow library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller setup slack, fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Controller hold slack, fast library corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations of the controller after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| Antenna violations of the routed controller | at most 0 |  | violations |  |  |  | not measured |
-| Sense trip point, mean plus 3 sigma over mismatch | at most 1714 | 1611.9 | mV | ff, 3sigma of 30 samples | 1467.4 | 1611.9 | met on the schematic |
-| Far cell read, far rwl at half supply to rbl at 75% of supply, mean plus 3 sigma | at most 0.55 | 0.6064 | ns | ss temp=85, 3sigma of 30 samples | 0.5153 | 0.6064 | missed on the schematic |
-| Cell write, far wwl at half supply to rising node at 90%, mean plus 3 sigma | at most 1.5 | 0.53932 | ns | ss, 3sigma of 30 samples | 0.37503 | 0.53932 | met on the schematic |
-| Output hold, clock rise to the first dout change by 10% of supply | at least 0.5 | 0.65183 | ns | ff | 0.65183 | 0.65183 | met on the schematic |
+| Standby leakage saving against the all-lvt macro (model on transistor tables) | at least 50 | 82.06 | % | ff | 82.06 | 82.06 | met on the schematic |
+| Standby leakage saving stretch goal (model on transistor tables) | at least 65 | 82.06 | % | ff | 82.06 | 82.06 | met on the schematic (stretch) |
+| Average supply current, alternating full-word reads and writes at 200 MHz | at most 2 | 1.641 | mA | tt | 1.641 | 1.641 | met on the schematic |
+| Model leakage of the simulated row and column against transistors | at most 15 | 4.81 | % | ff | 4.81 | 4.81 | met on the schematic |
+| Self-checking controller testbench against its reference model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Comparisons made by the controller testbench | at least 100 | 960 | checks | tt | 960 | 960 | met |
+| Controller outputs left unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Controller setup slack, slow library corner, 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
+| Controller hold slack, slow library corner, 5% derate | at least 0 | 0.1553 | ns | tt | 0.1553 | 0.1553 | met |
+| Controller setup slack, fast library corner, 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
+| Controller hold slack, fast library corner, 5% derate | at least 0 | 0.031 | ns | tt | 0.031 | 0.031 | met |
+| Routing violations of the controller after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Antenna violations of the routed controller | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Sense trip point, mean plus 3 sigma over mismatch | at most 1714 | 1611.9 | mV | ff, 3sigma of 30 samples | 1467.5 | 1611.9 | met on the schematic |
+| Far cell read, far rwl at half supply to rbl at 75% of supply, mean plus 3 sigma | at most 0.55 | 0.60641 | ns | ss temp=85, 3sigma of 30 samples | 0.5153 | 0.60641 | missed on the schematic |
+| Cell write, far wwl at half supply to rising node at 90%, mean plus 3 sigma | at most 1.5 | 0.53941 | ns | ss, 3sigma of 30 samples | 0.37505 | 0.53941 | met on the schematic |
+| Output hold, clock rise to the first dout change by 10% of supply | at least 0.5 | 0.66458 | ns | ff | 0.66458 | 0.66458 | met on the schematic |
+| Predecoded lines and write-driver latch nodes moved by pin activity in idle cycles | at most 0 | 0 | lines | ff | 0 | 0 | met on the schematic |
+| Read after idle, en at 2.0 ns setup: last predecoded line settled to the enable at the domino feet | at least 0 | 0.5881 | ns | ss | 0.5881 | 0.5881 | met on the schematic |
+| Controller setup slack, slow library corner, 5% derate, every input settled at the rising edge | at least 0 | 0.0169 | ns | tt | 0.0169 | 0.0169 | met |
