@@ -139,10 +139,10 @@ Hold, en, addr, we and din     0.3           ns   every macro bench
 Setup, en after an idle cycle  2.0           ns   precharge of a parked rbl from
                                                   ground, 1.88 ns at ss from pre_n
                                                   (``runs/crossings_ss_cold.txt``)
-Access time, clk to dout              2.5    ns   2.063 ns at ss, 1.62 V, 0 C
-                                                  (``runs/read_access_ss.txt``)
-Output hold, clk to dout       0.5           ns   0.652 ns at ff, 1.98 V, 85 C
-                                                  (``runs/rbl_margin_ff.txt``)
+Access time, clk to dout              2.5    ns   2.133 ns at ss, 1.62 V, 0 C
+                                                  (``runs/ci_figures.md``)
+Output hold, clk to dout       0.5           ns   0.66458 ns at ff, 1.98 V, 85 C
+                                                  (``runs/ci_figures.md``)
 ============================== ====== ====== ==== =====================================
 
 Access time is measured from clk at half supply at the macro pin to dout
@@ -155,19 +155,20 @@ the output hold time after the next.
 Because addr_l stays at 0 until en rises, the setup time of en after an idle
 cycle also covers the address on its way through the predecoders. In a read
 after idle cycles with en raised 2.0 ns before the edge, the last predecoded
-line settles 0.588 ns before the read enable reaches the domino feet at ss
-(idle_pins_setup, last record of ``runs/idle_pins.txt``). That margin holds
+line settles 0.5881 ns before the read enable reaches the domino feet at ss
+(idle_pins_setup, ``runs/ci_figures.md``). That margin holds
 with one gate's delay on every controller output, and not with the output
 bounds of the controller's flow (section 5.3).
 
 dout can move during a read even when the new word equals the held one. The
 sense latch opens about 0.4 ns after the rising edge, before the read
 wordline has risen, and passes the precharged bitline as a 0 until the cell
-has pulled it below the trip point. At ss a held 1 dips to 1.29 V at 0 C and
-to 1.06 V at 85 C, and is back above 90% of supply 1.84 ns after the edge
-(``runs/read_access_ss.txt``). At ff it falls through half supply, to
-0.67 V, for 110 ps (``runs/rbl_margin_ff.txt``). A receiver must therefore
-sample dout only between the access time and the output hold time.
+has pulled it below the trip point. At ss a held 1 dips to 1.03 V at 0 C and
+to 0.83 V at 85 C, and is back above 90% of supply 1.951 ns after the edge
+at 0 C and 1.923 ns after it at 85 C. At ff it falls through half supply, to
+0.42 V, for 152 ps. These figures come from the read_access and rbl_margin
+logs of the CI run of c518c47 (``runs/ci_time.txt``). A receiver must
+therefore sample dout only between the access time and the output hold time.
 
 clk and en must be low from power-up. In the first low phase the access
 latches take 0, every wordline stays low and every rbl is parked, so no cell
@@ -184,8 +185,9 @@ The read of a 1 at ss, 1.62 V, 0 C is shown below.
 .. figure:: plots/read_ss.png
 
    Far cell read after two idle cycles at ss, 1.62 V, 0 C, with the extracted
-   tile, one gate's delay on every controller output and the controller as
-   it was before its access latches were gated by en. Written by
+   tile and one gate's delay on every controller output. The plotted run is
+   older than the CI run and co-simulated the controller from before its
+   access latches were gated by en. Written by
    ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
    ``runs/plots_read_access_ss.txt``.
 
@@ -275,28 +277,26 @@ ff, never less than tlogic), the checkerboard's read of row 63 after an idle
 cycle fails at ss, and so does idle_pins_setup. The address reaches the
 predecoders only once en rises. Behind a late en it crosses en's buffer tree,
 a gate and a latch in the controller and then the predecoder's input delay
-stage, which together take longer than the 2.0 ns setup of en. The figures at ss with each set of delays are listed in the
-following table.
+stage, which together take longer than the 2.0 ns setup of en.
+
+The figures at ss with each set of delays are listed in the following table.
+The tlogic column comes from the CI run of c518c47 (``runs/ci_figures.md``),
+and the column of the flow's bounds from the runs named in the table.
 
 ======================== ============== =============== ==================================
-Figure at ss             tlogic         Flow's bounds   Runs
+Figure at ss             tlogic         Flow's bounds   Run with the flow's bounds
 ======================== ============== =============== ==================================
-idle_pins_setup          0.588 ns       -0.445 ns       ``runs/idle_pins.txt``
-Checkerboard, pattern 0  0 errors       2 errors        ``runs/checkerboard_corners.txt``,
-                                                        ``runs/checkerboard_ss_ctrl.txt``
-Read access, 0 C         2.063 ns       2.466 ns        ``runs/read_access_ss.txt``,
-                                                        ``runs/read_access_ctrl.txt``
-Read access, 85 C        1.995 ns       2.397 ns        the same
-Write time               0.537 ns       0.537 ns        ``runs/write_time_ss.txt``,
-                                                        ``runs/write_time_ctrl.txt``
+idle_pins_setup          0.5881 ns      -0.445 ns       ``runs/idle_pins.txt``
+Checkerboard, pattern 0  0 errors       2 errors        ``runs/checkerboard_ss_ctrl.txt``
+Read access, 0 C         2.133 ns       2.466 ns        ``runs/read_access_ctrl.txt``
+Read access, 85 C        2.0747 ns      2.397 ns        ``runs/read_access_ctrl.txt``
+Write time               0.53019 ns     0.537 ns        ``runs/write_time_ctrl.txt``
 ======================== ============== =============== ==================================
 
 With the bounds, that read raises rwl0 to 1.65 V beside rwl63, and bit 31
-reads 1 where 0 was written. Pattern 1 was not run with the bounds. Every
-figure with tlogic in the table, apart from idle_pins_setup, was recorded
-with the controller as it was before its access latches were gated by en.
-The case stands in ``signoff/pending`` as ctrl_output_delays. Every macro
-bench figure outside this table comes from benches with tlogic.
+reads 1 where 0 was written. Pattern 1 was not run with the bounds. The case
+stands in ``signoff/pending`` as ctrl_output_delays. Every macro bench
+figure outside this table comes from benches with tlogic.
 
 6. Operating conditions
 =======================
@@ -333,21 +333,31 @@ fs     fs      1.62 V 85 C  typical     150 ps
 7. Results
 ==========
 
+The transistor figures of this section come from one whole CI run on a fresh
+clone of commit c518c47. It took 3533 s on 8 cores, 3436 s of it in signoff,
+with five macro runs side by side (``runs/ci_time.txt``). The figure table
+that signoff wrote in that run is copied in ``runs/ci_figures.md``, and
+figures that only the run's own logs hold are cited as the CI run of c518c47
+(``runs/ci_time.txt``). The macro benches co-simulated the current
+controller, whose access latches are gated by en, with one gate's delay
+(tlogic) on each of its outputs, and took the kit cells from their extracted
+layouts.
+
+That run ended in SIGNOFF OPEN. far_read_mismatch was its only failed row,
+and it stands in ``signoff/pending`` after three attempts (section 7.2). The
+tile's own sign-off passed, and every planted fault was caught, 3 of 3 in
+the macro's configuration and 1 of 1 in the tile's (section 7.5).
+
 7.1 Rows of the specification
 -----------------------------
 
 The rows of the specification, as locked in ``signoff/nectile.limits.toml``,
-are listed in the following table with their figures. The function rows come
-from one whole CI run on a fresh clone of commit 2a2c0e6, whose figure table
-is copied in ``runs/ci_figures.md``. The other transistor figures come from
-single-bench runs on the same circuit and agree with that CI run. Every
-macro bench in them ran the controller as it was before its access latches
-were gated by en. The rows of the leakage model come from its own run on
-commit cc58fc5, made after that CI run with the controller whose access
-latches are gated by en (``runs/leakage_model_ff.txt``).
-The controller's rows come from its testbench, power-up test and flow on
-commit 99b5eae, and the controller, its testbenches and its constraints have
-not changed since.
+are listed in the following table with their figures. The rows of the
+leakage model come from its own run on commit cc58fc5
+(``runs/leakage_model_ff.txt``), and the CI run gave the same figures. The
+controller's rows come from its testbench, power-up test and flow on commit
+99b5eae, and the controller, its testbenches and its constraints have not
+changed since.
 
 ====================== ======================= =========== ==================== ============== =============================
 Row                    Condition               Limit       Figure               Source         Run
@@ -358,20 +368,20 @@ function               every corner, patterns  0 errors    0 errors at every    
                        0 and 1                             corner
 function_bits          every corner, patterns  >= 95 bits  95 bits at every     extracted tile ``runs/ci_figures.md``
                        0 and 1                             corner
-read_access            ss, 0 C and 85 C        <= 2.5 ns   2.063 ns at 0 C,     extracted tile ``runs/read_access_ss.txt``
-                                                           1.995 ns at 85 C
-read_access_stretch    ss, 0 C and 85 C        <= 2.0 ns   2.063 ns at 0 C,     extracted tile ``runs/read_access_ss.txt``
+read_access            ss, 0 C and 85 C        <= 2.5 ns   2.133 ns at 0 C,     extracted tile ``runs/ci_figures.md``
+                                                           2.0747 ns at 85 C
+read_access_stretch    ss, 0 C and 85 C        <= 2.0 ns   2.133 ns at 0 C,     extracted tile ``runs/ci_figures.md``
                                                            missed (stretch)
-write_time             ss                      <= 1.5 ns   0.537 ns             extracted tile ``runs/write_time_ss.txt``
-rbl_margin             ff                      >= 300 mV   530 mV (trip         extracted tile ``runs/rbl_margin_ff.txt``
-                                                           1.545 V, rbl 2.076 V
+write_time             ss                      <= 1.5 ns   0.53019 ns           extracted tile ``runs/ci_figures.md``
+rbl_margin             ff                      >= 300 mV   529.76 mV (trip      extracted tile ``runs/ci_figures.md``
+                                                           1.545 V, rbl 2.075 V
                                                            at latch close)
-hold_snm               every corner at 1.62 V, >= 200 mV   470 mV at sf, the    schematic      ``runs/ci_figures.md``,
-                       mean - 3 sigma of 30                worst corner                        ``runs/hold_snm_sf.txt``
+hold_snm               every corner at 1.62 V, >= 200 mV   469.57 mV at sf, the schematic      ``runs/ci_figures.md``
+                       mean - 3 sigma of 30                worst corner
 leakage_saving         ff                      >= 50%      82.06% (all          model          ``runs/leakage_model_ff.txt``
                                                            patterns alike)
 leakage_saving_stretch ff                      >= 65%      82.06%, met          model          ``runs/leakage_model_ff.txt``
-supply_current         tt, reads and writes    <= 2 mA     1.599 mA             extracted tile ``runs/power_tt.txt``
+supply_current         tt, reads and writes    <= 2 mA     1.641 mA             extracted tile ``runs/ci_figures.md``
                        alternating
 model_agreement        ff                      <= 15%      4.81% (49.32 nA      model against  ``runs/leakage_model_ff.txt``
                                                            against 51.82 nA)    extracted tile
@@ -386,6 +396,9 @@ ctrl_hold_fast         fast Liberty, 5% derate >= 0 ns     0.031 ns             
 ctrl_route_drc         routed controller       0           0 violations         routed logic   ``runs/ctrl_flow.txt``
 ctrl_route_antenna     routed controller       0           0 violations         routed logic   ``runs/ctrl_flow.txt``
 ====================== ======================= =========== ==================== ============== =============================
+
+The trip point and the rbl voltage at latch close given with rbl_margin come
+from the rbl_margin log of the CI run of c518c47 (``runs/ci_time.txt``).
 
 The checkerboard compares 95 bits in each run: column 31 of every row and the
 rest of row 63. Pattern 0 writes the checkerboard over its preloaded inverse
@@ -403,17 +416,18 @@ after the setup limit among them, and the checks figure is the count of the
 output compared least often.
 
 The hold margin at each corner is listed in the following table, as mean
-minus 3 sigma of 30 fixed-seed samples of the weakest variant at 1.62 V.
+minus 3 sigma of 30 fixed-seed samples of the weakest variant at 1.62 V, from
+the hold_snm logs of the CI run of c518c47 (``runs/ci_time.txt``).
 
-====== ======================== ==========================
-Corner Hold SNM, mean - 3 sigma Run
-====== ======================== ==========================
-tt     548.0 mV                 ``runs/hold_snm_tt.txt``
-ss     582.7 mV                 ``runs/hold_snm_ss.txt``
-ff     502.1 mV                 ``runs/hold_snm_ff.txt``
-sf     469.6 mV                 ``runs/hold_snm_sf.txt``
-fs     603.6 mV                 ``runs/hold_snm_fs.txt``
-====== ======================== ==========================
+====== ======================== ========== ==========
+Corner Hold SNM, mean - 3 sigma Mean       Sigma
+====== ======================== ========== ==========
+tt     548.0 mV                 571.0 mV   7.7 mV
+ss     582.7 mV                 603.0 mV   6.8 mV
+ff     502.1 mV                 524.9 mV   7.6 mV
+sf     469.6 mV                 492.6 mV   7.7 mV
+fs     603.6 mV                 624.0 mV   6.8 mV
+====== ======================== ========== ==========
 
 .. figure:: plots/hold_butterfly.png
 
@@ -433,108 +447,110 @@ loads, and are judged on mean plus 3 sigma. The idle_pins bench co-simulates
 the controller with both predecoders and one write driver from their
 schematics. It toggles addr, we and din through idle cycles and counts the
 predecoded lines and write-driver latch nodes that move, then reads after
-idle with en raised at its 2.0 ns setup time. Its figures below come from the
-last record in ``runs/idle_pins.txt``, with one gate's delay on every
-controller output.
+idle with en raised at its 2.0 ns setup time. The means and sigmas of the
+mismatch rows and the idle_pins figures at the second corner come from the
+logs of the CI run of c518c47 (``runs/ci_time.txt``).
 
 =================== ==================== ========== ======================== ============== ================================
 Row                 Condition            Limit      Figure                   Source         Run
 =================== ==================== ========== ======================== ============== ================================
-sense_trip_mismatch ff, 30 samples       <= 1714 mV 1611.9 mV (mean 1539.6,  schematic      ``runs/mismatch_sense_trip.txt``
+sense_trip_mismatch ff, 30 samples       <= 1714 mV 1611.9 mV (mean 1539.7,  schematic      ``runs/ci_figures.md``
                                                     sigma 24.1)
-far_read_mismatch   ss, 85 C, 30 samples <= 0.55 ns 0.606 ns (mean 0.561,    schematic      ``runs/mismatch_far_read.txt``,
+far_read_mismatch   ss, 85 C, 30 samples <= 0.55 ns 0.60641 ns (mean 0.561,  schematic      ``runs/ci_figures.md``,
                                                     sigma 0.015), not met                   ``runs/far_read_attempts.txt``
-write_mismatch      ss, 30 samples       <= 1.5 ns  0.539 ns (mean 0.457,    schematic      ``runs/mismatch_cell_write.txt``
+write_mismatch      ss, 30 samples       <= 1.5 ns  0.53941 ns (mean 0.457,  schematic      ``runs/ci_figures.md``
                                                     sigma 0.027)
-output_hold         ff                   >= 0.5 ns  0.652 ns                 extracted tile ``runs/rbl_margin_ff.txt``
+output_hold         ff                   >= 0.5 ns  0.66458 ns               extracted tile ``runs/ci_figures.md``
 tile_bitline        ss, 0 C and 85 C     <= 0.55 ns 0.353 ns at 0 C,         extracted tile ``runs/tile_checks.txt``
                                                     0.405 ns at 85 C         alone
 ctrl_latch_opening  slow Liberty, 5%     >= 0 ns    0.017 ns                 routed logic   ``runs/ctrl_flow.txt``
                     derate, inputs
                     settled at the rise
-idle_pins_moved     ff, idle cycles      <= 0 lines 0 lines (0 at ss too)    schematic      ``runs/idle_pins.txt``
-idle_pins_setup     ss, read after idle  >= 0 ns    0.588 ns (1.150 ns at    schematic      ``runs/idle_pins.txt``
+idle_pins_moved     ff, idle cycles      <= 0 lines 0 lines (0 at ss too)    schematic      ``runs/ci_figures.md``
+idle_pins_setup     ss, read after idle  >= 0 ns    0.5881 ns (1.150 ns at   schematic      ``runs/ci_figures.md``
                                                     ff)
 =================== ==================== ========== ======================== ============== ================================
 
 far_read_mismatch is the bitline stage of the read budget. It is missed after
-three attempts on the read bitline's wire, while the read stack stays at
-minimum width and read access is met, and it stays in ``signoff/pending``.
+three attempts on the read bitline's wire (``runs/far_read_attempts.txt``),
+while the read stack stays at minimum width and read access is met, and it
+stays in ``signoff/pending``.
 
 7.3 Read access stages
 ----------------------
 
 The read access bench splits the read of the far cell into stages, which are
-listed in the following table against the read budget
-(``runs/read_access_ss.txt``).
+listed in the following table against the read budget, from the read_access
+logs of the CI run of c518c47 (``runs/ci_time.txt``).
 
-========================================== ========= ========= =========
-Stage                                      Budget    ss, 0 C   ss, 85 C
-========================================== ========= ========= =========
-clk pin to the enable tree's output        0.60 ns   0.583 ns  0.557 ns
-Domino, driver and the far end of rwl      0.35 ns   0.342 ns  0.333 ns
-Far cell pulls rbl to 75% of supply        0.55 ns   0.514 ns  0.574 ns
-Sense, latch and output driver             0.55 ns   0.624 ns  0.532 ns
-Whole access                               2.05 ns   2.063 ns  1.995 ns
-========================================== ========= ========= =========
+========================================== ========= ========== ==========
+Stage                                      Budget    ss, 0 C    ss, 85 C
+========================================== ========= ========== ==========
+clk pin to the enable tree's output        0.60 ns   0.64334 ns 0.62775 ns
+Domino, driver and the far end of rwl      0.35 ns   0.34654 ns 0.33601 ns
+Far cell pulls rbl to 75% of supply        0.55 ns   0.5135 ns  0.57351 ns
+Sense, latch and output driver             0.55 ns   0.62961 ns 0.53748 ns
+Whole access                               2.05 ns   2.13299 ns 2.07475 ns
+========================================== ========= ========== ==========
 
-The stretch goal of 2.0 ns is met at 85 C and missed at 0 C, where the sense
-stage is slowest. With estimated loads, before the tile was drawn, the access
-took 1.851 ns at 0 C (``runs/read_access_ss.txt`` as committed in c0942a1).
-The drawn rbl carries 0.725 fF of wire a cell against the 0.51 fF estimate.
+The whole access exceeds its budget at both temperatures, and the stretch
+goal of 2.0 ns is missed at both. The enable tree is over its budget at both
+temperatures, the sense stage at 0 C and the bitline stage at 85 C. Precharge
+turns off (pre_n at half supply) 490 ps before the near end of rwl rises at
+0 C and 482 ps before it at 85 C. With estimated loads, before the tile was
+drawn, the access took 1.851 ns at 0 C (``runs/read_access_ss.txt`` as
+committed in c0942a1). The drawn rbl carries 0.725 fF of wire a cell against
+the 0.51 fF estimate.
 
 7.4 Falling-edge intervals
 --------------------------
 
 After the clock falls, every action that could disturb a selected cell must
 wait for the wordlines. The checkerboard bench prints each interval at every
-corner, and no row judges them. The intervals at ff are listed in the
-following table from two records. The first was made before the tile was
-extracted into the macro (``runs/checkerboard_ff.txt``), the second with the
-extracted tile and the current solver settings
-(``runs/checkerboard_corners.txt``). Both ran the controller as it was before
-its access latches were gated by en.
+corner, and no row judges them. The intervals are listed in the following
+table, each the worst of both patterns, from the checkerboard logs of the CI
+run of c518c47 (``runs/ci_time.txt``).
 
-================================================ ========== =========== ==============
-Interval at ff, 1.98 V, 85 C                     Rule       Before tile Extracted tile
-================================================ ========== =========== ==============
-Every rwl low to precharge turn-on               >= 100 ps  138 ps      -129 ps
-Every wwl low to write-driver release            >= 200 ps  308 ps      -103 ps
-Every wordline low to a predecoded line change   >= 200 ps  361 ps      -351 ps
-================================================ ========== =========== ==============
+============================================== ========= ========= ========= ========= ========= =========
+Interval                                       Rule      tt        ss        ff        sf        fs
+============================================== ========= ========= ========= ========= ========= =========
+Every rwl low to precharge turn-on             >= 100 ps -224.2 ps -132.8 ps -128.7 ps -124.1 ps -349.5 ps
+Every wwl low to write-driver release          >= 200 ps -233.5 ps -40.1 ps  -103.3 ps 253.9 ps  -145.1 ps
+Every wordline low to a predecoded line change >= 200 ps -489.9 ps -375.1 ps -350.7 ps -65.6 ps  -80.9 ps
+============================================== ========= ========= ========= ========= ========= =========
 
-In the record with the extracted tile the rwl and predecoded-line intervals
-are negative at ss, ff, sf and fs, and the write-driver release is negative
-at every corner but sf (254 ps). The same deck at tt gives -200 ps, -188 ps
-and -446 ps (``runs/checkerboard_solver.txt``). The function rows pass in
-both records. The rules of this table are therefore not met in the latest
-records, and the cause has not been analysed.
+Only the write-driver release at sf meets its rule. The precharge interval
+is worst at fs, and the other two are worst at tt. The function rows pass at
+every corner in the same run. Before the tile was extracted into the macro,
+the three intervals at ff were 138 ps, 308 ps and 361 ps
+(``runs/checkerboard_ff.txt``). The rules of this table are therefore not
+met with the extracted tile, and the cause has not been analysed.
 
 7.5 Planted faults
 ------------------
 
 Each planted fault is a patch that the sign-off applies to a copy of the
 project, and the named check must fail on that copy. The faults are listed in
-the following table.
+the following table, with what each patched copy gave in the CI run of
+c518c47 (``runs/ci_time.txt``).
 
 ========================= ================================== =============== ================================
-Fault                     Slip                               Must fail       Record
+Fault                     Slip                               Must fail       Patched copy in the CI run
 ========================= ================================== =============== ================================
-diode_pulldown            The chosen cell's right pull-down  hold_snm        faults check passed in the CI
-                          has its gate on its own drain                      run on commit 2a2c0e6
-                          (qb).                                              (``runs/ci_time.txt``), when
-                                                                             this was the macro's only fault
-short_pullup              The chosen cell's right pull-up is leakage_saving  -701.96% on the patched copy
-                          drawn at minimum length.                           (``runs/fault_short_pullup.txt``)
-tile_swapped_lvt          The tile script gives              LVS of the tile not recorded in ``runs/``
+diode_pulldown            The chosen cell's right pull-down  hold_snm        38.26 mV at ff
+                          has its gate on its own drain
+                          (qb).
+short_pullup              The chosen cell's right pull-up is leakage_saving  -700.18%
+                          drawn at minimum length.
+tile_swapped_lvt          The tile script gives              LVS of the tile LVS failed
                           cell8t_rstd_slvt the layers of
                           the other mixed variant, so its
                           four tile cells are drawn with an
                           lvt read stack and standard
                           storage devices
                           (``signoff/tile.toml``).
-le_without_read_qualifier le is clk ANDed with the latched   ctrl_bench      99 failures in 960 checks
-                          en, without the read flag, so the                  (``runs/fault_ctrl_bench.txt``)
+le_without_read_qualifier le is clk ANDed with the latched   ctrl_bench      99 failures
+                          en, without the read flag, so the
                           sense latches also open in writes.
 ========================= ================================== =============== ================================
 
@@ -758,8 +774,8 @@ written, ``signoff/pending`` held the following items:
 
 - far_read_mismatch, missed after three attempts (section 7.2).
 - The stretch goal of read access, 2.466 ns at ss, 0 C with the flow's
-  output bounds on the controller and 2.133 ns with tlogic
-  (``runs/read_access_ss_r11.txt``).
+  output bounds on the controller (``runs/read_access_ctrl.txt``) and
+  2.133 ns with tlogic (``runs/ci_figures.md``).
 - ctrl_output_delays, the read after idle with the flow's output bounds
   (section 5.3).
 - Three cases at crossed corners outside the sign-off corners: the
@@ -767,7 +783,7 @@ written, ``signoff/pending`` held the following items:
   co-simulation bench, which is not run there, and the wire corners, which
   move the kit's resistor and capacitor models but not the plain wire
   ladders and tile capacitances.
-
 - falling_edge_order, the falling-edge intervals of section 7.4, which are
-  negative at every corner with the extracted tile. No row judges them, and
-  the overlap has not been analysed yet.
+  negative at every corner with the extracted tile, apart from the
+  write-driver release at sf. No row judges them, and the overlap has not
+  been analysed yet.

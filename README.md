@@ -110,11 +110,12 @@ the end of the first low phase, with we, addr and din still unknown
 The sense latch opens about 0.4 ns after the rising edge, before the read
 wordline has risen, and passes the precharged bitline as a 0 until the cell
 has pulled it below the trip point. A read of 1 where dout already holds 1
-therefore dips. At ss the dip reaches 1.29 V at 0 C and 1.06 V at 85 C,
-and dout is back above 90% of supply 1.84 ns after the edge
-(`runs/read_access_ss.txt`). At ff it falls through half supply, to 0.67 V
-for 110 ps (`runs/rbl_margin_ff.txt`). The output hold time is the earliest
-dout change after the edge, 0.652 ns at ff, and 0.5 ns is guaranteed.
+therefore dips. At ss the dip reaches 1.03 V at 0 C and 0.83 V at 85 C,
+and dout is back above 90% of supply 1.951 ns after the edge at 0 C. At ff it
+falls through half supply, to 0.42 V for 152 ps. These figures come from the
+logs of the CI run of c518c47 (`runs/ci_time.txt`). The output hold time is
+the earliest dout change after the edge, 0.66458 ns at ff
+(`runs/ci_figures.md`), and 0.5 ns is guaranteed.
 
 ## 3. Results
 
@@ -122,19 +123,27 @@ Every transistor figure below comes from the schematic with the drawn tile
 extracted in place (rows 60 to 63, columns 28 to 31), and with the other rows
 and columns loaded by the tile's extracted wire capacitance and estimated
 gate and junction loads. Each figure names the file in `runs/` that holds
-its run. The runs were made on changes over commit 450ae0e (their headers say
-so), which were committed together with the records. The checkerboard
-figures come from one whole CI run on a fresh clone (`runs/ci_figures.md`),
-which took 3760 s on 8 cores, 3646 s of it in the benches
-(`runs/ci_time.txt`). Each checkerboard run took 1354 to 1602 s there, five
-side by side. The leakage rows come from one run of the leakage model at ff
-on commit cc58fc5, with the controller whose access latches are gated by en.
-The model adds up cells and periphery blocks simulated at the same corner
-with the kit's combined model set. The macro benches in these runs took the
-controller as it was before its access latches were gated by en, and gave
-each controller output one gate's delay (tlogic of the corner). The controller's rows come from its testbench, power-up test and
-flow on commit 99b5eae, and the controller, its testbenches and its
-constraints have not changed since.
+its run. The transistor figures come from one whole CI run on a fresh clone
+of commit c518c47, whose figure table is copied in `runs/ci_figures.md`. It
+took 3533 s on 8 cores, 3436 s of it in signoff, with five macro runs side
+by side, and each checkerboard run took 897 to 1259 s there
+(`runs/ci_time.txt`). Figures that only the logs of that run hold are cited
+as the CI run of c518c47 (`runs/ci_time.txt`). The macro benches
+co-simulated the current controller, whose access latches are gated by en,
+with one gate's delay (tlogic of the corner) on each of its outputs, and
+took the kit cells from their extracted layouts.
+
+The CI run ended in SIGNOFF OPEN. far_read_mismatch was its only failed row,
+and it stands in `signoff/pending` after three attempts. The tile's own
+sign-off passed, and every planted fault was caught, 3 of 3 in the macro's
+configuration and 1 of 1 in the tile's.
+
+The leakage rows come from one run of the leakage model at ff on commit
+cc58fc5, and the CI run gave the same figures. The model adds up cells and
+periphery blocks simulated at the same corner with the kit's combined model
+set. The controller's rows come from its testbench, power-up test and flow
+on commit 99b5eae, and the controller, its testbenches and its constraints
+have not changed since.
 
 The rows of the specification are listed in the following table.
 
@@ -142,11 +151,11 @@ The rows of the specification are listed in the following table.
 |---|---|---|---|---|---|
 | function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits | extracted tile | `runs/ci_figures.md` |
 | function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner | extracted tile | `runs/ci_figures.md` |
-| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 2.063 ns at 0 C, 1.995 ns at 85 C | extracted tile | `runs/read_access_ss.txt` |
-| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.537 ns | extracted tile | `runs/write_time_ss.txt` |
-| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/rbl_margin_ff.txt` |
-| hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 470 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md`, `runs/hold_snm_*.txt` |
-| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.599 mA | extracted tile | `runs/power_tt.txt` |
+| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 2.133 ns at 0 C, 2.0747 ns at 85 C, stretch missed | extracted tile | `runs/ci_figures.md` |
+| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.53019 ns | extracted tile | `runs/ci_figures.md` |
+| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 529.76 mV (trip 1.545 V, rbl 2.075 V at latch close) | extracted tile | `runs/ci_figures.md` |
+| hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 469.57 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md` |
+| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.641 mA | extracted tile | `runs/ci_figures.md` |
 | leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.06% with every pattern, stretch met | model | `runs/leakage_model_ff.txt` |
 | model_agreement | ff, 85 C | within 15% | 4.81% (model 49.32 nA, transient 51.82 nA) | model against extracted tile | `runs/leakage_model_ff.txt` |
 | ctrl_bench | Icarus, RTL testbench | 0 failures | 0 failures | RTL | `runs/ctrl_bench.txt` |
@@ -159,21 +168,27 @@ The rows of the specification are listed in the following table.
 | ctrl_route_drc | routed controller | 0 violations | 0 violations | routed logic | `runs/ctrl_flow.txt` |
 | ctrl_route_antenna | routed controller | 0 violations | 0 violations | routed logic | `runs/ctrl_flow.txt` |
 
+The trip point and the rbl voltage at latch close of rbl_margin come from
+its log in the CI run of c518c47 (`runs/ci_time.txt`).
+
 The stretch goal of 2.0 ns read access was met at both temperatures with
 estimated loads (1.851 ns at 0 C, `runs/read_access_ss.txt` as committed in
-c0942a1) and is met only at 85 C with the extracted
-tile, whose read bitline carries 0.725 fF of
-wire a cell against the 0.51 fF estimate.
+c0942a1) and is missed at both with the extracted tile, whose read bitline
+carries 0.725 fF of wire a cell against the 0.51 fF estimate.
 
 The model_agreement error was 0.22% in the model's earlier run, before the
 controller's access latches were gated by en, with the same model sum and
 the transient at 49.22 nA (`runs/leakage_model_ff.txt` as committed in
 474c8d9). The cause of the rise has not been analysed (datasheet, section 8).
 
-The read access bench also splits the access into its stages. At ss, 85 C
-the bitline stage takes 0.574 ns against its 0.55 ns budget, and the sense
-stage 0.532 ns. At 0 C the bitline stage takes 0.514 ns and the sense stage
-0.624 ns, and the access meets its limit with 0.44 ns to spare.
+The read access bench also splits the access into its stages (logs of the
+CI run of c518c47, `runs/ci_time.txt`). The clk pin to the enable tree's
+output takes 0.64334 ns at ss, 0 C and 0.62775 ns at 85 C against its
+0.60 ns budget. At 85 C the bitline stage takes 0.57351 ns against its
+0.55 ns budget, and the sense stage 0.53748 ns. At 0 C the bitline stage
+takes 0.5135 ns and the sense stage 0.62961 ns against 0.55 ns, and the
+access meets its limit with 0.367 ns to spare. The datasheet gives every
+stage in section 7.3.
 
 The rows of the project's own are listed in the following table. The
 mismatch rows run 30 fixed-seed samples on a short bench of one cell or one
@@ -181,17 +196,18 @@ block with the extracted line loads.
 
 | Row | Condition | Limit | Figure | Source | Run |
 |---|---|---|---|---|---|
-| sense_trip_mismatch | ff, 1.98 V, 85 C | mean + 3 sigma at most 1714 mV | 1611.9 mV (mean 1539.6, sigma 24.1) | schematic sense | `runs/mismatch_sense_trip.txt` |
-| far_read_mismatch | ss, 1.62 V, 85 C | mean + 3 sigma at most 0.55 ns | 0.606 ns (mean 0.561, sigma 0.015), not met (three attempts, `runs/far_read_attempts.txt`) | chosen cell, extracted loads | `runs/mismatch_far_read.txt` |
-| write_mismatch | ss, 1.62 V, 0 C | mean + 3 sigma at most 1.5 ns | 0.539 ns (mean 0.457, sigma 0.027) | chosen cell, extracted loads | `runs/mismatch_cell_write.txt` |
-| output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.652 ns | extracted tile | `runs/rbl_margin_ff.txt` |
+| sense_trip_mismatch | ff, 1.98 V, 85 C | mean + 3 sigma at most 1714 mV | 1611.9 mV (mean 1539.7, sigma 24.1) | schematic sense | `runs/ci_figures.md` |
+| far_read_mismatch | ss, 1.62 V, 85 C | mean + 3 sigma at most 0.55 ns | 0.60641 ns (mean 0.561, sigma 0.015), not met (three attempts, `runs/far_read_attempts.txt`) | chosen cell, extracted loads | `runs/ci_figures.md` |
+| write_mismatch | ss, 1.62 V, 0 C | mean + 3 sigma at most 1.5 ns | 0.53941 ns (mean 0.457, sigma 0.027) | chosen cell, extracted loads | `runs/ci_figures.md` |
+| output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.66458 ns | extracted tile | `runs/ci_figures.md` |
 | tile_bitline | ss, 1.62 V, 0 C and 85 C | at most 0.55 ns | 0.353 ns at 0 C, 0.405 ns at 85 C | extracted tile alone | `runs/tile_checks.txt` |
 | ctrl_latch_opening | slow Liberty, 5% derate, inputs settled at the rise | at least 0 ns | 0.017 ns | routed logic | `runs/ctrl_flow.txt` |
-| idle_pins_moved | ff, idle cycles with toggling pins | at most 0 lines | 0 lines (0 at ss too) | schematic | `runs/idle_pins.txt` |
-| idle_pins_setup | ss, read after idle, en at 2.0 ns setup | at least 0 ns | 0.588 ns (1.150 ns at ff) | schematic | `runs/idle_pins.txt` |
+| idle_pins_moved | ff, idle cycles with toggling pins | at most 0 lines | 0 lines (0 at ss too) | schematic | `runs/ci_figures.md` |
+| idle_pins_setup | ss, read after idle, en at 2.0 ns setup | at least 0 ns | 0.5881 ns (1.150 ns at ff) | schematic | `runs/ci_figures.md` |
 
-The idle_pins figures are from the last record in `runs/idle_pins.txt`,
-with tlogic on every controller output.
+The means and sigmas of the mismatch rows and the idle_pins figures at the
+second corner come from the logs of the CI run of c518c47
+(`runs/ci_time.txt`).
 
 The controller's constraints (`flow/constraint.sdc`) hold each output to a
 latest change after the clock edge or after en at its setup time, and to an
@@ -218,20 +234,20 @@ errors, `runs/checkerboard_ss_ctrl.txt`), idle_pins_setup falls to -0.445 ns
 (`runs/read_access_ctrl.txt`). The case stands in `signoff/pending` as
 ctrl_output_delays.
 
-Four faults are planted, each a patch that the sign-off applies to a copy:
-diode_pulldown must fail hold_snm, short_pullup must fail leakage_saving
-(-701.96% on the copy, `runs/fault_short_pullup.txt`), tile_swapped_lvt in
-`signoff/tile.toml` must fail the tile's LVS, and le_without_read_qualifier
-must fail ctrl_bench (99 failures in 960 checks,
-`runs/fault_ctrl_bench.txt`).
+Four faults are planted, each a patch that the sign-off applies to a copy.
+In the CI run of c518c47 (`runs/ci_time.txt`) diode_pulldown failed hold_snm
+(38.26 mV at ff), short_pullup failed leakage_saving (-700.18%),
+tile_swapped_lvt in `signoff/tile.toml` failed the tile's LVS, and
+le_without_read_qualifier failed ctrl_bench (99 failures).
 
 The falling-edge intervals that the checkerboard prints (wordline low to
 precharge turn-on, to write-driver release and to a predecoded line change)
-are judged by no row. In the latest records with the extracted tile
-(`runs/checkerboard_corners.txt`, `runs/checkerboard_solver.txt`) every
+are judged by no row. In the CI run of c518c47 (`runs/ci_time.txt`) every
 interval at every corner is below zero, apart from the write-driver release
-at sf, while the function rows pass.
-The datasheet gives them in section 7.4.
+at sf (253.9 ps), while the function rows pass. The worst are -349.5 ps from
+rwl low to precharge turn-on (fs), -233.5 ps to the write-driver release and
+-489.9 ps to a predecoded line change (both tt). The datasheet gives them by
+corner in section 7.4.
 
 The drawn tile is listed in the following table (`runs/tile_checks.txt`,
 which holds the layout log's areas, the extracted loads, DRC and LVS by
