@@ -346,7 +346,8 @@ layouts.
 That run ended in SIGNOFF OPEN. far_read_mismatch was its only failed row,
 and it stands in ``signoff/pending`` after three attempts (section 7.2). The
 tile's own sign-off passed, and every planted fault was caught, 3 of 3 in
-the macro's configuration and 1 of 1 in the tile's (section 7.5).
+the macro's configuration and 1 of 1 in the tile's (section 7.5). The
+check lines and verdicts of both runs are in ``runs/ci_verdicts.txt``.
 
 7.1 Rows of the specification
 -----------------------------

@@ -136,7 +136,7 @@ took the kit cells from their extracted layouts.
 The CI run ended in SIGNOFF OPEN. far_read_mismatch was its only failed row,
 and it stands in `signoff/pending` after three attempts. The tile's own
 sign-off passed, and every planted fault was caught, 3 of 3 in the macro's
-configuration and 1 of 1 in the tile's.
+configuration and 1 of 1 in the tile's (`runs/ci_verdicts.txt`).
 
 The leakage rows come from one run of the leakage model at ff on commit
 cc58fc5, and the CI run gave the same figures. The model adds up cells and
