@@ -185,9 +185,8 @@ The read of a 1 at ss, 1.62 V, 0 C is shown below.
 .. figure:: plots/read_ss.png
 
    Far cell read after two idle cycles at ss, 1.62 V, 0 C, with the extracted
-   tile and one gate's delay on every controller output. The plotted run is
-   older than the CI run and co-simulated the controller from before its
-   access latches were gated by en. Written by
+   tile and one gate's delay on every controller output (read access
+   2.133 ns, as in the CI run). Written by
    ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
    ``runs/plots_read_access_ss.txt``.
 
