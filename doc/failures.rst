@@ -283,3 +283,25 @@ its fix.
        the enable reaches the domino feet.
      - Open, with the read after idle above. With tlogic on every output
        the checkerboard passes at ss (``runs/checkerboard_ss_r11.txt``).
+   * - checkerboard
+     - CI on another machine ran every checkerboard run into the bench's
+       45-minute time-out, five runs side by side, and the sign-off failed
+       after 5455 s. Here one run took over 1700 s alone.
+     - The controller's XSPICE bridges make ngspice cut trtol from 7 to 1
+       for the whole macro, so the 713 ns sequence took about twice the
+       steps of an analog deck, each step with about 4,400 MOS instances.
+     - The deck sets xtrtol back to 7, node and charge tolerances of 0.1 mV
+       and 1 fC and a 500 ps longest step: 956 s at tt with every corner
+       and pattern still passing (``runs/checkerboard_solver.txt``,
+       ``runs/checkerboard_corners.txt``). The time-out is 75 minutes, and
+       the Makefile keeps 2 GiB back, so 24 GiB runs five macro runs at once.
+   * - leakage model
+     - The build stopped in the periphery leakage run once the access
+       latches were gated by en: the controller used
+       sky130_fd_sc_hd__and2_0, which the bench's netlist did not hold.
+     - The kit cells of the synthesised controller are listed by hand in
+       the model, the Makefile and the sign-off configuration, and yosys
+       mapped the new RTL to and2_0, lpflow_isobufsrc_1 and mux2i_1 in
+       place of and3_1, o21ai_0 and nor3_1.
+     - The three lists name the new cells. A change of the RTL that maps to
+       another kit cell still stops the build with the cell's name.
