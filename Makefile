@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 # Cores are the smaller of what the scheduler gives and a cgroup CPU quota,
 # where one is set, because nproc does not see the quota.
 CPU_QUOTA := $(shell awk '$$1 != "max" {print int(($$1 + $$2 - 1) / $$2)}' /sys/fs/cgroup/cpu.max 2>/dev/null)
-JOBS    ?= $(shell n=$$(nproc); q=$(or $(CPU_QUOTA),$$n); echo $$(( q < n ? (q < 1 ? 1 : q) : n )))
+JOBS    ?= $(shell n=$$(nproc); q=$(or $(CPU_QUOTA),$$n); echo $$(( q < n ? q : n )))
 # Sign-off runs side by side are limited by memory as well as by cores. The
 # largest run (checkerboard, 713 ns) peaked at 3467 MiB, nearly all of it held
 # from its first step (runs/ci_memory.txt). Each run is given that plus 10%,
