@@ -241,6 +241,12 @@ def run_deck(folder, name, text, header, netlist, timeout=3600):
     title, _, body = text.partition("\n")
     deck = f"{title}\n.include {header}\n.include {netlist}\n{body}"
     (folder / f"{name}.sp").write_text(deck)
+    return run_ngspice(folder, name, timeout)
+
+
+def run_ngspice(folder, name, timeout=3600):
+    """Run the deck name.sp already written in folder; return its log and CPU time."""
+    folder = pathlib.Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     before = os.times()
     try:
@@ -517,12 +523,8 @@ def hold_margins(folder, netlist, variant, samples=SAMPLES):
     if f"{HOLD_STEP_V}" not in text:
         raise ModelError("hold deck: sweep line not found")
     (folder / "hold.sp").write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    result = subprocess.run(["ngspice", "-b", "hold.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=1800)
-    log = result.stdout + result.stderr
-    (folder / "hold.log").write_text(log)
-    if result.returncode != 0 or "rror" in log:
+    log, _ = run_ngspice(folder, "hold", timeout=1800)
+    if "rror" in log:
         raise ModelError(f"hold statistics: ngspice failed in {folder}: see hold.log")
     data = np.loadtxt(folder / "butterfly.txt", ndmin=2)
     if data.shape[1] != 4 * samples:
