@@ -23,7 +23,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := cell8t_rlvt_slvt cell8t_rlvt_sstd cell8t_rstd_slvt cell8t_rstd_sstd \
          predec3to8 rowdrv coltiming precharge wrdrv sense
-BENCHES := checkerboard read_access write_time rbl_margin power
+BENCHES := checkerboard falling_edges read_access write_time rbl_margin power
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 STIMULI  := $(BENCHES:%=build/benches/%_stimulus.spice)
@@ -193,7 +193,7 @@ CROSS_CONFIG   := benches/crossings.toml
 CROSS_CORNERS  := ss_cold ff_hot_lowv ff_cold_highv ff_slow_wires ss_fast_wires
 CROSS_VARIANTS := rlvt_slvt rlvt_sstd rstd_slvt rstd_sstd
 CROSS_CELLS    := $(foreach deck,read write,$(CROSS_VARIANTS:%=$(deck)_%))
-CROSS_BENCHES  := coltiming precharge predec3to8 rowdrv sense wrdrv $(CROSS_CELLS) hold_snm
+CROSS_BENCHES  := ctrl_cosim coltiming precharge predec3to8 rowdrv sense wrdrv $(CROSS_CELLS) hold_snm
 CROSS_DECKS    := $(CROSS_CELLS:%=build/crossings/decks/%.sp)
 MISMATCH       := sense_trip far_read cell_write
 RECORD_JOBS    ?= 3
@@ -224,7 +224,7 @@ build/crossings/decks/write_%.sp: benches/tables/write.sp
 	@mkdir -p $(@D)
 	sed -e '1a * Copied from $< by make crossings, with the cell filled in' -e 's/@cell/cell8t_$*/g' $< >$@
 
-crossings: netlist $(CROSS_DECKS)
+crossings: netlist ctrl $(CROSS_DECKS)
 	@mkdir -p runs $(RECORD)
 	@failed=0; \
 	for corner in $(CROSS_CORNERS); do \
@@ -253,7 +253,7 @@ clean:
 
 .PHONY: model record-model record-liberty
 
-KIT_CELLS     := buf_2 buf_4 buf_8 inv_1 dlxtn_1 clkinv_1 and2_0 lpflow_isobufsrc_1 mux2i_1
+KIT_CELLS     := buf_2 buf_4 buf_8 buf_16 inv_1 dlxtn_1 clkinv_1 and2_0 lpflow_isobufsrc_1 mux2i_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 
 model: build/model/periphery.json

@@ -40,10 +40,13 @@ The findings of the first review are listed in the following table.
        row is written with part of the next word.
      - high
      - Every action after the fall waits for the wordlines: wrdrv latches its
-       data and drives until its delayed wen falls, the predecoder has an
-       input delay stage, and precharge turn-on is delayed.
+       data and drives until its delayed wen falls, the predecoder's input
+       latch opens a delay after the enables fall, and precharge turn-on is
+       delayed.
      - The checkerboard bench changes addr and din at the hold time after
-       every rise and prints the falling-edge intervals at each corner.
+       every rise. The falling_edges bench times each interval with a 20 ps
+       step and holds the margins at ff in its rows
+       (``runs/falling_edges.txt``).
    * - DR3
      - Read enables rose in write cycles, so dout dropped and read stacks
        fought precharge.
@@ -162,8 +165,12 @@ and what was done.
        the enables, and the routed controller meets them at both Liberty
        corners (``runs/ctrl_flow.txt``). The bounds are up to 1.60 ns, well
        above tlogic.
-     - Open: the macro benches still use tlogic, because with the bounds the
-       read after idle fails at ss (``ctrl_output_delays`` in
+     - Every macro bench gives each controller output its bound (the latest
+       at tt, ss, sf and fs, the earliest at ff, never below tlogic), and the
+       read after idle passes at ss with 0.462 ns of margin
+       (``runs/idle_pins.txt``). The constraint holds a latch opening at the
+       clock fall only to its bound plus 0.5 ns, which the routed controller
+       met within the bound but no check holds (``ctrl_opening_bound`` in
        ``signoff/pending``).
    * - R3
      - At the clock fall, park turns on while le is still high, so a latch
@@ -302,11 +309,13 @@ the following table. R5 and R6 are fixed with the leakage model and stay in
        pin, so through idle cycles they hold 0 and addr_l and din_l read 0.
        Every latch opens with the clock low alone, so none sits on a gated
        clock. This fixes the standby state of the predecoders and the write
-       drivers and leaves no output unknown after power-up. With one gate's
-       delay on every controller output the read after idle keeps 0.588 ns
-       of setup margin at ss. With the flow's routed bounds it misses by
-       0.445 ns (both in ``runs/idle_pins.txt``), which stays open as
-       ``ctrl_output_delays`` in ``signoff/pending``.
+       drivers and leaves no output unknown after power-up. With the flow's
+       routed bounds on the controller outputs the read after idle first
+       missed its setup by 0.445 ns at ss, because the address crossed the
+       predecoder's input delay stage after en. The predecoder now holds
+       the address in a latch that opens a delay after the enables fall, so
+       after idle cycles the address passes straight through, and the
+       margin is 0.462 ns at ss (``runs/idle_pins.txt``).
      - The ``idle_pins`` bench co-simulates the controller with both
        predecoders and one write driver through idle cycles with toggling
        pins and counts the lines that move (``idle_pins_moved`` at ff), then

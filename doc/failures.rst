@@ -270,10 +270,16 @@ its fix.
        input delay stage. The latch alone takes 0.75 ns from D at that
        corner, so no controller structure that latches behind en reaches
        the few hundred picoseconds that the read after idle needs.
-     - Open. The macro benches keep one gate's delay (tlogic) on every
-       output, with which the margin is 0.588 ns at ss, and
-       ``ctrl_output_delays`` in ``signoff/pending`` holds the miss with the
-       bounds.
+     - The predecoder's delay moved from its address path to the opening of
+       an input latch. A NOR of the last row group's enables, three
+       long-channel inverters and a driver open a transparent latch on each
+       address bit a delay after the enables fall, so the address waits for
+       the wordlines only after an access and passes straight through after
+       idle cycles. The macro benches now give every output its bound, and
+       the margin is 0.462 ns at ss (``runs/idle_pins.txt``). A controller
+       that held the address inverted in its latch cut en to addr_l to about
+       1.02 ns, but its flow did not close setup (-0.111 ns at best) and it
+       was not taken (``runs/ctrl_inverted_latch.txt``).
    * - nectile_ctrl
      - The checkerboard at ss (pattern 0) reads row 0 for row 63 after an
        idle cycle: rwl0 rises to 1.65 V and bit 31 reads 1
@@ -281,8 +287,8 @@ its fix.
      - The same late address as in the read after idle: addr_l at its
        1.60 ns bound from en and the predecoder's delay stage settle after
        the enable reaches the domino feet.
-     - Open, with the read after idle above. With tlogic on every output
-       the checkerboard passes at ss (``runs/checkerboard_ss_r11.txt``).
+     - Fixed with the read after idle above, by the predecoder's input
+       latch.
    * - checkerboard
      - CI on another machine ran every checkerboard run into the bench's
        45-minute time-out, five runs side by side, and the sign-off failed
@@ -291,7 +297,7 @@ its fix.
        for the whole macro, so the 713 ns sequence took about twice the
        steps of an analog deck, each step with about 4,400 MOS instances.
      - The deck sets xtrtol back to 7, node and charge tolerances of 0.1 mV
-       and 1 fC and a 500 ps longest step: 956 s at tt with every corner
+       and 1 pC and a 500 ps longest step: 956 s at tt with every corner
        and pattern still passing (``runs/checkerboard_solver.txt``,
        ``runs/checkerboard_corners.txt``). The time-out is 75 minutes, and
        the Makefile keeps 2 GiB back, so 24 GiB runs five macro runs at once.
@@ -305,3 +311,60 @@ its fix.
        place of and3_1, o21ai_0 and nor3_1.
      - The three lists name the new cells. A change of the RTL that maps to
        another kit cell still stops the build with the cell's name.
+   * - checkerboard
+     - Every falling-edge interval that the checkerboard printed was negative
+       at every corner once the extracted tile was in the macro, down to
+       -489.9 ps from a wordline low to a predecoded line change at tt.
+     - The 500 ps longest step of the checkerboard's solver settings. After
+       a clock fall the steps grow to 137, 273 and 500 ps, so a 175 ps
+       wordline fall was drawn over one or two steps, and the interpolated
+       crossings were off by hundreds of picoseconds. The same deck with a
+       100 ps step gave +359 ps for the same interval.
+     - The intervals moved to the falling_edges bench, a 15-cycle sequence
+       with a 20 ps step and rows at ff (``runs/falling_edges.txt``). The
+       checkerboard judges function only.
+   * - coltiming
+     - On the resolved falling edges, precharge turned on 62.7 ps after the
+       far end of rwl fell to 10% of supply at ff, against the 100 ps rule.
+     - The extracted rwl carries 64 fF against the 40 fF estimate, so it
+       falls later than the precharge delay had been sized for.
+     - The turn-on devices of the precharge delay's third and fourth stages
+       are 0.6 um long (``runs/coltiming_delays.txt``), and the interval is
+       132.9 ps at ff (``runs/falling_edges.txt``).
+   * - coltiming
+     - The checkerboard at ss stopped with no precharge turn-on in the read
+       that follows the last write (cycle 66).
+     - Longer stages in the precharge delay slowed its re-arming edge as
+       well. With pre_n at its 0.95 ns bound at ss, pre_dly had not risen by
+       the clock fall, so precharge turned on with pre_n, undelayed.
+     - Each stage's re-arming device is 0.15 um long and only the turn-on
+       devices are long: 0.84 ns to re-arm at ss against 1.64 ns, and 0.53 ns
+       to turn on at ff (``runs/coltiming_delays.txt``). pre_n's bound went
+       from 0.95 ns to 0.80 ns (``runs/ctrl_flow.txt``) and pre_n leaves
+       through a buf_16, so that precharge turns on earlier in the low phase
+       at ss.
+   * - read_access
+     - With every controller output at its flow bound, the read took
+       2.528 ns at ss, 0 C, over the 2.5 ns limit
+       (``runs/read_access_ctrl.txt``).
+     - rwlen's 0.60 ns bound against one gate's delay (0.20 ns), and the
+       enable tree, the longest stage of the read.
+     - The enable trees are a buf_8 into four buf_16 branches, in place of
+       a buf_4 and four buf_8, and pre_n leaves through a buf_16: 2.454 ns
+       (``runs/read_access_ctrl.txt``).
+   * - leakage model
+     - model_agreement rose from 0.22% to 4.81% once the access latches
+       were gated by en.
+     - The netlist model still placed the predecoders, the write drivers and
+       the controller's output buffers at the last cycle's address and data.
+       With en low the controller holds addr_l and din_l at 0.
+     - The model takes address 0 and data 0 for them: 2.08%
+       (``runs/leakage_model_ff.txt``). The rest of
+       the difference has not been analysed.
+   * - checkerboard judge
+     - With every controller output at its bound, the judge stopped at ss on
+       a read followed by an idle cycle: park turned on after the idle
+       cycle's rising edge, so the park interval found no edge before it.
+     - park's 1.50 ns bound and the park delay at ss, 0 C.
+     - The judge looks for park's turn-on until the idle cycle's clock fall,
+       because nothing uses rbl in that cycle. le still falls first.

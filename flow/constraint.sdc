@@ -42,7 +42,7 @@ array set tco_max {
   le      0.60
   wwlen   0.60
   wen     0.60
-  pre_n   0.95
+  pre_n   0.80
   park    1.50
   addr_l  1.60
   din_l   1.60

@@ -21,7 +21,8 @@ close $report
 
 # Latch openings alone
 # With every input settled at the rising edge no path borrows through a
-# latch, so the bounds then hold each latch output from the clock fall.
+# latch. The constraint still allows each opening its bound plus the late
+# part of en's setup window.
 set_input_delay -clock clk -max 0 [get_ports {en we addr[*] din[*]}]
 set report [open $::env(REPORTS_DIR)/opening_slack.rpt w]
 puts $report "opening_slack_slow = [format %.4f [worst_slack -max -corner slow]]"

@@ -47,10 +47,10 @@ def wordline_misses(vectors, cycles, vdd):
     return misses
 
 
-def data_errors(vectors, cycles, pattern, vdd):
-    """Wrong bits read back, and the bits compared in the upward sweep."""
+def data_errors(vectors, cycles, pattern, vdd, preload=stimulus.checkerboard_preload):
+    """Wrong bits read back, and the bits compared in each row's first read."""
     time = vectors["time"]
-    reads = stimulus.expected_reads(cycles, stimulus.checkerboard_preload, pattern)
+    reads = stimulus.expected_reads(cycles, preload, pattern)
     errors = []
     sweep_bits = 0
     sweep_rows = set()
@@ -141,7 +141,11 @@ def fall_intervals(vectors, cycles, vdd, misses):
         if cycle.op == "read":
             le_low = measure.first_crossing(time, vectors["v(sense_le)"], low, "fall", start, stop)
             if cycles[k + 1].op == "idle":
-                park_on = measure.first_crossing(time, vectors["v(park_dly)"], half, "rise", start, stop)
+                # Nothing uses rbl in the idle cycle, so park may turn on
+                # until that cycle's clock falls. At ss, behind park's
+                # 1.50 ns bound, it turns on just after the rising edge.
+                park_on = measure.first_crossing(time, vectors["v(park_dly)"], half, "rise",
+                                                 start, stimulus.fall(k + 1))
                 found["fall_le_to_park_ps"].append(park_on - le_low)
             else:
                 pre_on = measure.first_crossing(time, vectors["v(pre_dly)"], half, "fall", start, stop)
@@ -165,13 +169,23 @@ def fall_intervals(vectors, cycles, vdd, misses):
     return result, skipped
 
 
-def judge(vectors, vdd):
-    cycles = stimulus.checkerboard_sequence()
+def falling_edges_preload():
+    _, bits = stimulus.falling_edges_bench()
+    return lambda row, column, pattern: bits(row, column)
+
+
+def judge(vectors, vdd, bench="checkerboard"):
+    if bench == "checkerboard":
+        cycles = stimulus.checkerboard_sequence()
+        preload = stimulus.checkerboard_preload
+    else:
+        cycles, _ = stimulus.falling_edges_bench()
+        preload = falling_edges_preload()
     if vectors["time"][-1] < stimulus.rise(len(cycles)) - SAMPLE_BEFORE:
         raise measure.MeasureError("the run stopped before the last cycle ended")
-    pattern = pattern_of(vectors)
+    pattern = pattern_of(vectors) if bench == "checkerboard" else 0
     misses = wordline_misses(vectors, cycles, vdd)
-    wrong, bits = data_errors(vectors, cycles, pattern, vdd)
+    wrong, bits = data_errors(vectors, cycles, pattern, vdd, preload)
     moved = hold_errors(vectors, cycles, vdd)
     intervals, skipped = fall_intervals(vectors, cycles, vdd, misses)
     return {
@@ -187,21 +201,30 @@ def judge(vectors, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Judge a checkerboard run")
-    parser.add_argument("--raw", default=None, help="default: $SIGNOFF_DIR/checkerboard.raw")
+    parser = argparse.ArgumentParser(description="Judge a checkerboard or falling-edge run")
+    parser.add_argument("--bench", choices=["checkerboard", "falling_edges"], default="checkerboard")
+    parser.add_argument("--raw", default=None, help="default: $SIGNOFF_DIR/BENCH.raw")
     parser.add_argument("--vdd", type=float, default=None, help="default: $SIGNOFF_VDD")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    raw = pathlib.Path(args.raw or pathlib.Path(folder) / "checkerboard.raw")
+    raw = pathlib.Path(args.raw or pathlib.Path(folder) / f"{args.bench}.raw")
     vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-    result = judge(rawfile.read(raw), vdd)
+    result = judge(rawfile.read(raw), vdd, args.bench)
     for label in ("wordline_misses", "data_errors", "hold_errors"):
         for where, text in result[label][:20]:
             print(f"# {label}: {text}")
-    print(f"pattern_read = {result['pattern']}")
+    if args.bench == "checkerboard":
+        print(f"pattern_read = {result['pattern']}")
     print(f"wordline_misses = {len(result['wordline_misses'])}")
     print(f"data_errors = {len(result['data_errors'])}")
     print(f"hold_errors = {len(result['hold_errors'])}")
+    if args.bench == "checkerboard":
+        # The checkerboard's 500 ps longest step leaves too few points on a
+        # falling edge to time it, so the falling_edges bench prints these.
+        print("# falling-edge intervals not printed: see the falling_edges bench")
+        print(f"bits_checked = {result['bits_checked']}")
+        print(f"errors = {result['errors']}")
+        return 0
     for name, value in result["intervals"].items():
         if value is None:
             print(f"# {name} not measured: every cycle that gives it had a wordline miss")

@@ -166,9 +166,11 @@ def controller_buffers():
         lines.append(kit_buffer(f"buf_addr_l{k}", 2, f"ctl_addr_l{k}", f"addr_l{k}"))
     for c in range(COLUMNS):
         lines.append(kit_buffer(f"buf_din_l{c}", 2, f"ctl_din_l{c}", f"din_l{c}"))
+    # pre_n takes a buf_16: precharge must turn on early enough in the low
+    # phase at ss, behind pre_n's 0.80 ns bound and the turn-on delay.
     for net in ("wen", "sense_le", "pre_n", "park"):
         source = "ctl_le" if net == "sense_le" else f"ctl_{net}"
-        lines.append(kit_buffer(f"buf_{net}", 8, source, net))
+        lines.append(kit_buffer(f"buf_{net}", 16 if net == "pre_n" else 8, source, net))
         lines.append(f"cbus_{net} {net} vss {COLUMN_BUS_FF}f")
 
     lines.append("* Shared column delays, placed once beside the controller")
@@ -176,20 +178,27 @@ def controller_buffers():
     for net in ("pre_dly", "park_dly", "wen_dly"):
         lines.append(f"cbus_{net} {net} vss {COLUMN_BUS_FF}f")
 
+    # buf_8 and buf_16 rather than buf_4 and buf_8: the tree is the longest
+    # stage of the read, which with the flow's controller bounds took 2.528 ns
+    # at ss, 0 C (runs/read_access_ctrl.txt).
     lines.append("* Enable trees, one branch a quarter of the rows")
     for net in ("rwlen", "wwlen"):
-        lines.append(kit_buffer(f"buf_{net}", 4, f"ctl_{net}", f"{net}_root"))
+        lines.append(kit_buffer(f"buf_{net}", 8, f"ctl_{net}", f"{net}_root"))
         for group in range(ENABLE_GROUPS):
-            lines.append(kit_buffer(f"buf_{net}_{group}", 8, f"{net}_root", f"{net}_g{group}"))
+            lines.append(kit_buffer(f"buf_{net}_{group}", 16, f"{net}_root", f"{net}_g{group}"))
             lines.append(f"cbranch_{net}_{group} {net}_g{group} vss {ENABLE_BRANCH_FF}f")
     return lines
 
 
 def decoder(wire):
+    # The predecoders' latches open a delay after the enables of the last
+    # row group fall, so they take the enables from that group's branch.
+    last = ENABLE_GROUPS - 1
+    enables = f"rwlen_g{last} wwlen_g{last}"
     lines = ["* Predecoders"]
-    lines.append("xpredec_a addr_l2 addr_l1 addr_l0 " +
+    lines.append(f"xpredec_a addr_l2 addr_l1 addr_l0 {enables} " +
                  " ".join(f"pa{k}" for k in range(7, -1, -1)) + " vdd vss predec3to8")
-    lines.append("xpredec_b addr_l5 addr_l4 addr_l3 " +
+    lines.append(f"xpredec_b addr_l5 addr_l4 addr_l3 {enables} " +
                  " ".join(f"pb{k}" for k in range(7, -1, -1)) + " vdd vss predec3to8")
     for k in range(8):
         lines.append(f"cpa{k} pa{k} vss {PREDECODE_FF}f")
@@ -326,7 +335,7 @@ def loads_netlist(cells, wire, source):
     return "\n".join(lines) + "\n"
 
 
-def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp", delays="tlogic"):
+def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp", delays="bounds"):
     inputs = " ".join(f"dig_{name}" for name in CTRL_INPUTS)
     outputs = " ".join(f"rtl_{name}" for name in CTRL_OUTPUTS)
     lines = [
@@ -337,10 +346,10 @@ def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp", delays="tl
         f"actrl [{inputs}] [{outputs}] ctrl_rtl",
         f'.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1e-12',
     ]
-    # The benches give every output one gate's delay (tlogic). With the
-    # flow's bounds instead (delays="bounds": the latest at the slow and
-    # typical corners, the earliest at ff, never below tlogic) the read after
-    # idle misses at ss, which signoff/pending lists as ctrl_output_delays.
+    # Each output takes the routed controller's bound from the flow's
+    # constraints: the latest at the slow and typical corners, the earliest at
+    # ff, never below tlogic. delays="tlogic" gives every output one gate's
+    # delay instead, for comparison with earlier runs.
     if delays == "tlogic":
         for name in CTRL_OUTPUTS:
             lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay")

@@ -65,7 +65,7 @@ MAX_STEP_NS     = 20.0
 WINDOW_US       = 0.3
 SETTLE_PCT      = 2.0
 
-KIT_CELLS = ("buf_2", "buf_4", "buf_8", "inv_1")
+KIT_CELLS = ("buf_2", "buf_8", "buf_16", "inv_1")
 
 
 class ModelError(RuntimeError):
@@ -364,8 +364,8 @@ def periphery_parts(blocks, idle=False):
         "rowdrv":     rowdrv_na(blocks),
         "predec":     2 * worst(blocks, *(f"predec_{address}" for address in range(8))),
         "buffers":    (38 * worst(blocks, "buf_2_in0", "buf_2_in1")
-                       + 2 * blocks["buf_8_in0"] + 2 * blocks[f"buf_8_in{high}"]
-                       + 2 * blocks["buf_4_in0"] + 8 * blocks["buf_8_in0"]),
+                       + 2 * blocks["buf_8_in0"] + blocks[f"buf_8_in{high}"] + blocks[f"buf_16_in{high}"]
+                       + 2 * blocks["buf_8_in0"] + 8 * blocks["buf_16_in0"]),
         "controller": worst(blocks, "controller_pins0", "controller_pins1"),
     }
 
@@ -419,19 +419,22 @@ def netlist_model_na(cellmap, cells, blocks):
     census = netlist_census(cellmap)
     parts["cells"] = sum(count * cells[variant][f"leak{value}_na"]
                          for (variant, value), count in census.items())
-    data = [(AGREE_WORD >> column) & 1 for column in range(COLUMNS)]
-    address = [(AGREE_ROW >> bit) & 1 for bit in range(6)]
+    # The pins keep the last cycle's address and data, but with en low the
+    # controller holds addr_l and din_l at 0, so the predecoders sit at row 0
+    # and every write driver holds a 0.
+    pins = [(AGREE_ROW >> bit) & 1 for bit in range(6)] + [(AGREE_WORD >> column) & 1 for column in range(COLUMNS)]
+    latched = [0] * (6 + COLUMNS)
     parts["precharge"] = COLUMNS * blocks["precharge"]
-    parts["wrdrv"] = sum(blocks[f"wrdrv_d{bit}"] for bit in data)
+    parts["wrdrv"] = COLUMNS * blocks["wrdrv_d0"]
     parts["sense"] = COLUMNS * blocks["sense_dout0"]
     parts["coltiming"] = blocks["coltiming"]
     parts["rowdrv"] = rowdrv_na(blocks)
-    parts["predec"] = blocks[f"predec_{AGREE_ROW & 7}"] + blocks[f"predec_{AGREE_ROW >> 3}"]
-    parts["buffers"] = (sum(blocks[f"buf_2_in{bit}"] for bit in address + data)
-                        + 2 * blocks["buf_8_in0"] + 2 * blocks["buf_8_in1"]
-                        + 2 * blocks["buf_4_in0"] + 8 * blocks["buf_8_in0"])
+    parts["predec"] = 2 * blocks["predec_0"]
+    parts["buffers"] = (sum(blocks[f"buf_2_in{bit}"] for bit in latched)
+                        + 2 * blocks["buf_8_in0"] + blocks["buf_8_in1"] + blocks["buf_16_in1"]
+                        + 2 * blocks["buf_8_in0"] + 8 * blocks["buf_16_in0"])
     # input drivers (clk, en, we low) and dout loads (dout low) on vdrv
-    parts["harness"] = (3 * blocks["buf_2_in0"] + sum(blocks[f"buf_2_in{bit}"] for bit in address + data)
+    parts["harness"] = (3 * blocks["buf_2_in0"] + sum(blocks[f"buf_2_in{bit}"] for bit in pins)
                         + COLUMNS * blocks["inv_1_in0"])
     return parts, census
 

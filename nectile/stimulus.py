@@ -291,7 +291,31 @@ def power_bench():
     return cycles, word_bits(words)
 
 
+def falling_edges_bench():
+    # Rows 63 and 0 differ in every address bit, so each change of row moves
+    # both predecoders. Every kind of cycle follows every other once, and the
+    # read of cycle 12 comes after idle cycles with en at its setup time.
+    cycles = [Cycle("idle")] * 2 + [
+        Cycle("write", 63, CHECKERBOARD),
+        Cycle("write", 0, invert(CHECKERBOARD)),
+        Cycle("read", 63),
+        Cycle("read", 0),
+        Cycle("write", 63, invert(CHECKERBOARD)),
+        Cycle("read", 63),
+        Cycle("idle"),
+        Cycle("idle"),
+        Cycle("write", 0, CHECKERBOARD),
+        Cycle("idle"),
+        Cycle("read", 63, late_en=True),
+        Cycle("read", 0),
+        Cycle("idle"),
+    ]
+    words = {63: invert(CHECKERBOARD), 0: CHECKERBOARD}
+    return cycles, word_bits(words)
+
+
 BENCHES = {
+    "falling_edges": falling_edges_bench,
     "read_access": read_access_bench,
     "write_time": write_time_bench,
     "rbl_margin": rbl_margin_bench,
@@ -311,6 +335,10 @@ def bench_include(name):
         cycles = checkerboard_sequence()
         preload = checkerboard_ic
         saves = [f"v({node})" for node in saved_nodes()]
+    elif name == "falling_edges":
+        cycles, bits = falling_edges_bench()
+        preload = constant_ic(bits)
+        saves = [f"v({node})" for node in saved_nodes() if node != "pat"]
     else:
         cycles, bits = BENCHES[name]()
         preload = constant_ic(bits)

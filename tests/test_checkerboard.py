@@ -11,9 +11,14 @@ VDD = 1.8
 STEP = 50e-12
 
 
-def ideal_run(pattern):
+def ideal_run(pattern, bench="checkerboard"):
     """Waveforms of a macro that does exactly what the sequence asks."""
-    cycles = stimulus.checkerboard_sequence()
+    if bench == "checkerboard":
+        cycles = stimulus.checkerboard_sequence()
+        preload = stimulus.checkerboard_preload
+    else:
+        cycles, _ = stimulus.falling_edges_bench()
+        preload = checkerboard.falling_edges_preload()
     time = np.arange(0.0, stimulus.rise(len(cycles)) + 1e-9, STEP)
     vectors = {"time": time, "v(pat)": np.full(time.size, float(pattern))}
     for kind in ("rwl", "wwl"):
@@ -21,7 +26,7 @@ def ideal_run(pattern):
             vectors[f"v({kind}{row})"] = np.zeros(time.size)
     douts = np.zeros((emit.COLUMNS, time.size))
     reads = {index: word for index, row, word in
-             stimulus.expected_reads(cycles, stimulus.checkerboard_preload, pattern)}
+             stimulus.expected_reads(cycles, preload, pattern)}
     word = 0
     for k, cycle in enumerate(cycles):
         start, stop = stimulus.rise(k), stimulus.rise(k + 1)
@@ -251,3 +256,46 @@ def test_interval_left_out_only_behind_a_counted_miss(clean):
     assert result["intervals"]["fall_le_to_park_ps"] is None
     assert result["intervals"]["fall_le_to_precharge_ps"] is not None
     assert result["errors"] >= 3  # the three reads of row 63
+
+
+# ------------------------------------------------------------------------------
+# Falling-edge bench
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def edges():
+    vectors = ideal_run(0, "falling_edges")
+    del vectors["v(pat)"]
+    return vectors
+
+
+def test_falling_edges_clean_run(edges):
+    result = checkerboard.judge(edges, VDD, "falling_edges")
+    assert result["errors"] == 0
+    # row 63 is real in every column, row 0 only in the critical column
+    assert result["bits_checked"] == 33
+    assert result["intervals"]["fall_wl_to_predecode_ps"] == pytest.approx(
+        (PREDECODE - WORDLINE_FALL - 2 * LAG_10) * 1e12, abs=TOLERANCE_PS)
+    assert result["intervals"]["fall_le_to_park_ps"] == pytest.approx(
+        (PARK_ON - LE_FALL - LAG_10) * 1e12, abs=TOLERANCE_PS)
+
+
+def test_falling_edges_wrong_bit_is_counted(edges):
+    vectors = copy(edges)
+    cycles, _ = stimulus.falling_edges_bench()
+    index = next(k for k, c in enumerate(cycles) if c.op == "read" and c.row == 0)
+    at = (vectors["time"] > stimulus.rise(index) + 2e-9) & (vectors["time"] < stimulus.rise(index + 1))
+    vectors["v(dout31)"][at] = VDD - vectors["v(dout31)"][at]
+    result = checkerboard.judge(vectors, VDD, "falling_edges")
+    assert len(result["data_errors"]) == 1
+
+
+def test_falling_edges_early_release_is_negative(edges):
+    vectors = copy(edges)
+    cycles, _ = stimulus.falling_edges_bench()
+    index = next(k for k, c in enumerate(cycles) if c.op == "write" and c.row == 0)
+    early = (vectors["time"] >= stimulus.fall(index) + 0.125e-9) & (vectors["time"] < stimulus.rise(index + 1))
+    vectors["v(wen_dly)"][early] = 0.0
+    result = checkerboard.judge(vectors, VDD, "falling_edges")
+    expected = (0.125e-9 - WORDLINE_FALL - LAG_10) * 1e12
+    assert result["intervals"]["fall_wwl_to_release_ps"] == pytest.approx(expected, abs=TOLERANCE_PS)

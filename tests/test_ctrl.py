@@ -92,10 +92,10 @@ def test_reference_never_mixes_read_and_write():
 def test_cosim_smoke_deck(tmp_path):
     from nectile import spice
 
-    # The deck finds the controller at ../../ctrl from its run folder.
+    # The deck finds the controller under $ROOT, which signoff fills in.
     (tmp_path / "ctrl").mkdir()
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "ctrl" / "nectile_ctrl_cosim.vvp"),
                     *map(str, RTL)], check=True)
-    log = spice.run(DECK.read_text(), tmp_path / "sim" / "ctrl_cosim.tt", spice.condition("tt"),
-                    stdcells=True)
+    deck = DECK.read_text().replace("$ROOT/build/ctrl", str(tmp_path / "ctrl"))
+    log = spice.run(deck, tmp_path / "sim" / "ctrl_cosim.tt", spice.condition("tt"), stdcells=True)
     assert spice.figures(log)["ctrl_mismatches"] == 0

@@ -194,10 +194,11 @@ def test_controller_netlist_delays_follow_the_bounds():
             assert delay_at(expression, 0.6e-10) == pytest.approx(max(0.6e-10, earliest))
 
 
-def test_controller_netlist_defaults_to_one_gate_delay():
+def test_controller_netlist_defaults_to_the_bounds():
     from nectile import emit
 
-    text = emit.controller_netlist()
+    assert emit.controller_netlist() == emit.controller_netlist(delays="bounds")
+    text = emit.controller_netlist(delays="tlogic")
     assert ".model ctrl_delay d_buffer(rise_delay={tlogic} fall_delay={tlogic})" in text
     assert "ctrl_delay_addr_l" not in text
     with pytest.raises(emit.EmitError):

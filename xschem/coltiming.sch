@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 120 0 1 {name=l3 sig_type=std_logic lab=pre_delay_1}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {delay stage: tracks row path} -50 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M2
-L=0.3
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -53,9 +53,9 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=pre_delay_1}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l6 sig_type=std_logic lab=pre_n}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {delay stage: tracks row path} -50 302 0 0 0.2 0.2 {}
+T {short: fast re-arm} -50 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 90 0 0 {name=M3
-L=0.3
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 280 60 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 90 0 0 {name=l10 sig_type=std_logic lab=pre_delay_1}
 C {devices/lab_pin.sym} 280 120 0 1 {name=l11 sig_type=std_logic lab=pre_delay_2}
 C {devices/lab_pin.sym} 280 90 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {delay stage: tracks row path} 210 132 0 0 0.2 0.2 {}
+T {short: fast re-arm} 210 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=M4
 L=0.3
 W=0.42
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 280 290 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 260 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {delay stage: tracks row path} 210 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 90 0 0 {name=M29
-L=0.4
+L=0.6
 W=0.42
 nf=1
 mult=1
@@ -110,9 +110,9 @@ C {devices/lab_pin.sym} 540 60 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 90 0 0 {name=l114 sig_type=std_logic lab=pre_delay_2}
 C {devices/lab_pin.sym} 540 120 0 1 {name=l115 sig_type=std_logic lab=pre_delay_3}
 C {devices/lab_pin.sym} 540 90 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {delay stage: tracks row path} 470 132 0 0 0.2 0.2 {}
+T {long: turn-on 100 ps past rwl at ff} 470 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=M30
-L=0.4
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -129,9 +129,9 @@ C {devices/lab_pin.sym} 540 230 0 1 {name=l117 sig_type=std_logic lab=pre_delay_
 C {devices/lab_pin.sym} 500 260 0 0 {name=l118 sig_type=std_logic lab=pre_delay_2}
 C {devices/lab_pin.sym} 540 290 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 260 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {delay stage: tracks row path} 470 302 0 0 0.2 0.2 {}
+T {short: fast re-arm} 470 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 90 0 0 {name=M31
-L=0.4
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -148,9 +148,9 @@ C {devices/lab_pin.sym} 800 60 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 90 0 0 {name=l122 sig_type=std_logic lab=pre_delay_3}
 C {devices/lab_pin.sym} 800 120 0 1 {name=l123 sig_type=std_logic lab=pre_delay_4}
 C {devices/lab_pin.sym} 800 90 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {delay stage: tracks row path} 730 132 0 0 0.2 0.2 {}
+T {short: fast re-arm} 730 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M32
-L=0.4
+L=0.6
 W=0.42
 nf=1
 mult=1
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 800 230 0 1 {name=l125 sig_type=std_logic lab=pre_delay_
 C {devices/lab_pin.sym} 760 260 0 0 {name=l126 sig_type=std_logic lab=pre_delay_3}
 C {devices/lab_pin.sym} 800 290 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 260 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {delay stage: tracks row path} 730 302 0 0 0.2 0.2 {}
+T {long: turn-on 100 ps past rwl at ff} 730 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 90 0 0 {name=M5
 L=0.25
 W=4

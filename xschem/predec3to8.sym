@@ -20,6 +20,12 @@ T {a1} -75 -56 0 0 0.2 0.2 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=a0 dir=in}
 L 4 -100 -30 -80 -30 {}
 T {a0} -75 -36 0 0 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=rwlen dir=in}
+L 4 -100 -10 -80 -10 {}
+T {rwlen} -75 -16 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=wwlen dir=in}
+L 4 -100 10 -80 10 {}
+T {wwlen} -75 4 0 0 0.2 0.2 {}
 B 5 97.5 -72.5 102.5 -67.5 {name=p7 dir=out}
 L 4 80 -70 100 -70 {}
 T {p7} 75 -76 0 1 0.2 0.2 {}

@@ -6,8 +6,8 @@ nectile_ctrl co-simulation smoke test
 * ------------------------------------------------------------------------------
 * Models
 * ------------------------------------------------------------------------------
-* The path is relative to the run folder build/sim/<deck>.<corner>.
-.model ctrl     d_cosim     simulation="ivlng" sim_args=["../../ctrl/nectile_ctrl_cosim.vvp"] delay=1e-12
+* signoff fills in $ROOT, the project's root.
+.model ctrl     d_cosim     simulation="ivlng" sim_args=["$ROOT/build/ctrl/nectile_ctrl_cosim.vvp"] delay=1e-12
 .model to_logic adc_bridge  in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
 .model logic_dl d_buffer    rise_delay={tlogic} fall_delay={tlogic}
 .model to_rail  dac_bridge  out_low=0 out_high={vdd} out_undef=0 t_rise=50e-12 t_fall=50e-12

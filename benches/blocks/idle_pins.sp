@@ -102,9 +102,9 @@ xdrv_din30 src_din_rest vss vss vdrv vdrv din30 sky130_fd_sc_hd__buf_2
 * Controller and its output buffers
 * ------------------------------------------------------------------------------
 * As in the macro: buf_2 on addr_l and din_l, buf_8 and 20 fF of bus on wen,
-* le, pre_n and park, and a buf_4 into one buf_8 branch for rwlen. The branch
-* carries its wire but no row drivers, so rwlen_g rises earlier than in the
-* macro and the setup margin below is on the safe side.
+* le, pre_n and park, and a buf_8 into one buf_16 branch for each of rwlen and
+* wwlen. The branches carry their wire but no row drivers, so rwlen_g rises
+* earlier than in the macro and the setup margin below is on the safe side.
 .include build/macro/nectile_ctrl.spice
 
 xbuf_addr_l5 ctl_addr_l5 vss vss vdd vdd addr_l5 sky130_fd_sc_hd__buf_2
@@ -116,23 +116,26 @@ xbuf_addr_l0 ctl_addr_l0 vss vss vdd vdd addr_l0 sky130_fd_sc_hd__buf_2
 xbuf_din_l31 ctl_din_l31 vss vss vdd vdd din_l31 sky130_fd_sc_hd__buf_2
 xbuf_wen     ctl_wen     vss vss vdd vdd wen     sky130_fd_sc_hd__buf_8
 xbuf_le      ctl_le      vss vss vdd vdd sense_le sky130_fd_sc_hd__buf_8
-xbuf_pre_n   ctl_pre_n   vss vss vdd vdd pre_n   sky130_fd_sc_hd__buf_8
+xbuf_pre_n   ctl_pre_n   vss vss vdd vdd pre_n   sky130_fd_sc_hd__buf_16
 xbuf_park    ctl_park    vss vss vdd vdd park    sky130_fd_sc_hd__buf_8
-xbuf_rwlen   ctl_rwlen   vss vss vdd vdd rwlen_root sky130_fd_sc_hd__buf_4
-xbuf_rwlen_g rwlen_root  vss vss vdd vdd rwlen_g sky130_fd_sc_hd__buf_8
+xbuf_rwlen   ctl_rwlen   vss vss vdd vdd rwlen_root sky130_fd_sc_hd__buf_8
+xbuf_rwlen_g rwlen_root  vss vss vdd vdd rwlen_g sky130_fd_sc_hd__buf_16
+xbuf_wwlen   ctl_wwlen   vss vss vdd vdd wwlen_root sky130_fd_sc_hd__buf_8
+xbuf_wwlen_g wwlen_root  vss vss vdd vdd wwlen_g sky130_fd_sc_hd__buf_16
 cbus_wen      wen      vss 20f
 cbus_sense_le sense_le vss 20f
 cbus_pre_n    pre_n    vss 20f
 cbus_park     park     vss 20f
 cbranch_rwlen rwlen_g  vss 10f
+cbranch_wwlen wwlen_g  vss 10f
 
 * ------------------------------------------------------------------------------
 * Predecoders, column timing and one write driver
 * ------------------------------------------------------------------------------
 * 30 fF on each predecoded line and 60 fF on each write bitline, as the
 * macro netlist estimates them.
-xpredec_a addr_l2 addr_l1 addr_l0 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 vdd vss predec3to8
-xpredec_b addr_l5 addr_l4 addr_l3 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vdd vss predec3to8
+xpredec_a addr_l2 addr_l1 addr_l0 rwlen_g wwlen_g pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 vdd vss predec3to8
+xpredec_b addr_l5 addr_l4 addr_l3 rwlen_g wwlen_g pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vdd vss predec3to8
 cpa0 pa0 vss 30f
 cpa1 pa1 vss 30f
 cpa2 pa2 vss 30f

@@ -79,7 +79,7 @@ Cwb3   wwlen_b3  0  10f
 * ------------------------------------------------------------------------------
 * Predecoder under test
 * ------------------------------------------------------------------------------
-Xdut   a2 a1 a0 p7 p6 p5 p4 p3 p2 p1 p0 vdd_dut 0 predec3to8
+Xdut   a2 a1 a0 rwlen_b0 wwlen_b0 p7 p6 p5 p4 p3 p2 p1 p0 vdd_dut 0 predec3to8
 
 Cp7    p7  0  20f
 Cp6    p6  0  20f
@@ -207,7 +207,7 @@ let wl_margin    = 1
 let setup_margin = 1
 let glitch_peak  = 0
 
-* delay stage alone
+* address pin to latch output, the wait for the latch included
 meas tran input_rise trig v(a0) val=half rise=1 targ v(xdut.a0_true) val=half rise=1
 meas tran input_fall trig v(a0) val=half fall=1 targ v(xdut.a0_true) val=half fall=1
 
@@ -572,7 +572,10 @@ if glitch_7 gt glitch_peak
 end
 
 * pass checks
-if wl_margin lt 0 or setup_margin lt 0 or delay_max gt 1.5e-9
+* The address moves with the enable's fall here, so its delay to a line
+* includes the wait for the input latch to open. The lines are judged by
+* settling before the next enable rises, and the delay has no limit of its own.
+if wl_margin lt 0 or setup_margin lt 0
   let errors = errors + 1
 end
 

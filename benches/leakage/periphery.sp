@@ -73,14 +73,14 @@ vpredec_4  v_predec_4  0  {vdd}
 vpredec_5  v_predec_5  0  {vdd}
 vpredec_6  v_predec_6  0  {vdd}
 vpredec_7  v_predec_7  0  {vdd}
-xpredec_0  lo lo lo p0_7 p0_6 p0_5 p0_4 p0_3 p0_2 p0_1 p0_0 v_predec_0 0 predec3to8
-xpredec_1  lo lo hi p1_7 p1_6 p1_5 p1_4 p1_3 p1_2 p1_1 p1_0 v_predec_1 0 predec3to8
-xpredec_2  lo hi lo p2_7 p2_6 p2_5 p2_4 p2_3 p2_2 p2_1 p2_0 v_predec_2 0 predec3to8
-xpredec_3  lo hi hi p3_7 p3_6 p3_5 p3_4 p3_3 p3_2 p3_1 p3_0 v_predec_3 0 predec3to8
-xpredec_4  hi lo lo p4_7 p4_6 p4_5 p4_4 p4_3 p4_2 p4_1 p4_0 v_predec_4 0 predec3to8
-xpredec_5  hi lo hi p5_7 p5_6 p5_5 p5_4 p5_3 p5_2 p5_1 p5_0 v_predec_5 0 predec3to8
-xpredec_6  hi hi lo p6_7 p6_6 p6_5 p6_4 p6_3 p6_2 p6_1 p6_0 v_predec_6 0 predec3to8
-xpredec_7  hi hi hi p7_7 p7_6 p7_5 p7_4 p7_3 p7_2 p7_1 p7_0 v_predec_7 0 predec3to8
+xpredec_0  lo lo lo lo lo p0_7 p0_6 p0_5 p0_4 p0_3 p0_2 p0_1 p0_0 v_predec_0 0 predec3to8
+xpredec_1  lo lo hi lo lo p1_7 p1_6 p1_5 p1_4 p1_3 p1_2 p1_1 p1_0 v_predec_1 0 predec3to8
+xpredec_2  lo hi lo lo lo p2_7 p2_6 p2_5 p2_4 p2_3 p2_2 p2_1 p2_0 v_predec_2 0 predec3to8
+xpredec_3  lo hi hi lo lo p3_7 p3_6 p3_5 p3_4 p3_3 p3_2 p3_1 p3_0 v_predec_3 0 predec3to8
+xpredec_4  hi lo lo lo lo p4_7 p4_6 p4_5 p4_4 p4_3 p4_2 p4_1 p4_0 v_predec_4 0 predec3to8
+xpredec_5  hi lo hi lo lo p5_7 p5_6 p5_5 p5_4 p5_3 p5_2 p5_1 p5_0 v_predec_5 0 predec3to8
+xpredec_6  hi hi lo lo lo p6_7 p6_6 p6_5 p6_4 p6_3 p6_2 p6_1 p6_0 v_predec_6 0 predec3to8
+xpredec_7  hi hi hi lo lo p7_7 p7_6 p7_5 p7_4 p7_3 p7_2 p7_1 p7_0 v_predec_7 0 predec3to8
 
 * ------------------------------------------------------------------------------
 * Kit cells
@@ -89,18 +89,18 @@ xpredec_7  hi hi hi p7_7 p7_6 p7_5 p7_4 p7_3 p7_2 p7_1 p7_0 v_predec_7 0 predec3
 * level. The kit's netlists come from their extracted layouts.
 vbuf_2_in0  v_buf_2_in0  0  {vdd}
 vbuf_2_in1  v_buf_2_in1  0  {vdd}
-vbuf_4_in0  v_buf_4_in0  0  {vdd}
-vbuf_4_in1  v_buf_4_in1  0  {vdd}
 vbuf_8_in0  v_buf_8_in0  0  {vdd}
 vbuf_8_in1  v_buf_8_in1  0  {vdd}
+vbuf_16_in0 v_buf_16_in0 0  {vdd}
+vbuf_16_in1 v_buf_16_in1 0  {vdd}
 vinv_1_in0  v_inv_1_in0  0  {vdd}
 vinv_1_in1  v_inv_1_in1  0  {vdd}
 xbuf_2_in0  lo 0 0 v_buf_2_in0 v_buf_2_in0 buf_2_out0 sky130_fd_sc_hd__buf_2
 xbuf_2_in1  hi 0 0 v_buf_2_in1 v_buf_2_in1 buf_2_out1 sky130_fd_sc_hd__buf_2
-xbuf_4_in0  lo 0 0 v_buf_4_in0 v_buf_4_in0 buf_4_out0 sky130_fd_sc_hd__buf_4
-xbuf_4_in1  hi 0 0 v_buf_4_in1 v_buf_4_in1 buf_4_out1 sky130_fd_sc_hd__buf_4
 xbuf_8_in0  lo 0 0 v_buf_8_in0 v_buf_8_in0 buf_8_out0 sky130_fd_sc_hd__buf_8
 xbuf_8_in1  hi 0 0 v_buf_8_in1 v_buf_8_in1 buf_8_out1 sky130_fd_sc_hd__buf_8
+xbuf_16_in0 lo 0 0 v_buf_16_in0 v_buf_16_in0 buf_16_out0 sky130_fd_sc_hd__buf_16
+xbuf_16_in1 hi 0 0 v_buf_16_in1 v_buf_16_in1 buf_16_out1 sky130_fd_sc_hd__buf_16
 xinv_1_in0  lo 0 0 v_inv_1_in0 v_inv_1_in0 inv_1_out0 sky130_fd_sc_hd__inv_1
 xinv_1_in1  hi 0 0 v_inv_1_in1 v_inv_1_in1 inv_1_out1 sky130_fd_sc_hd__inv_1
 
@@ -123,7 +123,7 @@ xcontroller_pins1  lo lo lo hi v_controller_pins1 0 nectile_ctrl_standby
 * ------------------------------------------------------------------------------
 .control
 op
-foreach block coltiming coltiming_idle precharge precharge_idle wrdrv_d0 wrdrv_d1 sense_dout0 sense_dout1 sense_idle_dout0 sense_idle_dout1 rowdrv_11 rowdrv_10 rowdrv_01 rowdrv_00 predec_0 predec_1 predec_2 predec_3 predec_4 predec_5 predec_6 predec_7 buf_2_in0 buf_2_in1 buf_4_in0 buf_4_in1 buf_8_in0 buf_8_in1 inv_1_in0 inv_1_in1 controller_pins0 controller_pins1
+foreach block coltiming coltiming_idle precharge precharge_idle wrdrv_d0 wrdrv_d1 sense_dout0 sense_dout1 sense_idle_dout0 sense_idle_dout1 rowdrv_11 rowdrv_10 rowdrv_01 rowdrv_00 predec_0 predec_1 predec_2 predec_3 predec_4 predec_5 predec_6 predec_7 buf_2_in0 buf_2_in1 buf_8_in0 buf_8_in1 buf_16_in0 buf_16_in1 inv_1_in0 inv_1_in1 controller_pins0 controller_pins1
   let leak = -1e9 * i(v$block)
   echo "leak_$block = $&leak"
 end
