@@ -59,10 +59,11 @@ co-simulated with the transistors.
      |                    |
    +-v--------------------v-+
    | nectile_ctrl           |-- addr_l[5:0] --> predec3to8 x2 --> pa[7:0] pb[7:0]
-   | latches open while clk |-- rwlen, wwlen --> enable tree --+       |
-   | is low, we, addr, din  |                                  v       v
-   | ANDed with en, enables |                       rowdrv x64 (clocked domino)
-   | clk AND latched access |                          | rwl[63:0]  | wwl[63:0]
+   | latches open while clk |                     ^ rwlen_g3, wwlen_g3 |
+   | is low, we, addr, din  |-- rwlen, wwlen --> enable tree --+       |
+   | ANDed with en, enables |                    (4 branches)  v       v
+   | clk AND latched access |                       rowdrv x64 (clocked domino)
+   |                        |                          | rwl[63:0]  | wwl[63:0]
    |                        |-- pre_n, park, wen --> coltiming --> delayed buses
    |                        |-- wen, din_l[31:0] --> wrdrv x32 --> wbl, wblb
    |                        |-- pre_n, park -------> precharge x32 --> rbl[31:0]
@@ -76,8 +77,12 @@ Block          Function
 ============== ==============================================================
 cell8t_*       8T bitcell in four variants. A stored 1 discharges rbl.
                Pull-downs are twice the read stack's width.
-predec3to8     Static 3-to-8 predecoder behind an input delay stage, so the
-               predecoded lines move only after the wordlines have fallen.
+predec3to8     Static 3-to-8 predecoder behind a transparent latch on each
+               address bit. The latch holds through an access and opens a
+               delay after the last row group's enables (rwlen_g3, wwlen_g3)
+               fall, so the predecoded lines move only after the wordlines
+               have fallen. After idle cycles it is open, and the address
+               passes straight through.
 rowdrv         One row: two clocked domino NAND2 gates with keepers, one for
                each wordline.
 coltiming      Delayed precharge turn-on, park turn-on and write-driver
@@ -94,6 +99,11 @@ nectile_ctrl   Input latches and clock-gated enables. The we, addr and din
                latched read flag, wwlen and wen clk ANDed with a latched
                write flag.
 ============== ==============================================================
+
+Kit buffers carry the controller's outputs to the array. Each enable (rwlen,
+wwlen) drives a tree of a buf_8 into four buf_16 branches, one for each
+quarter of the rows. pre_n leaves through a buf_16, wen, le and park through
+a buf_8, and each bit of addr_l and din_l through a buf_2.
 
 3. Ports
 ========
@@ -139,8 +149,9 @@ Hold, en, addr, we and din     0.3           ns   every macro bench
 Setup, en after an idle cycle  2.0           ns   precharge of a parked rbl from
                                                   ground, 1.88 ns at ss from pre_n
                                                   (``runs/crossings_ss_cold.txt``)
-Access time, clk to dout              2.5    ns   2.133 ns at ss, 1.62 V, 0 C
-                                                  (``runs/ci_figures.md``)
+Access time, clk to dout              2.5    ns   2.454 ns at ss, 1.62 V, 0 C
+                                                  (``runs/read_access_ctrl.txt``,
+                                                  last section)
 Output hold, clk to dout       0.5           ns   0.66458 ns at ff, 1.98 V, 85 C
                                                   (``runs/ci_figures.md``)
 ============================== ====== ====== ==== =====================================
@@ -153,22 +164,29 @@ reads counts: the first read after idle cycles, a read of 1 after a read of
 the output hold time after the next.
 
 Because addr_l stays at 0 until en rises, the setup time of en after an idle
-cycle also covers the address on its way through the predecoders. In a read
-after idle cycles with en raised 2.0 ns before the edge, the last predecoded
-line settles 0.5881 ns before the read enable reaches the domino feet at ss
-(idle_pins_setup, ``runs/ci_figures.md``). That margin holds
-with one gate's delay on every controller output, and not with the output
-bounds of the controller's flow (section 5.3).
+cycle also covers the address on its way through the predecoders. The
+predecoders' input latches are open after idle cycles, so the address passes
+them without waiting. In a read after idle cycles with en raised 2.0 ns
+before the edge, the last predecoded line settles 0.462 ns before the read
+enable reaches the domino feet at ss (idle_pins_setup, ``runs/idle_pins.txt``,
+last section).
+
+The output hold time comes from the CI run of c518c47, which gave every
+controller output one gate's delay (section 7). It has not been measured with
+the flow's bounds on the controller outputs.
 
 dout can move during a read even when the new word equals the held one. The
-sense latch opens about 0.4 ns after the rising edge, before the read
-wordline has risen, and passes the precharged bitline as a 0 until the cell
-has pulled it below the trip point. At ss a held 1 dips to 1.03 V at 0 C and
-to 0.83 V at 85 C, and is back above 90% of supply 1.951 ns after the edge
-at 0 C and 1.923 ns after it at 85 C. At ff it falls through half supply, to
-0.42 V, for 152 ps. These figures come from the read_access and rbl_margin
-logs of the CI run of c518c47 (``runs/ci_time.txt``). A receiver must
-therefore sample dout only between the access time and the output hold time.
+sense latch opens with le, before the read wordline has risen, and passes the
+precharged bitline as a 0 until the cell has pulled it below the trip point.
+In the CI run of c518c47, with one gate's delay on every controller output, a
+held 1 dipped at ss to 1.03 V at 0 C and to 0.83 V at 85 C, and was back above
+90% of supply 1.951 ns after the edge at 0 C and 1.923 ns after it at 85 C.
+At ff it fell through half supply, to 0.42 V, for 152 ps. These figures come
+from the read_access and rbl_margin logs of that run (``runs/ci_time.txt``).
+With the flow's bounds on the controller outputs the dip at ss reaches
+1.38 V at 0 C and 1.21 V at 85 C (``runs/read_access_ctrl.txt``, last
+section). A receiver must therefore sample dout only between the access time
+and the output hold time.
 
 clk and en must be low from power-up. In the first low phase the access
 latches take 0, every wordline stays low and every rbl is parked, so no cell
@@ -185,8 +203,9 @@ The read of a 1 at ss, 1.62 V, 0 C is shown below.
 .. figure:: plots/read_ss.png
 
    Far cell read after two idle cycles at ss, 1.62 V, 0 C, with the extracted
-   tile and one gate's delay on every controller output (read access
-   2.133 ns, as in the CI run). Written by
+   tile and one gate's delay on every controller output, in a run made before
+   the predecoder's input latch (read access 2.133 ns, as in the CI run of
+   c518c47). Written by
    ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
    ``runs/plots_read_access_ss.txt``.
 
@@ -238,64 +257,98 @@ Output        Latest     Earliest   Load
 ============= ========== ========== ======================
 rwlen, le     0.60 ns    0.10 ns    4.5 fF
 wwlen, wen    0.60 ns    0.10 ns    4.5 fF
-pre_n         0.95 ns    0.10 ns    4.5 fF
+pre_n         0.80 ns    0.10 ns    4.5 fF
 park          1.50 ns    0.10 ns    4.5 fF
 addr_l, din_l 1.60 ns    0.10 ns    2.5 fF each bit
 ============= ========== ========== ======================
 
 The timer cannot tell a latch opening at the clock fall from a path that
 borrows through the latch, so it holds an opening only to tco_max plus the
-late part of en's setup window (0.5 ns). The flow therefore times the routed
-controller a second time with every input settled at the rising edge, which
-holds each opening to tco_max alone (ctrl_latch_opening).
+late part of en's setup window (0.5 ns). It does so even when the flow times
+the routed controller a second time with every input settled at the rising
+edge (ctrl_latch_opening). The co-simulation gives each opening its tco_max
+alone. A report of the openings of the controller as routed before pre_n's
+bound went from 0.95 ns to 0.80 ns (``runs/ctrl_opening.txt``) found every
+opening within its tco_max at the slow Liberty corner, as listed in the
+following table. No check holds these openings, and the case stands in
+``signoff/pending`` as ctrl_opening_bound.
+
+============= ========== ==========
+Output        Opening    tco_max
+============= ========== ==========
+addr_l        1.43 ns    1.60 ns
+din_l         1.42 ns    1.60 ns
+park          1.50 ns    1.50 ns
+pre_n         0.68 ns    0.95 ns
+rwlen, le     0.58 ns    0.60 ns
+wwlen, wen    0.57 ns    0.60 ns
+============= ========== ==========
 
 The flow repairs setup at the kit's slow Liberty (ss, 100 C, 1.60 V) and
 hold at its fast Liberty (ff, -40 C, 1.95 V), and then times each corner
 alone on the routed database with its extracted parasitics. The routed
-controller is listed in the following table (``runs/ctrl_flow.txt``).
+controller with pre_n at 0.80 ns is listed in the following table
+(``runs/ctrl_flow.txt``, last section).
 
-======================================= ============= =============
-Figure                                  Slow Liberty  Fast Liberty
-======================================= ============= =============
-Worst setup slack, every bound          0.000 ns      0.000 ns
-Worst hold slack, every bound           0.155 ns      0.031 ns
-Worst setup slack, latch openings alone 0.017 ns      not timed
-======================================= ============= =============
+============================================== ============= =============
+Figure                                         Slow Liberty  Fast Liberty
+============================================== ============= =============
+Worst setup slack, every bound                 0.000 ns      0.000 ns
+Worst hold slack, every bound                  0.1635 ns     0.0395 ns
+Worst setup slack, inputs settled at the rise  0.0161 ns     not timed
+============================================== ============= =============
 
-Detailed routing left no routing violation and no antenna violation. The flow
-took 103 s of wall time and 128 s of CPU on two cores.
+Detailed routing left no routing violation and no antenna violation. The
+flow's run with pre_n at 0.95 ns took 103 s of wall time and 128 s of CPU on
+two cores, and the time of the run with 0.80 ns was not recorded. A bound of
+0.75 ns for pre_n missed setup by 0.5 ps.
 
 5.3 Delays in the macro benches
 -------------------------------
 
-The macro benches do not take these bounds. In every macro bench each
-controller output passes a delay of one gate, tlogic of the corner
-(section 6), then a bridge with 50 ps edges and a kit buffer. With the flow's
-bounds in place of tlogic (the latest at tt, ss, sf and fs, the earliest at
-ff, never less than tlogic), the checkerboard's read of row 63 after an idle
-cycle fails at ss, and so does idle_pins_setup. The address reaches the
-predecoders only once en rises. Behind a late en it crosses en's buffer tree,
-a gate and a latch in the controller and then the predecoder's input delay
-stage, which together take longer than the 2.0 ns setup of en.
+The co-simulated RTL has no delay of its own. In every macro bench each
+controller output passes a delay, then a bridge with 50 ps edges and the kit
+buffer that drives it. The delay is the output's latest bound at tt, ss, sf
+and fs and its earliest bound at ff, and never less than tlogic, one gate of
+the kit's standard cells at the corner (section 6). The delays are listed in
+the following table.
 
-The figures at ss with each set of delays are listed in the following table.
-The tlogic column comes from the CI run of c518c47 (``runs/ci_figures.md``),
-and the column of the flow's bounds from the runs named in the table.
+============= ===================== ==========
+Output        tt, ss, sf and fs     ff
+============= ===================== ==========
+rwlen, le     0.60 ns               0.10 ns
+wwlen, wen    0.60 ns               0.10 ns
+pre_n         0.80 ns               0.10 ns
+park          1.50 ns               0.10 ns
+addr_l, din_l 1.60 ns               0.10 ns
+============= ===================== ==========
 
-======================== ============== =============== ==================================
-Figure at ss             tlogic         Flow's bounds   Run with the flow's bounds
-======================== ============== =============== ==================================
-idle_pins_setup          0.5881 ns      -0.445 ns       ``runs/idle_pins.txt``
-Checkerboard, pattern 0  0 errors       2 errors        ``runs/checkerboard_ss_ctrl.txt``
-Read access, 0 C         2.133 ns       2.466 ns        ``runs/read_access_ctrl.txt``
-Read access, 85 C        2.0747 ns      2.397 ns        ``runs/read_access_ctrl.txt``
-Write time               0.53019 ns     0.537 ns        ``runs/write_time_ctrl.txt``
-======================== ============== =============== ==================================
+The address reaches the predecoders only once en rises. Behind a late en it
+crosses en's buffer tree, a gate and a latch in the controller. With the
+bounds, the predecoder's former input delay stage took the read after idle
+past the 2.0 ns setup of en at ss (idle_pins_setup -0.445 ns,
+``runs/idle_pins.txt``). The input latch takes that delay off the address
+path, because it is open after idle cycles.
 
-With the bounds, that read raises rwl0 to 1.65 V beside rwl63, and bit 31
-reads 1 where 0 was written. Pattern 1 was not run with the bounds. The case
-stands in ``signoff/pending`` as ctrl_output_delays. Every macro bench
-figure outside this table comes from benches with tlogic.
+The figures at ss with one gate's delay and with the bounds are listed in the
+following table. The tlogic column comes from the CI run of c518c47
+(``runs/ci_figures.md``), and the column of the bounds from the last section
+of each run named in the table.
+
+======================== ============== ============== ================================
+Figure at ss             tlogic         Bounds         Run with the bounds
+======================== ============== ============== ================================
+idle_pins_setup          0.5881 ns      0.462 ns       ``runs/idle_pins.txt``
+Read access, 0 C         2.133 ns       2.454 ns       ``runs/read_access_ctrl.txt``
+Read access, 85 C        2.0747 ns      2.406 ns       ``runs/read_access_ctrl.txt``
+Write time               0.53019 ns     0.542 ns       ``runs/write_time_ctrl.txt``
+Checkerboard, pattern 0  0 errors       not recorded
+======================== ============== ============== ================================
+
+The write time with the bounds was run before pre_n took its buf_16 and the
+precharge delay its 0.6 um turn-on devices. The checkerboard has no recorded
+run of the current design, so its figures with the bounds wait for the next
+whole CI run.
 
 6. Operating conditions
 =======================
@@ -315,8 +368,8 @@ Process corners       tt, ss, ff, sf, fs      see the next table
 ===================== ======================= ================================
 
 The corners at which the rows are judged are listed in the following table.
-tlogic is the delay that every macro bench gives each controller output,
-one gate of the kit's standard cells, because the co-simulated RTL has none
+tlogic is the delay of one gate of the kit's standard cells at the corner,
+the least delay that the macro benches give a controller output
 (section 5.3).
 
 ====== ======= ====== ===== =========== ======
@@ -337,10 +390,13 @@ clone of commit c518c47. It took 3533 s on 8 cores, 3436 s of it in signoff,
 with five macro runs side by side (``runs/ci_time.txt``). The figure table
 that signoff wrote in that run is copied in ``runs/ci_figures.md``, and
 figures that only the run's own logs hold are cited as the CI run of c518c47
-(``runs/ci_time.txt``). The macro benches co-simulated the current
-controller, whose access latches are gated by en, with one gate's delay
-(tlogic) on each of its outputs, and took the kit cells from their extracted
-layouts.
+(``runs/ci_time.txt``). That run co-simulated the controller, whose access
+latches are gated by en, with one gate's delay (tlogic) on each of its
+outputs, and took the kit cells from their extracted layouts. It was made
+before the predecoder's input latch, the flow's bounds in the benches, the
+wider enable trees and the falling_edges bench. Its figures stand in the
+tables of sections 7.1 and 7.2 until the next whole CI run replaces them, and
+the runs of the current design are given in sections 4, 5.3, 7.3, 7.4 and 8.
 
 That run ended in SIGNOFF OPEN. far_read_mismatch was its only failed row,
 and it stands in ``signoff/pending`` after three attempts (section 7.2). The
@@ -353,15 +409,16 @@ check lines and verdicts of both runs are in ``runs/ci_verdicts.txt``.
 
 The rows of the specification, as locked in ``signoff/nectile.limits.toml``,
 are listed in the following table with their figures. The rows of the
-leakage model come from its own run on commit cc58fc5
-(``runs/leakage_model_ff.txt``), and the CI run gave the same figures. The
-controller's rows come from its testbench, power-up test and flow on commit
-99b5eae, and the controller, its testbenches and its constraints have not
-changed since.
+leakage model come from its own run on commit cc58fc5 (the first section of
+``runs/leakage_model_ff_earlier.txt``), and the CI run gave the same figures.
+Section 8 gives the model's run of the current design. The controller's rows
+come from its testbench, power-up test and flow on commit 99b5eae. The
+controller and its testbenches have not changed since, and its flow with
+pre_n's bound at 0.80 ns is given in section 5.2.
 
-====================== ======================= =========== ==================== ============== =============================
+====================== ======================= =========== ==================== ============== =======================================
 Row                    Condition               Limit       Figure               Source         Run
-====================== ======================= =========== ==================== ============== =============================
+====================== ======================= =========== ==================== ============== =======================================
 function_typical       tt, patterns 0 and 1    0 errors    0 errors             extracted tile ``runs/ci_figures.md``
 function_typical_bits  tt, patterns 0 and 1    >= 95 bits  95 bits              extracted tile ``runs/ci_figures.md``
 function               every corner, patterns  0 errors    0 errors at every    extracted tile ``runs/ci_figures.md``
@@ -378,12 +435,12 @@ rbl_margin             ff                      >= 300 mV   529.76 mV (trip      
                                                            at latch close)
 hold_snm               every corner at 1.62 V, >= 200 mV   469.57 mV at sf, the schematic      ``runs/ci_figures.md``
                        mean - 3 sigma of 30                worst corner
-leakage_saving         ff                      >= 50%      82.06% (all          model          ``runs/leakage_model_ff.txt``
+leakage_saving         ff                      >= 50%      82.06% (all          model          ``runs/leakage_model_ff_earlier.txt``
                                                            patterns alike)
-leakage_saving_stretch ff                      >= 65%      82.06%, met          model          ``runs/leakage_model_ff.txt``
+leakage_saving_stretch ff                      >= 65%      82.06%, met          model          ``runs/leakage_model_ff_earlier.txt``
 supply_current         tt, reads and writes    <= 2 mA     1.641 mA             extracted tile ``runs/ci_figures.md``
                        alternating
-model_agreement        ff                      <= 15%      4.81% (49.32 nA      model against  ``runs/leakage_model_ff.txt``
+model_agreement        ff                      <= 15%      4.81% (49.32 nA      model against  ``runs/leakage_model_ff_earlier.txt``
                                                            against 51.82 nA)    extracted tile
 ctrl_bench             Icarus, RTL testbench   0 failures  0 failures           RTL            ``runs/ctrl_bench.txt``
 ctrl_bench_checks      Icarus, RTL testbench   >= 100      960 checks of every  RTL            ``runs/ctrl_bench.txt``
@@ -395,7 +452,7 @@ ctrl_setup_fast        fast Liberty, 5% derate >= 0 ns     0.000 ns             
 ctrl_hold_fast         fast Liberty, 5% derate >= 0 ns     0.031 ns             routed logic   ``runs/ctrl_flow.txt``
 ctrl_route_drc         routed controller       0           0 violations         routed logic   ``runs/ctrl_flow.txt``
 ctrl_route_antenna     routed controller       0           0 violations         routed logic   ``runs/ctrl_flow.txt``
-====================== ======================= =========== ==================== ============== =============================
+====================== ======================= =========== ==================== ============== =======================================
 
 The trip point and the rbl voltage at latch close given with rbl_margin come
 from the rbl_margin log of the CI run of c518c47 (``runs/ci_time.txt``).
@@ -449,27 +506,35 @@ schematics. It toggles addr, we and din through idle cycles and counts the
 predecoded lines and write-driver latch nodes that move, then reads after
 idle with en raised at its 2.0 ns setup time. The means and sigmas of the
 mismatch rows and the idle_pins figures at the second corner come from the
-logs of the CI run of c518c47 (``runs/ci_time.txt``).
+logs of the CI run of c518c47 (``runs/ci_time.txt``). The falling_edges rows
+come from the last run of the bench at ff with the current design, which is
+not part of that CI run (section 7.4).
 
-=================== ==================== ========== ======================== ============== ================================
-Row                 Condition            Limit      Figure                   Source         Run
-=================== ==================== ========== ======================== ============== ================================
-sense_trip_mismatch ff, 30 samples       <= 1714 mV 1611.9 mV (mean 1539.7,  schematic      ``runs/ci_figures.md``
-                                                    sigma 24.1)
-far_read_mismatch   ss, 85 C, 30 samples <= 0.55 ns 0.60641 ns (mean 0.561,  schematic      ``runs/ci_figures.md``,
-                                                    sigma 0.015), not met                   ``runs/far_read_attempts.txt``
-write_mismatch      ss, 30 samples       <= 1.5 ns  0.53941 ns (mean 0.457,  schematic      ``runs/ci_figures.md``
-                                                    sigma 0.027)
-output_hold         ff                   >= 0.5 ns  0.66458 ns               extracted tile ``runs/ci_figures.md``
-tile_bitline        ss, 0 C and 85 C     <= 0.55 ns 0.353 ns at 0 C,         extracted tile ``runs/tile_checks.txt``
-                                                    0.405 ns at 85 C         alone
-ctrl_latch_opening  slow Liberty, 5%     >= 0 ns    0.017 ns                 routed logic   ``runs/ctrl_flow.txt``
-                    derate, inputs
-                    settled at the rise
-idle_pins_moved     ff, idle cycles      <= 0 lines 0 lines (0 at ss too)    schematic      ``runs/ci_figures.md``
-idle_pins_setup     ss, read after idle  >= 0 ns    0.5881 ns (1.150 ns at   schematic      ``runs/ci_figures.md``
-                                                    ff)
-=================== ==================== ========== ======================== ============== ================================
+====================== ==================== ========== ======================== ============== ================================
+Row                    Condition            Limit      Figure                   Source         Run
+====================== ==================== ========== ======================== ============== ================================
+sense_trip_mismatch    ff, 30 samples       <= 1714 mV 1611.9 mV (mean 1539.7,  schematic      ``runs/ci_figures.md``
+                                                       sigma 24.1)
+far_read_mismatch      ss, 85 C, 30 samples <= 0.55 ns 0.60641 ns (mean 0.561,  schematic      ``runs/ci_figures.md``,
+                                                       sigma 0.015), not met                   ``runs/far_read_attempts.txt``
+write_mismatch         ss, 30 samples       <= 1.5 ns  0.53941 ns (mean 0.457,  schematic      ``runs/ci_figures.md``
+                                                       sigma 0.027)
+output_hold            ff                   >= 0.5 ns  0.66458 ns               extracted tile ``runs/ci_figures.md``
+tile_bitline           ss, 0 C and 85 C     <= 0.55 ns 0.353 ns at 0 C,         extracted tile ``runs/tile_checks.txt``
+                                                       0.405 ns at 85 C         alone
+ctrl_latch_opening     slow Liberty, 5%     >= 0 ns    0.017 ns                 routed logic   ``runs/ctrl_flow.txt``
+                       derate, inputs
+                       settled at the rise
+idle_pins_moved        ff, idle cycles      <= 0 lines 0 lines (0 at ss too)    schematic      ``runs/ci_figures.md``
+idle_pins_setup        ss, read after idle  >= 0 ns    0.5881 ns (1.150 ns at   schematic      ``runs/ci_figures.md``
+                                                       ff)
+falling_edges_function ff, 15 cycles        0 errors   0 errors                 extracted tile ``runs/falling_edges.txt``
+fall_le_to_precharge   ff                   >= 0 ps    442.4 ps                 extracted tile ``runs/falling_edges.txt``
+fall_le_to_park        ff                   >= 0 ps    212 ps                   extracted tile ``runs/falling_edges.txt``
+fall_rwl_to_precharge  ff                   >= 100 ps  132.9 ps                 extracted tile ``runs/falling_edges.txt``
+fall_wwl_to_release    ff                   >= 200 ps  303.1 ps                 extracted tile ``runs/falling_edges.txt``
+fall_wl_to_predecode   ff                   >= 200 ps  234.6 ps                 extracted tile ``runs/falling_edges.txt``
+====================== ==================== ========== ======================== ============== ================================
 
 far_read_mismatch is the bitline stage of the read budget. It is missed after
 three attempts on the read bitline's wire (``runs/far_read_attempts.txt``),
@@ -480,51 +545,95 @@ stays in ``signoff/pending``.
 ----------------------
 
 The read access bench splits the read of the far cell into stages, which are
-listed in the following table against the read budget, from the read_access
-logs of the CI run of c518c47 (``runs/ci_time.txt``).
+listed in the following table against the read budget, from the run of the
+current design with every controller output at its bound
+(``runs/read_access_ctrl.txt``, last section).
 
 ========================================== ========= ========== ==========
 Stage                                      Budget    ss, 0 C    ss, 85 C
 ========================================== ========= ========== ==========
-clk pin to the enable tree's output        0.60 ns   0.64334 ns 0.62775 ns
-Domino, driver and the far end of rwl      0.35 ns   0.34654 ns 0.33601 ns
-Far cell pulls rbl to 75% of supply        0.55 ns   0.5135 ns  0.57351 ns
-Sense, latch and output driver             0.55 ns   0.62961 ns 0.53748 ns
-Whole access                               2.05 ns   2.13299 ns 2.07475 ns
+clk pin to the enable tree's output        0.60 ns   0.98244 ns 0.97456 ns
+Domino, driver and the far end of rwl      0.35 ns   0.33114 ns 0.32228 ns
+Far cell pulls rbl to 75% of supply        0.55 ns   0.51121 ns 0.57267 ns
+Sense, latch and output driver             0.55 ns   0.62916 ns 0.53659 ns
+Whole access                               2.05 ns   2.45395 ns 2.40610 ns
 ========================================== ========= ========== ==========
 
-The whole access exceeds its budget at both temperatures, and the stretch
-goal of 2.0 ns is missed at both. The enable tree is over its budget at both
-temperatures, the sense stage at 0 C and the bitline stage at 85 C. Precharge
-turns off (pre_n at half supply) 490 ps before the near end of rwl rises at
-0 C and 482 ps before it at 85 C. With estimated loads, before the tile was
-drawn, the access took 1.851 ns at 0 C (``runs/read_access_ss.txt`` as
-committed in c0942a1). The drawn rbl carries 0.725 fF of wire a cell against
-the 0.51 fF estimate.
+The whole access exceeds its budget at both temperatures and meets the
+2.5 ns limit, and the stretch goal of 2.0 ns is missed at both. The enable
+stage holds rwlen's 0.60 ns bound on top of the tree, so it is over its
+budget at both temperatures. The sense stage is over at 0 C and the bitline
+stage at 85 C. Precharge turns off (pre_n at half supply) 300 ps before the
+near end of rwl rises at 0 C and 281 ps before it at 85 C. With the enable
+trees at a buf_4 into four buf_8 the access took 2.528 ns at 0 C, over the
+limit, in the same file. With one gate's delay on every controller output
+it took 2.133 ns (CI run of c518c47, ``runs/ci_time.txt``), and with
+estimated loads, before the tile was drawn, 1.851 ns
+(``runs/read_access_ss.txt`` as committed in c0942a1). The drawn rbl carries
+0.725 fF of wire a cell against the 0.51 fF estimate.
 
 7.4 Falling-edge intervals
 --------------------------
 
 After the clock falls, every action that could disturb a selected cell must
-wait for the wordlines. The checkerboard bench prints each interval at every
-corner, and no row judges them. The intervals are listed in the following
-table, each the worst of both patterns, from the checkerboard logs of the CI
-run of c518c47 (``runs/ci_time.txt``).
+wait for the wordlines. Each rule is kept by a delay in the block that acts,
+as listed in the following table. An interval is timed from the far end of a
+wordline (or le) at 10% of supply to the delayed signal at half supply, or to
+a predecoded line leaving its rail.
 
-============================================== ========= ========= ========= ========= ========= =========
-Interval                                       Rule      tt        ss        ff        sf        fs
-============================================== ========= ========= ========= ========= ========= =========
-Every rwl low to precharge turn-on             >= 100 ps -224.2 ps -132.8 ps -128.7 ps -124.1 ps -349.5 ps
-Every wwl low to write-driver release          >= 200 ps -233.5 ps -40.1 ps  -103.3 ps 253.9 ps  -145.1 ps
-Every wordline low to a predecoded line change >= 200 ps -489.9 ps -375.1 ps -350.7 ps -65.6 ps  -80.9 ps
-============================================== ========= ========= ========= ========= ========= =========
+=============================== ========= ========================================
+Interval                        Rule      Delay that keeps it
+=============================== ========= ========================================
+le low to precharge turn-on     >= 0 ps   precharge delay in coltiming
+le low to park turn-on          >= 0 ps   park delay in coltiming
+rwl low to precharge turn-on    >= 100 ps precharge delay in coltiming
+wwl low to write-driver release >= 200 ps wen delay in coltiming, with the data
+                                          latch in wrdrv
+Wordline low to predecoded line >= 200 ps opening delay of the predecoder's input
+                                          latch after rwlen_g3 and wwlen_g3 fall
+=============================== ========= ========================================
 
-Only the write-driver release at sf meets its rule. The precharge interval
-is worst at fs, and the other two are worst at tt. The function rows pass at
-every corner in the same run. Before the tile was extracted into the macro,
-the three intervals at ff were 138 ps, 308 ps and 361 ps
-(``runs/checkerboard_ff.txt``). The rules of this table are therefore not
-met with the extracted tile, and the cause has not been analysed.
+The falling_edges bench times these intervals. It runs a 15-cycle sequence on
+the macro netlist, in which rows 63 and 0 alternate through writes, reads and
+idle cycles so that every kind of cycle ends before every other kind once.
+Its solver takes at most a 20 ps step, and it counts wordline misses, wrong
+bits and stray dout edges as errors. Its six rows judge the intervals at ff,
+where the delay stages are shortest against the paths they wait for, and the
+checkerboard judges function at every corner.
+
+The checkerboard printed these intervals before, and every one was negative
+at every corner once the extracted tile was in the macro. Its 500 ps longest
+step caused that. The steps after a clock fall grow to 137, 273 and 500 ps,
+so a wordline that falls in about 175 ps was drawn over one or two steps. The
+checkerboard's deck at ff, rerun by hand with a 100 ps step, moved the first
+predecoded line change from before the fall of wwl63 to 359 ps after it
+(``runs/falling_edges.txt``, solver check).
+
+The intervals of the current design are listed in the following table, each
+the smallest over the cycles of the sequence, from the sections of
+``runs/falling_edges.txt`` titled "Final design". The ff, 0 C column is a
+crossed corner outside the sign-off corners. The ss, sf and fs columns are
+not yet recorded for the current design.
+
+=============================== ========= ========= ================ ======== ================ ================ ========
+Interval                        Rule      tt        ss               ff       sf               fs               ff, 0 C
+=============================== ========= ========= ================ ======== ================ ================ ========
+Errors                          0         0         not yet recorded 0        not yet recorded not yet recorded 0
+le low to precharge turn-on     >= 0 ps   789.0 ps  not yet recorded 442.4 ps not yet recorded not yet recorded 413.5 ps
+le low to park turn-on          >= 0 ps   1187.9 ps not yet recorded 212.0 ps not yet recorded not yet recorded 214.9 ps
+rwl low to precharge turn-on    >= 100 ps 408.8 ps  not yet recorded 132.9 ps not yet recorded not yet recorded 120.6 ps
+wwl low to write-driver release >= 200 ps 402.7 ps  not yet recorded 303.1 ps not yet recorded not yet recorded 295.7 ps
+Wordline low to predecoded line >= 200 ps 691.8 ps  not yet recorded 234.6 ps not yet recorded not yet recorded 207.8 ps
+=============================== ========= ========= ================ ======== ================ ================ ========
+
+Every interval meets its rule at tt, at ff and at ff, 0 C. The smallest
+margin is that of the predecoded lines at ff, 0 C, 7.8 ps over the 200 ps
+rule, and the precharge turn-on there keeps 20.6 ps over its 100 ps rule.
+The ss run that was started beside the final ff run was stopped by the
+kernel's out-of-memory killer and is not counted. The earlier runs of the
+same file at ss, sf and fs, made with pre_n at its 0.80 ns bound but before
+pre_n took its buf_16 and the precharge delay its 0.6 um turn-on devices,
+gave every interval at least 468 ps and no error.
 
 7.5 Planted faults
 ------------------
@@ -557,7 +666,9 @@ le_without_read_qualifier le is clk ANDed with the latched   ctrl_bench      99 
 A fifth patch swaps two outputs of the upper predecoder. It is not a sign-off
 fault, because no fault is aimed at the checkerboard's rows, and
 ``make fault-predecoder`` records it on the checkerboard at tt: 119 and 118
-errors for the two patterns (``runs/fault_predecoder.txt``).
+errors for the two patterns (``runs/fault_predecoder.txt``). The patch has
+since been regenerated against the emitter that wires the predecoders to the
+enables, and that record has not been rerun with it.
 
 8. Standby leakage
 ==================
@@ -592,17 +703,18 @@ following table.
 ================= ========= ========= ============ ======================
 Variant           All 0     All 1     Checkerboard Saving against all-lvt
 ================= ========= ========= ============ ======================
-cell8t_rlvt_slvt  959.7 nA  959.7 nA  959.7 nA     reference
-cell8t_rlvt_sstd  172.1 nA  172.1 nA  172.1 nA     82.1%, chosen
-cell8t_rstd_slvt  959.7 nA  959.7 nA  959.7 nA     0.0%
-cell8t_rstd_sstd  172.1 nA  172.1 nA  172.1 nA     82.1%
+cell8t_rlvt_slvt  966.2 nA  966.2 nA  966.2 nA     reference
+cell8t_rlvt_sstd  178.7 nA  178.7 nA  178.7 nA     81.5%, chosen
+cell8t_rstd_slvt  966.2 nA  966.2 nA  966.2 nA     0.0%
+cell8t_rstd_sstd  178.7 nA  178.7 nA  178.7 nA     81.5%
 ================= ========= ========= ============ ======================
 
 With rbl parked, the read stack has no voltage across it and a cell leaks the
 same whatever it stores. The variants with the same storage devices therefore
-leak alike, and the saving of the chosen variant is 82.06% with every
-pattern. That figure is the leakage_saving row, and it meets the limit of 50%
-and the stretch goal of 65%.
+leak alike, and the saving of the chosen variant is 81.51% with every
+pattern. That figure is the leakage_saving row of this run, and it meets the
+limit of 50% and the stretch goal of 65%. The table of section 7.1 still
+holds the model's earlier run (82.06%).
 
 .. figure:: plots/leakage_ff.png
 
@@ -621,12 +733,12 @@ Part                            rbl parked    rbl held high
 Precharge, 32 columns           4.4 nA        5549.5 nA
 Write drivers, 32 columns       11.0 nA       11.0 nA
 Sense, 32 columns               3.9 nA        122.3 nA
-Column timing                   0.7 nA        596.4 nA
+Column timing                   0.7 nA        603.8 nA
 Row drivers, 64 rows            1.3 nA        1.3 nA
-Predecoders                     2.3 nA        2.3 nA
-Buffers                         13.7 nA       14.3 nA
+Predecoders                     2.7 nA        2.7 nA
+Buffers                         19.9 nA       20.7 nA
 Controller, 85 kit cells        11.1 nA       11.1 nA
-Periphery                       48.38 nA      6308.19 nA
+Periphery                       54.94 nA      6322.36 nA
 =============================== ============= ================
 
 The periphery's share, the idle state and the model's agreement with the
@@ -635,49 +747,52 @@ transistors are listed in the following table.
 =================================================== ==========================
 Figure                                              Value
 =================================================== ==========================
-Periphery share of the all-lvt macro's standby      5.04%
-Periphery share of the chosen macro's standby       28.11%
-Chosen macro with every rbl held high (idle)        6477.0 nA all 0,
-                                                    6640.8 nA all 1,
-                                                    6558.9 nA checkerboard
-Saving with every rbl held high, smallest (all 1)   10.60%
-Model against transistors, simulated row and column 4.81% (49.32 nA against
-                                                    51.82 nA)
+Periphery share of the all-lvt macro's standby      5.69%
+Periphery share of the chosen macro's standby       30.75%
+Chosen macro with every rbl held high (idle)        6491.2 nA all 0,
+                                                    6655.0 nA all 1,
+                                                    6573.1 nA checkerboard
+Saving with every rbl held high, smallest (all 1)   10.58%
+Model against transistors, simulated row and column 2.08% (57.13 nA against
+                                                    58.34 nA)
 =================================================== ==========================
 
 With every rbl held high the precharge and column timing blocks dominate. The
 read stack then has the supply across it, so the rstd variants leak less than
-the rlvt ones, most of all where the cells store 1. Parking rbl takes the chosen macro from
-6477.0 nA to 172.1 nA with all 0.
+the rlvt ones, most of all where the cells store 1. Parking rbl takes the chosen macro from 6491.2 nA to
+178.7 nA with all 0.
 
 The model is checked against a transient of the macro netlist, which holds
 104 real cells (row 63, column 31 and the extracted tile). The netlist runs an
 idle cycle, a write of row 63 over a preloaded checkerboard and another idle
 cycle, and the clock then stays low for 3 us. The current of every source
 (vdd, the input drivers' supply and the inputs left high) is averaged over
-the last 0.3 us, and that average moved by 0.425% from the window before it.
+the last 0.3 us, and that average moved by 0.418% from the window before it.
 The model adds up the same cells in their stored states and the same blocks,
-with the bench's own input drivers and dout loads. It gives 49.32 nA against
-the transient's 51.82 nA, an error of 4.81% against the model_agreement
-limit of 15%.
+with the bench's own input drivers and dout loads, and it takes the
+predecoders, the write drivers and the controller's output buffers in the
+controller's standby state, with addr_l and din_l at 0. It gives 57.13 nA
+against the transient's 58.34 nA, an error of 2.08% against the
+model_agreement limit of 15%.
 
-The error was 0.22% in the model's run on commit 0e9a45c, before the
-controller's access latches were gated by en (``runs/leakage_model_ff.txt``
-as committed in 474c8d9). The model's sum was the same 49.32 nA there, and
-the transient gave 49.22 nA. The cause of the rise has not been analysed.
-One candidate, which has not been checked, is that the controller now clears
-din_l in idle cycles, so the write drivers may hold other data in standby
-than the state that the model assumes.
+The error was 0.22% before the controller's access latches were gated by en
+(``runs/leakage_model_ff.txt`` as committed in 474c8d9), and 4.81% after,
+while the model still placed the predecoders, the write drivers and the
+output buffers at the last cycle's address and data. With the standby state
+it was 1.86% before the predecoder's input latch. Both later runs are in
+``runs/leakage_model_ff_earlier.txt``. The rest of the difference has not
+been analysed.
 
 The selection record (``runs/selection.txt``) was made before the model, with
 a fixed periphery of 90 nA, and predicts 1021.8 nA for the all-lvt macro and
 234.0 nA for cell8t_rlvt_sstd, a saving of 77.1%. That prediction only ranks
 the variants, and the selection now takes its periphery from the model's
-block runs. With the model's periphery of 48.4 nA, the selection in the
-build now prints a saving of 80.4% for cell8t_rlvt_sstd. That is the
-figure of the build log (``build/selection.log``), which is not a record.
-The model's periphery of 48.38 nA replaces the estimate of about 180 nA in
-finding R5 of the Nectile design review results (section 5).
+block runs. With the model's earlier periphery of 48.4 nA, the selection in
+the build printed a saving of 80.4% for cell8t_rlvt_sstd. That is the figure
+of the build log (``build/selection.log``), which is not a record, and the
+build has not been read with the current periphery. The model's periphery of
+54.94 nA replaces the estimate of about 180 nA in finding R5 of the Nectile
+design review results (section 5).
 
 9. Bit-failure estimate
 =======================
@@ -759,10 +874,10 @@ rbl to rbl coupling a cell        0 fF
 - There is no retention mode. Leakage and margins are given at the full
   supply, without source biasing, and nothing is trimmed.
 - At ff, 1.98 V, 0 C, a crossed corner outside the sign-off corners, the
-  predecoder block bench shows the first predecoded line moving 137 ps after
-  the wordline is low, against the rule of 200 ps
-  (``runs/crossings_ff_cold_highv.txt``). The macro has not been run at that
-  condition, and the case stands in ``signoff/pending``.
+  predecoded lines have the least margin after the wordlines fall: 207.8 ps
+  against the rule of 200 ps in the falling_edges bench
+  (``runs/falling_edges.txt``) and 204.9 ps in the predecoder's block bench
+  (``runs/crossings_predec3to8.txt``).
 
 12. Open items
 ==============
@@ -773,17 +888,12 @@ the last line of a ``signoff run`` is a sign-off. When this datasheet was
 written, ``signoff/pending`` held the following items:
 
 - far_read_mismatch, missed after three attempts (section 7.2).
-- The stretch goal of read access, 2.466 ns at ss, 0 C with the flow's
-  output bounds on the controller (``runs/read_access_ctrl.txt``) and
-  2.133 ns with tlogic (``runs/ci_figures.md``).
-- ctrl_output_delays, the read after idle with the flow's output bounds
-  (section 5.3).
-- Three cases at crossed corners outside the sign-off corners: the
-  predecoder margin at ff, 1.98 V, 0 C (section 11), the controller's
-  co-simulation bench, which is not run there, and the wire corners, which
-  move the kit's resistor and capacitor models but not the plain wire
-  ladders and tile capacitances.
-- falling_edge_order, the falling-edge intervals of section 7.4, which are
-  negative at every corner with the extracted tile, apart from the
-  write-driver release at sf. No row judges them, and the overlap has not
-  been analysed yet.
+- The stretch goal of read access, 2.454 ns at ss, 0 C with every controller
+  output at its flow bound (section 7.3).
+- ctrl_opening_bound, the latch openings at the clock fall, which the flow's
+  constraint allows their bound plus 0.5 ns while the co-simulation gives
+  them the bound alone. The routed controller met the bounds, but no check
+  holds them (section 5.2).
+- crossing_wire_corners, a case at crossed corners outside the sign-off
+  corners. The wire corners move the kit's resistor and capacitor models but
+  not the plain wire ladders and tile capacitances.

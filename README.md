@@ -17,8 +17,8 @@ ground, so the read stack has no voltage across it and only the storage
 devices and pull-ups leak.
 
 The current pick is **cell8t_rlvt_sstd**: lvt read stack, standard storage
-NMOS. The leakage model gives it a standby saving of 82.06% against the
-all-lvt macro at ff, 1.98 V, 85 C, 172.1 nA against 959.7 nA
+NMOS. The leakage model gives it a standby saving of 81.51% against the
+all-lvt macro at ff, 1.98 V, 85 C, 178.7 nA against 966.2 nA
 (`runs/leakage_model_ff.txt`). cell8t_rstd_sstd leaks the same in standby,
 and the tie goes to the faster read stack.
 
@@ -36,10 +36,11 @@ in `xschem/`, apart from the controller, which is SystemVerilog in `rtl/`.
    |                    |
  +-v--------------------v-+
  | nectile_ctrl           |-- addr_l[5:0] --> predec3to8 x2 --> pa[7:0] pb[7:0]
- | latches open while clk |-- rwlen, wwlen --> enable tree --+       |
- | is low, we, addr, din  |                                  v       v
- | ANDed with en, enables |                       rowdrv x64 (clocked domino)
- | clk AND latched access |                          | rwl[63:0]  | wwl[63:0]
+ | latches open while clk |                     ^ rwlen_g3, wwlen_g3 |
+ | is low, we, addr, din  |-- rwlen, wwlen --> enable tree --+       |
+ | ANDed with en, enables |                    (4 branches)  v       v
+ | clk AND latched access |                       rowdrv x64 (clocked domino)
+ |                        |                          | rwl[63:0]  | wwl[63:0]
  |                        |-- pre_n, park, wen --> coltiming --> delayed buses
  |                        |-- wen, din_l[31:0] --> wrdrv x32 --> wbl, wblb
  |                        |-- pre_n, park -------> precharge x32 --> rbl[31:0]
@@ -63,12 +64,16 @@ the far cell (row 63, column 31). Every macro bench simulates its extracted
 netlist in place of those 16 cells, and its extracted per-cell wire
 capacitances set the loads of every other row and column.
 
+Kit buffers carry the controller's outputs to the array. Each enable tree
+(rwlen, wwlen) is a buf_8 into four buf_16 branches, one for each quarter of
+the rows, and pre_n leaves the controller through a buf_16.
+
 The blocks are listed in the following table.
 
 | Block | Function |
 |---|---|
 | cell8t_* | 8T bitcell. A stored 1 discharges rbl. Pull-downs are twice the read stack's width, pull-ups 0.3 um long |
-| predec3to8 | Static 3-to-8 predecoder behind an input delay stage, so predecoded lines move only after the wordlines have fallen |
+| predec3to8 | Static 3-to-8 predecoder behind a transparent latch on each address bit. The latch holds through an access and opens a delay after the last row group's enables (rwlen_g3, wwlen_g3) fall, so predecoded lines move only after the wordlines have fallen. After idle cycles the address passes straight through |
 | rowdrv | One row: two clocked domino NAND2 gates with keepers, one a wordline |
 | coltiming | Shared delays of the precharge turn-on, the park turn-on and the write-driver release, as three buses to the 32 columns |
 | precharge | PMOS precharge of one read bitline and the NMOS that parks it at ground. Only the turn-on edges are delayed |
@@ -100,22 +105,28 @@ one gate after en rises. The benches change addr, we and din 0.3 ns after
 each rising edge, so a hold time of 0.3 ns and a setup time of 4.7 ns are
 what has been simulated. en is raised 2.0 ns before the edge where a read
 follows an idle cycle, and that setup also covers the address, which leaves 0
-only once en rises. The read bitline has no keeper, so the macro is specified
+only once en rises. The predecoders' input latches are open after idle
+cycles, so the address passes them without waiting, and the last predecoded
+line settles 0.462 ns before the read enable reaches the domino feet at ss
+(idle_pins_setup, `runs/idle_pins.txt`, last section). The read bitline has no keeper, so the macro is specified
 at 200 MHz only.
 
 clk and en must be low from power-up. Every controller output is known at
 the end of the first low phase, with we, addr and din still unknown
 (`runs/ctrl_reset.txt`). There is no reset input.
 
-The sense latch opens about 0.4 ns after the rising edge, before the read
-wordline has risen, and passes the precharged bitline as a 0 until the cell
-has pulled it below the trip point. A read of 1 where dout already holds 1
-therefore dips. At ss the dip reaches 1.03 V at 0 C and 0.83 V at 85 C,
-and dout is back above 90% of supply 1.951 ns after the edge at 0 C. At ff it
-falls through half supply, to 0.42 V for 152 ps. These figures come from the
-logs of the CI run of c518c47 (`runs/ci_time.txt`). The output hold time is
-the earliest dout change after the edge, 0.66458 ns at ff
-(`runs/ci_figures.md`), and 0.5 ns is guaranteed.
+The sense latch opens with le, before the read wordline has risen, and
+passes the precharged bitline as a 0 until the cell has pulled it below the
+trip point. A read of 1 where dout already holds 1 therefore dips. In the CI
+run of c518c47, with one gate's delay on every controller output, the dip at
+ss reached 1.03 V at 0 C and 0.83 V at 85 C, and dout was back above 90% of
+supply 1.951 ns after the edge at 0 C. At ff it fell through half supply, to
+0.42 V for 152 ps (logs of that run, `runs/ci_time.txt`). With the flow's
+bounds on the controller outputs the dip at ss reaches 1.38 V at 0 C and
+1.21 V at 85 C (`runs/read_access_ctrl.txt`, last section). The output hold
+time is the earliest dout change after the edge, 0.66458 ns at ff in the CI
+run (`runs/ci_figures.md`), and 0.5 ns is guaranteed. It has not been
+measured with the flow's bounds.
 
 ## 3. Results
 
@@ -128,10 +139,13 @@ of commit c518c47, whose figure table is copied in `runs/ci_figures.md`. It
 took 3533 s on 8 cores, 3436 s of it in signoff, with five macro runs side
 by side, and each checkerboard run took 897 to 1259 s there
 (`runs/ci_time.txt`). Figures that only the logs of that run hold are cited
-as the CI run of c518c47 (`runs/ci_time.txt`). The macro benches
-co-simulated the current controller, whose access latches are gated by en,
-with one gate's delay (tlogic of the corner) on each of its outputs, and
-took the kit cells from their extracted layouts.
+as the CI run of c518c47 (`runs/ci_time.txt`). That run co-simulated the
+controller, whose access latches are gated by en, with one gate's delay
+(tlogic of the corner) on each of its outputs, and took the kit cells from
+their extracted layouts. It was made before the predecoder's input latch,
+the flow's bounds in the benches, the wider enable trees and the
+falling_edges bench, and its figures stand in the tables below until the next
+whole CI run replaces them.
 
 The CI run ended in SIGNOFF OPEN. far_read_mismatch was its only failed row,
 and it stands in `signoff/pending` after three attempts. The tile's own
@@ -139,11 +153,14 @@ sign-off passed, and every planted fault was caught, 3 of 3 in the macro's
 configuration and 1 of 1 in the tile's (`runs/ci_verdicts.txt`).
 
 The leakage rows come from one run of the leakage model at ff on commit
-cc58fc5, and the CI run gave the same figures. The model adds up cells and
-periphery blocks simulated at the same corner with the kit's combined model
-set. The controller's rows come from its testbench, power-up test and flow
-on commit 99b5eae, and the controller, its testbenches and its constraints
-have not changed since.
+cc58fc5 (the first section of `runs/leakage_model_ff_earlier.txt`), and the
+CI run gave the same figures. The model adds up cells and periphery blocks
+simulated at the same corner with the kit's combined model set. Its run of
+the current design gives a saving of 81.51% and a model_agreement error of
+2.08% (`runs/leakage_model_ff.txt`). The controller's rows come from its
+testbench, power-up test and flow on commit 99b5eae. The controller and its
+testbenches have not changed since, and pre_n's bound has gone from 0.95 ns
+to 0.80 ns.
 
 The rows of the specification are listed in the following table.
 
@@ -156,8 +173,8 @@ The rows of the specification are listed in the following table.
 | rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 529.76 mV (trip 1.545 V, rbl 2.075 V at latch close) | extracted tile | `runs/ci_figures.md` |
 | hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 469.57 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md` |
 | supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.641 mA | extracted tile | `runs/ci_figures.md` |
-| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.06% with every pattern, stretch met | model | `runs/leakage_model_ff.txt` |
-| model_agreement | ff, 85 C | within 15% | 4.81% (model 49.32 nA, transient 51.82 nA) | model against extracted tile | `runs/leakage_model_ff.txt` |
+| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.06% with every pattern, stretch met | model | `runs/leakage_model_ff_earlier.txt` |
+| model_agreement | ff, 85 C | within 15% | 4.81% (model 49.32 nA, transient 51.82 nA) | model against extracted tile | `runs/leakage_model_ff_earlier.txt` |
 | ctrl_bench | Icarus, RTL testbench | 0 failures | 0 failures | RTL | `runs/ctrl_bench.txt` |
 | ctrl_bench_checks | Icarus, RTL testbench | at least 100 | 960 checks of every output | RTL | `runs/ctrl_bench.txt` |
 | ctrl_reset | Icarus, power-up test | 0 unknown outputs | 0 unknown outputs | RTL | `runs/ctrl_reset.txt` |
@@ -176,19 +193,20 @@ estimated loads (1.851 ns at 0 C, `runs/read_access_ss.txt` as committed in
 c0942a1) and is missed at both with the extracted tile, whose read bitline
 carries 0.725 fF of wire a cell against the 0.51 fF estimate.
 
-The model_agreement error was 0.22% in the model's earlier run, before the
-controller's access latches were gated by en, with the same model sum and
-the transient at 49.22 nA (`runs/leakage_model_ff.txt` as committed in
-474c8d9). The cause of the rise has not been analysed (datasheet, section 8).
+With every controller output at its flow bound, the current design reads in
+2.454 ns at ss, 0 C and 2.406 ns at 85 C (`runs/read_access_ctrl.txt`, last
+section). The clk pin to the enable tree's output takes 0.982 ns there
+against its 0.60 ns budget, because it holds rwlen's 0.60 ns bound. The
+bitline stage takes 0.573 ns at 85 C and the sense stage 0.629 ns at 0 C,
+each against 0.55 ns. The datasheet gives every stage in section 7.3.
 
-The read access bench also splits the access into its stages (logs of the
-CI run of c518c47, `runs/ci_time.txt`). The clk pin to the enable tree's
-output takes 0.64334 ns at ss, 0 C and 0.62775 ns at 85 C against its
-0.60 ns budget. At 85 C the bitline stage takes 0.57351 ns against its
-0.55 ns budget, and the sense stage 0.53748 ns. At 0 C the bitline stage
-takes 0.5135 ns and the sense stage 0.62961 ns against 0.55 ns, and the
-access meets its limit with 0.367 ns to spare. The datasheet gives every
-stage in section 7.3.
+The model_agreement error was 0.22% before the controller's access latches
+were gated by en (`runs/leakage_model_ff.txt` as committed in 474c8d9) and
+4.81% after, while the netlist model still placed the predecoders, the write
+drivers and the output buffers at the last cycle's address and data. With
+addr_l and din_l at 0, the controller's standby state, it is 2.08%
+(`runs/leakage_model_ff.txt`). The rest of the difference has not been
+analysed (datasheet, section 8).
 
 The rows of the project's own are listed in the following table. The
 mismatch rows run 30 fixed-seed samples on a short bench of one cell or one
@@ -204,10 +222,17 @@ block with the extracted line loads.
 | ctrl_latch_opening | slow Liberty, 5% derate, inputs settled at the rise | at least 0 ns | 0.017 ns | routed logic | `runs/ctrl_flow.txt` |
 | idle_pins_moved | ff, idle cycles with toggling pins | at most 0 lines | 0 lines (0 at ss too) | schematic | `runs/ci_figures.md` |
 | idle_pins_setup | ss, read after idle, en at 2.0 ns setup | at least 0 ns | 0.5881 ns (1.150 ns at ff) | schematic | `runs/ci_figures.md` |
+| falling_edges_function | ff, 1.98 V, 85 C, 15 cycles | 0 errors | 0 errors | extracted tile | `runs/falling_edges.txt` |
+| fall_le_to_precharge | ff, 1.98 V, 85 C | at least 0 ps | 442.4 ps | extracted tile | `runs/falling_edges.txt` |
+| fall_le_to_park | ff, 1.98 V, 85 C | at least 0 ps | 212 ps | extracted tile | `runs/falling_edges.txt` |
+| fall_rwl_to_precharge | ff, 1.98 V, 85 C | at least 100 ps | 132.9 ps | extracted tile | `runs/falling_edges.txt` |
+| fall_wwl_to_release | ff, 1.98 V, 85 C | at least 200 ps | 303.1 ps | extracted tile | `runs/falling_edges.txt` |
+| fall_wl_to_predecode | ff, 1.98 V, 85 C | at least 200 ps | 234.6 ps | extracted tile | `runs/falling_edges.txt` |
 
 The means and sigmas of the mismatch rows and the idle_pins figures at the
 second corner come from the logs of the CI run of c518c47
-(`runs/ci_time.txt`).
+(`runs/ci_time.txt`). The falling_edges rows come from the final run of that
+bench at ff, which is not part of the CI run.
 
 The controller's constraints (`flow/constraint.sdc`) hold each output to a
 latest change after the clock edge or after en at its setup time, and to an
@@ -217,22 +242,22 @@ following table.
 | Output | Latest | Earliest |
 |---|---|---|
 | rwlen, le, wwlen, wen | 0.60 ns | 0.10 ns |
-| pre_n | 0.95 ns | 0.10 ns |
+| pre_n | 0.80 ns | 0.10 ns |
 | park | 1.50 ns | 0.10 ns |
 | addr_l, din_l | 1.60 ns | 0.10 ns |
 
-The routed controller meets every bound, with a worst setup slack of
-0.000 ns at both the slow and the fast Liberty corner and a worst hold slack
-of 0.155 ns and 0.031 ns (`runs/ctrl_flow.txt`). The flow took 103 s of wall
-time and 128 s of CPU on two cores.
+The routed controller meets every bound with pre_n at 0.80 ns, with a worst
+setup slack of 0.000 ns at both the slow and the fast Liberty corner and a
+worst hold slack of 0.1635 ns and 0.0395 ns (`runs/ctrl_flow.txt`, last
+section). The flow's run with pre_n at 0.95 ns took 103 s of wall time and
+128 s of CPU on two cores.
 
-The macro benches do not take these bounds, and give every controller output
-tlogic instead. With the bounds in their place the checkerboard's read of row
-63 after an idle cycle at ss also raises rwl0 and reads bit 31 wrong (2
-errors, `runs/checkerboard_ss_ctrl.txt`), idle_pins_setup falls to -0.445 ns
-(`runs/idle_pins.txt`), and read access rises to 2.466 ns at 0 C
-(`runs/read_access_ctrl.txt`). The case stands in `signoff/pending` as
-ctrl_output_delays.
+Every macro bench gives each controller output its bound, the latest at tt,
+ss, sf and fs and the earliest at ff, and never less than tlogic, one gate's
+delay at the corner. With the bounds and the predecoder's former input delay
+stage, the read after idle missed its setup at ss (idle_pins_setup
+-0.445 ns, `runs/idle_pins.txt`). The predecoder's input latch takes that
+delay off the address path after idle cycles.
 
 Four faults are planted, each a patch that the sign-off applies to a copy.
 In the CI run of c518c47 (`runs/ci_time.txt`) diode_pulldown failed hold_snm
@@ -240,14 +265,9 @@ In the CI run of c518c47 (`runs/ci_time.txt`) diode_pulldown failed hold_snm
 tile_swapped_lvt in `signoff/tile.toml` failed the tile's LVS, and
 le_without_read_qualifier failed ctrl_bench (99 failures).
 
-The falling-edge intervals that the checkerboard prints (wordline low to
-precharge turn-on, to write-driver release and to a predecoded line change)
-are judged by no row. In the CI run of c518c47 (`runs/ci_time.txt`) every
-interval at every corner is below zero, apart from the write-driver release
-at sf (253.9 ps), while the function rows pass. The worst are -349.5 ps from
-rwl low to precharge turn-on (fs), -233.5 ps to the write-driver release and
--489.9 ps to a predecoded line change (both tt). The datasheet gives them by
-corner in section 7.4.
+The falling_edges bench times the intervals after each clock fall on a
+15-cycle sequence with a 20 ps step, and its six rows above judge them at ff
+(datasheet, section 7.4).
 
 The drawn tile is listed in the following table (`runs/tile_checks.txt`,
 which holds the layout log's areas, the extracted loads, DRC and LVS by
@@ -264,7 +284,12 @@ which holds the layout log's areas, the extracted loads, DRC and LVS by
 ![The 4 by 4 tile](doc/tile_layout.png)
 
 Rows not met and parts not built yet are listed in `signoff/pending`, with
-their reasons and best figures.
+their reasons and best figures. When this file was written it held
+far_read_mismatch, the stretch goal of read access (2.454 ns at ss, 0 C),
+ctrl_opening_bound (the flow's constraint allows a latch opening at the
+clock fall its bound plus 0.5 ns, while the co-simulation gives it the bound
+alone) and crossing_wire_corners (the wire corners do not move the plain
+wire ladders and tile capacitances).
 
 ## 4. Build and test
 
@@ -298,7 +323,7 @@ Runs too long for CI are make targets whose output is kept in `runs/`:
 | `make record-checkerboard` | Both checkerboard patterns at tt, timed against the 45-minute limit |
 | `make fault-predecoder` | The checkerboard at tt on a copy with two predecoder outputs swapped |
 | `make record-ci` | `.ci/run` on a fresh clone of the committed HEAD with an empty HOME, timed by phase, into `runs/ci_time.txt` |
-| `make crossings` | Every block bench and the cell read, write and hold benches at the crossed corners of `benches/crossings.toml`, one file a corner |
+| `make crossings` | Every block bench, the controller's co-simulation bench and the cell read, write and hold benches at the crossed corners of `benches/crossings.toml`, one file a corner |
 | `make mismatch` | The three mismatch benches over 30 samples at their rows' conditions, one file a bench |
 | `make record-model` | The leakage model bench at ff, once, into `runs/leakage_model_ff.txt` with its standby tables, margins and figures |
 | `make record-liberty` | The leakage of sky130_fd_sc_hd__buf_2 in ngspice against the kit's Liberty, into `runs/kit_leakage_liberty.txt` |
