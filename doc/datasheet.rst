@@ -149,10 +149,9 @@ Hold, en, addr, we and din     0.3           ns   every macro bench
 Setup, en after an idle cycle  2.0           ns   precharge of a parked rbl from
                                                   ground, 1.88 ns at ss from pre_n
                                                   (``runs/crossings_ss_cold.txt``)
-Access time, clk to dout              2.5    ns   2.454 ns at ss, 1.62 V, 0 C
-                                                  (``runs/read_access_ctrl.txt``,
-                                                  last section)
-Output hold, clk to dout       0.5           ns   0.66458 ns at ff, 1.98 V, 85 C
+Access time, clk to dout              2.5    ns   2.4539 ns at ss, 1.62 V, 0 C
+                                                  (``runs/ci_figures.md``)
+Output hold, clk to dout       0.5           ns   0.70236 ns at ff, 1.98 V, 85 C
                                                   (``runs/ci_figures.md``)
 ============================== ====== ====== ==== =====================================
 
@@ -167,26 +166,19 @@ Because addr_l stays at 0 until en rises, the setup time of en after an idle
 cycle also covers the address on its way through the predecoders. The
 predecoders' input latches are open after idle cycles, so the address passes
 them without waiting. In a read after idle cycles with en raised 2.0 ns
-before the edge, the last predecoded line settles 0.462 ns before the read
-enable reaches the domino feet at ss (idle_pins_setup, ``runs/idle_pins.txt``,
-last section).
-
-The output hold time comes from the CI run of c518c47, which gave every
-controller output one gate's delay (section 7). It has not been measured with
-the flow's bounds on the controller outputs.
+before the edge, the last predecoded line settles 0.46199 ns before the read
+enable reaches the domino feet at ss (idle_pins_setup, ``runs/ci_figures.md``).
 
 dout can move during a read even when the new word equals the held one. The
 sense latch opens with le, before the read wordline has risen, and passes the
 precharged bitline as a 0 until the cell has pulled it below the trip point.
-In the CI run of c518c47, with one gate's delay on every controller output, a
-held 1 dipped at ss to 1.03 V at 0 C and to 0.83 V at 85 C, and was back above
-90% of supply 1.951 ns after the edge at 0 C and 1.923 ns after it at 85 C.
-At ff it fell through half supply, to 0.42 V, for 152 ps. These figures come
-from the read_access and rbl_margin logs of that run (``runs/ci_time.txt``).
-With the flow's bounds on the controller outputs the dip at ss reaches
-1.38 V at 0 C and 1.21 V at 85 C (``runs/read_access_ctrl.txt``, last
-section). A receiver must therefore sample dout only between the access time
-and the output hold time.
+In the CI run, with every controller output at its flow bound, a held 1
+dipped at ss to 1.38 V at 0 C and to 1.21 V at 85 C, and was back above 90%
+of supply 2.213 ns after the edge at 0 C and 2.206 ns after it at 85 C. At ff
+it fell through half supply, to 0.83 V, for 76 ps. These figures come from
+the read_access and rbl_margin logs of that run (``runs/ci_time.txt``). A
+receiver must therefore sample dout only between the access time and the
+output hold time.
 
 clk and en must be low from power-up. In the first low phase the access
 latches take 0, every wordline stays low and every rbl is parked, so no cell
@@ -331,24 +323,20 @@ past the 2.0 ns setup of en at ss (idle_pins_setup -0.445 ns,
 path, because it is open after idle cycles.
 
 The figures at ss with one gate's delay and with the bounds are listed in the
-following table. The tlogic column comes from the CI run of c518c47
-(``runs/ci_figures.md``), and the column of the bounds from the last section
-of each run named in the table.
+following table. The tlogic column comes from the CI run of c518c47, made
+before the predecoder's input latch (``runs/ci_figures.md`` as committed in
+e05b657), and the column of the bounds from the CI run of the current design
+(``runs/ci_figures.md``).
 
-======================== ============== ============== ================================
-Figure at ss             tlogic         Bounds         Run with the bounds
-======================== ============== ============== ================================
-idle_pins_setup          0.5881 ns      0.462 ns       ``runs/idle_pins.txt``
-Read access, 0 C         2.133 ns       2.454 ns       ``runs/read_access_ctrl.txt``
-Read access, 85 C        2.0747 ns      2.406 ns       ``runs/read_access_ctrl.txt``
-Write time               0.53019 ns     0.542 ns       ``runs/write_time_ctrl.txt``
-Checkerboard, pattern 0  0 errors       not recorded
-======================== ============== ============== ================================
-
-The write time with the bounds was run before pre_n took its buf_16 and the
-precharge delay its 0.6 um turn-on devices. The checkerboard has no recorded
-run of the current design, so its figures with the bounds wait for the next
-whole CI run.
+======================== ============== ==============
+Figure at ss             tlogic         Bounds
+======================== ============== ==============
+idle_pins_setup          0.5881 ns      0.46199 ns
+Read access, 0 C         2.133 ns       2.4539 ns
+Read access, 85 C        2.0747 ns      2.4061 ns
+Write time               0.53019 ns     0.54207 ns
+Checkerboard, pattern 0  0 errors       0 errors
+======================== ============== ==============
 
 6. Operating conditions
 =======================
@@ -385,77 +373,69 @@ fs     fs      1.62 V 85 C  typical     150 ps
 7. Results
 ==========
 
-The transistor figures of this section come from one whole CI run on a fresh
-clone of commit c518c47. It took 3533 s on 8 cores, 3436 s of it in signoff,
-with five macro runs side by side (``runs/ci_time.txt``). The figure table
-that signoff wrote in that run is copied in ``runs/ci_figures.md``, and
-figures that only the run's own logs hold are cited as the CI run of c518c47
-(``runs/ci_time.txt``). That run co-simulated the controller, whose access
-latches are gated by en, with one gate's delay (tlogic) on each of its
-outputs, and took the kit cells from their extracted layouts. It was made
-before the predecoder's input latch, the flow's bounds in the benches, the
-wider enable trees and the falling_edges bench. Its figures stand in the
-tables of sections 7.1 and 7.2 until the next whole CI run replaces them, and
-the runs of the current design are given in sections 4, 5.3, 7.3, 7.4 and 8.
+The figures of this section come from one whole CI run on a fresh clone of
+commit 872f1bc, the current design. It took 4729 s on 8 cores, 4607 s of it
+in signoff, and each checkerboard run took 1239 to 1558 s there
+(``runs/ci_time.txt``). The figure table that signoff wrote in that run is
+copied in ``runs/ci_figures.md``, and figures that only the run's own logs
+hold are cited as ``runs/ci_time.txt``. That run co-simulated the controller
+with every output at its flow bound (section 5.3) and took the kit cells from
+their extracted layouts.
 
-That run ended in SIGNOFF OPEN. far_read_mismatch was its only failed row,
-and it stands in ``signoff/pending`` after three attempts (section 7.2). The
-tile's own sign-off passed, and every planted fault was caught, 3 of 3 in
-the macro's configuration and 1 of 1 in the tile's (section 7.5). The
-check lines and verdicts of both runs are in ``runs/ci_verdicts.txt``.
+That run ended in SIGNOFF OPEN. Of the 33 items of its spec check 32 passed,
+and the one that failed was far_read_mismatch, which stands in
+``signoff/pending`` after three attempts (section 7.2). The tile's own
+sign-off ended in SIGNOFF PASS, and every planted fault was caught, 3 of 3 in
+the macro's configuration and 1 of 1 in the tile's (section 7.5). The check
+lines and verdicts of both runs are in ``runs/ci_verdicts.txt``.
 
 7.1 Rows of the specification
 -----------------------------
 
 The rows of the specification, as locked in ``signoff/nectile.limits.toml``,
-are listed in the following table with their figures. The rows of the
-leakage model come from its own run on commit cc58fc5 (the first section of
-``runs/leakage_model_ff_earlier.txt``), and the CI run gave the same figures.
-Section 8 gives the model's run of the current design. The controller's rows
-come from its testbench, power-up test and flow on commit 99b5eae. The
-controller and its testbenches have not changed since, and its flow with
-pre_n's bound at 0.80 ns is given in section 5.2.
+are listed in the following table with their figures.
 
-====================== ======================= =========== ==================== ============== =======================================
+====================== ======================= =========== ==================== ============== ======================
 Row                    Condition               Limit       Figure               Source         Run
-====================== ======================= =========== ==================== ============== =======================================
+====================== ======================= =========== ==================== ============== ======================
 function_typical       tt, patterns 0 and 1    0 errors    0 errors             extracted tile ``runs/ci_figures.md``
 function_typical_bits  tt, patterns 0 and 1    >= 95 bits  95 bits              extracted tile ``runs/ci_figures.md``
 function               every corner, patterns  0 errors    0 errors at every    extracted tile ``runs/ci_figures.md``
                        0 and 1                             corner
 function_bits          every corner, patterns  >= 95 bits  95 bits at every     extracted tile ``runs/ci_figures.md``
                        0 and 1                             corner
-read_access            ss, 0 C and 85 C        <= 2.5 ns   2.133 ns at 0 C,     extracted tile ``runs/ci_figures.md``
-                                                           2.0747 ns at 85 C
-read_access_stretch    ss, 0 C and 85 C        <= 2.0 ns   2.133 ns at 0 C,     extracted tile ``runs/ci_figures.md``
+read_access            ss, 0 C and 85 C        <= 2.5 ns   2.4539 ns at 0 C,    extracted tile ``runs/ci_figures.md``
+                                                           2.4061 ns at 85 C
+read_access_stretch    ss, 0 C and 85 C        <= 2.0 ns   2.4539 ns at 0 C,    extracted tile ``runs/ci_figures.md``
                                                            missed (stretch)
-write_time             ss                      <= 1.5 ns   0.53019 ns           extracted tile ``runs/ci_figures.md``
-rbl_margin             ff                      >= 300 mV   529.76 mV (trip      extracted tile ``runs/ci_figures.md``
-                                                           1.545 V, rbl 2.075 V
+write_time             ss                      <= 1.5 ns   0.54207 ns           extracted tile ``runs/ci_figures.md``
+rbl_margin             ff                      >= 300 mV   530.92 mV (trip      extracted tile ``runs/ci_figures.md``
+                                                           1.545 V, rbl 2.076 V
                                                            at latch close)
 hold_snm               every corner at 1.62 V, >= 200 mV   469.57 mV at sf, the schematic      ``runs/ci_figures.md``
                        mean - 3 sigma of 30                worst corner
-leakage_saving         ff                      >= 50%      82.06% (all          model          ``runs/leakage_model_ff_earlier.txt``
+leakage_saving         ff                      >= 50%      81.51% (all          model          ``runs/ci_figures.md``
                                                            patterns alike)
-leakage_saving_stretch ff                      >= 65%      82.06%, met          model          ``runs/leakage_model_ff_earlier.txt``
-supply_current         tt, reads and writes    <= 2 mA     1.641 mA             extracted tile ``runs/ci_figures.md``
+leakage_saving_stretch ff                      >= 65%      81.51%, met          model          ``runs/ci_figures.md``
+supply_current         tt, reads and writes    <= 2 mA     1.7386 mA            extracted tile ``runs/ci_figures.md``
                        alternating
-model_agreement        ff                      <= 15%      4.81% (49.32 nA      model against  ``runs/leakage_model_ff_earlier.txt``
-                                                           against 51.82 nA)    extracted tile
-ctrl_bench             Icarus, RTL testbench   0 failures  0 failures           RTL            ``runs/ctrl_bench.txt``
-ctrl_bench_checks      Icarus, RTL testbench   >= 100      960 checks of every  RTL            ``runs/ctrl_bench.txt``
+model_agreement        ff                      <= 15%      2.08% (57.13 nA      model against  ``runs/ci_figures.md``
+                                                           against 58.34 nA)    extracted tile
+ctrl_bench             Icarus, RTL testbench   0 failures  0 failures           RTL            ``runs/ci_figures.md``
+ctrl_bench_checks      Icarus, RTL testbench   >= 100      960 checks of every  RTL            ``runs/ci_figures.md``
                                                            output
-ctrl_reset             Icarus, power-up test   0 unknown   0 unknown outputs    RTL            ``runs/ctrl_reset.txt``
-ctrl_setup_slow        slow Liberty, 5% derate >= 0 ns     0.000 ns             routed logic   ``runs/ctrl_flow.txt``
-ctrl_hold_slow         slow Liberty, 5% derate >= 0 ns     0.155 ns             routed logic   ``runs/ctrl_flow.txt``
-ctrl_setup_fast        fast Liberty, 5% derate >= 0 ns     0.000 ns             routed logic   ``runs/ctrl_flow.txt``
-ctrl_hold_fast         fast Liberty, 5% derate >= 0 ns     0.031 ns             routed logic   ``runs/ctrl_flow.txt``
-ctrl_route_drc         routed controller       0           0 violations         routed logic   ``runs/ctrl_flow.txt``
-ctrl_route_antenna     routed controller       0           0 violations         routed logic   ``runs/ctrl_flow.txt``
-====================== ======================= =========== ==================== ============== =======================================
+ctrl_reset             Icarus, power-up test   0 unknown   0 unknown outputs    RTL            ``runs/ci_figures.md``
+ctrl_setup_slow        slow Liberty, 5% derate >= 0 ns     0 ns                 routed logic   ``runs/ci_figures.md``
+ctrl_hold_slow         slow Liberty, 5% derate >= 0 ns     0.1635 ns            routed logic   ``runs/ci_figures.md``
+ctrl_setup_fast        fast Liberty, 5% derate >= 0 ns     0 ns                 routed logic   ``runs/ci_figures.md``
+ctrl_hold_fast         fast Liberty, 5% derate >= 0 ns     0.0395 ns            routed logic   ``runs/ci_figures.md``
+ctrl_route_drc         routed controller       0           0 violations         routed logic   ``runs/ci_figures.md``
+ctrl_route_antenna     routed controller       0           0 violations         routed logic   ``runs/ci_figures.md``
+====================== ======================= =========== ==================== ============== ======================
 
-The trip point and the rbl voltage at latch close given with rbl_margin come
-from the rbl_margin log of the CI run of c518c47 (``runs/ci_time.txt``).
+The trip point and the rbl voltage at latch close given with rbl_margin, and
+the two currents given with model_agreement, come from the rbl_margin and
+leakage_model logs of the CI run (``runs/ci_time.txt``).
 
 The checkerboard compares 95 bits in each run: column 31 of every row and the
 rest of row 63. Pattern 0 writes the checkerboard over its preloaded inverse
@@ -474,7 +454,7 @@ output compared least often.
 
 The hold margin at each corner is listed in the following table, as mean
 minus 3 sigma of 30 fixed-seed samples of the weakest variant at 1.62 V, from
-the hold_snm logs of the CI run of c518c47 (``runs/ci_time.txt``).
+the hold_snm logs of the CI run (``runs/ci_time.txt``).
 
 ====== ======================== ========== ==========
 Corner Hold SNM, mean - 3 sigma Mean       Sigma
@@ -505,10 +485,8 @@ the controller with both predecoders and one write driver from their
 schematics. It toggles addr, we and din through idle cycles and counts the
 predecoded lines and write-driver latch nodes that move, then reads after
 idle with en raised at its 2.0 ns setup time. The means and sigmas of the
-mismatch rows and the idle_pins figures at the second corner come from the
-logs of the CI run of c518c47 (``runs/ci_time.txt``). The falling_edges rows
-come from the last run of the bench at ff with the current design, which is
-not part of that CI run (section 7.4).
+mismatch rows, the idle_pins figures at the second corner and the tile_bitline
+figures come from the logs of the CI run (``runs/ci_time.txt``).
 
 ====================== ==================== ========== ======================== ============== ================================
 Row                    Condition            Limit      Figure                   Source         Run
@@ -519,21 +497,21 @@ far_read_mismatch      ss, 85 C, 30 samples <= 0.55 ns 0.60641 ns (mean 0.561,  
                                                        sigma 0.015), not met                   ``runs/far_read_attempts.txt``
 write_mismatch         ss, 30 samples       <= 1.5 ns  0.53941 ns (mean 0.457,  schematic      ``runs/ci_figures.md``
                                                        sigma 0.027)
-output_hold            ff                   >= 0.5 ns  0.66458 ns               extracted tile ``runs/ci_figures.md``
-tile_bitline           ss, 0 C and 85 C     <= 0.55 ns 0.353 ns at 0 C,         extracted tile ``runs/tile_checks.txt``
+output_hold            ff                   >= 0.5 ns  0.70236 ns               extracted tile ``runs/ci_figures.md``
+tile_bitline           ss, 0 C and 85 C     <= 0.55 ns 0.353 ns at 0 C,         extracted tile ``runs/ci_time.txt``
                                                        0.405 ns at 85 C         alone
-ctrl_latch_opening     slow Liberty, 5%     >= 0 ns    0.017 ns                 routed logic   ``runs/ctrl_flow.txt``
+ctrl_latch_opening     slow Liberty, 5%     >= 0 ns    0.0161 ns                routed logic   ``runs/ci_figures.md``
                        derate, inputs
                        settled at the rise
 idle_pins_moved        ff, idle cycles      <= 0 lines 0 lines (0 at ss too)    schematic      ``runs/ci_figures.md``
-idle_pins_setup        ss, read after idle  >= 0 ns    0.5881 ns (1.150 ns at   schematic      ``runs/ci_figures.md``
+idle_pins_setup        ss, read after idle  >= 0 ns    0.46199 ns (1.7087 ns at schematic      ``runs/ci_figures.md``
                                                        ff)
-falling_edges_function ff, 15 cycles        0 errors   0 errors                 extracted tile ``runs/falling_edges.txt``
-fall_le_to_precharge   ff                   >= 0 ps    442.4 ps                 extracted tile ``runs/falling_edges.txt``
-fall_le_to_park        ff                   >= 0 ps    212 ps                   extracted tile ``runs/falling_edges.txt``
-fall_rwl_to_precharge  ff                   >= 100 ps  132.9 ps                 extracted tile ``runs/falling_edges.txt``
-fall_wwl_to_release    ff                   >= 200 ps  303.1 ps                 extracted tile ``runs/falling_edges.txt``
-fall_wl_to_predecode   ff                   >= 200 ps  234.6 ps                 extracted tile ``runs/falling_edges.txt``
+falling_edges_function ff, 15 cycles        0 errors   0 errors                 extracted tile ``runs/ci_figures.md``
+fall_le_to_precharge   ff                   >= 0 ps    442.4 ps                 extracted tile ``runs/ci_figures.md``
+fall_le_to_park        ff                   >= 0 ps    212 ps                   extracted tile ``runs/ci_figures.md``
+fall_rwl_to_precharge  ff                   >= 100 ps  132.9 ps                 extracted tile ``runs/ci_figures.md``
+fall_wwl_to_release    ff                   >= 200 ps  303.1 ps                 extracted tile ``runs/ci_figures.md``
+fall_wl_to_predecode   ff                   >= 200 ps  234.6 ps                 extracted tile ``runs/ci_figures.md``
 ====================== ==================== ========== ======================== ============== ================================
 
 far_read_mismatch is the bitline stage of the read budget. It is missed after
@@ -545,9 +523,9 @@ stays in ``signoff/pending``.
 ----------------------
 
 The read access bench splits the read of the far cell into stages, which are
-listed in the following table against the read budget, from the run of the
-current design with every controller output at its bound
-(``runs/read_access_ctrl.txt``, last section).
+listed in the following table against the read budget, from the read_access
+logs of the CI run, with every controller output at its bound
+(``runs/ci_time.txt``).
 
 ========================================== ========= ========== ==========
 Stage                                      Budget    ss, 0 C    ss, 85 C
@@ -566,8 +544,9 @@ budget at both temperatures. The sense stage is over at 0 C and the bitline
 stage at 85 C. Precharge turns off (pre_n at half supply) 300 ps before the
 near end of rwl rises at 0 C and 281 ps before it at 85 C. With the enable
 trees at a buf_4 into four buf_8 the access took 2.528 ns at 0 C, over the
-limit, in the same file. With one gate's delay on every controller output
-it took 2.133 ns (CI run of c518c47, ``runs/ci_time.txt``), and with
+limit (``runs/read_access_ctrl.txt``). With one gate's delay on every
+controller output it took 2.133 ns (CI run of c518c47, ``runs/ci_figures.md``
+as committed in e05b657), and with
 estimated loads, before the tile was drawn, 1.851 ns
 (``runs/read_access_ss.txt`` as committed in c0942a1). The drawn rbl carries
 0.725 fF of wire a cell against the 0.51 fF estimate.
@@ -610,38 +589,36 @@ predecoded line change from before the fall of wwl63 to 359 ps after it
 (``runs/falling_edges.txt``, solver check).
 
 The intervals of the current design are listed in the following table, each
-the smallest over the cycles of the sequence, from the sections of
-``runs/falling_edges.txt`` titled "Final design". The ff, 0 C column is a
-crossed corner outside the sign-off corners. The ss, sf and fs columns are
-not yet recorded for the current design.
+the smallest over the cycles of the sequence. The ff column comes from the
+falling_edges log of the CI run (``runs/ci_time.txt``), and the other columns
+from the sections of ``runs/falling_edges.txt`` titled "Final design". The
+ff, 0 C column is a crossed corner outside the sign-off corners.
 
-=============================== ========= ========= ================ ======== ================ ================ ========
-Interval                        Rule      tt        ss               ff       sf               fs               ff, 0 C
-=============================== ========= ========= ================ ======== ================ ================ ========
-Errors                          0         0         not yet recorded 0        not yet recorded not yet recorded 0
-le low to precharge turn-on     >= 0 ps   789.0 ps  not yet recorded 442.4 ps not yet recorded not yet recorded 413.5 ps
-le low to park turn-on          >= 0 ps   1187.9 ps not yet recorded 212.0 ps not yet recorded not yet recorded 214.9 ps
-rwl low to precharge turn-on    >= 100 ps 408.8 ps  not yet recorded 132.9 ps not yet recorded not yet recorded 120.6 ps
-wwl low to write-driver release >= 200 ps 402.7 ps  not yet recorded 303.1 ps not yet recorded not yet recorded 295.7 ps
-Wordline low to predecoded line >= 200 ps 691.8 ps  not yet recorded 234.6 ps not yet recorded not yet recorded 207.8 ps
-=============================== ========= ========= ================ ======== ================ ================ ========
+=============================== ========= ========= ========= ======== ========= ========= ========
+Interval                        Rule      tt        ss        ff       sf        fs        ff, 0 C
+=============================== ========= ========= ========= ======== ========= ========= ========
+Errors                          0         0         0         0        0         0         0
+le low to precharge turn-on     >= 0 ps   789.0 ps  1082.0 ps 442.4 ps 1019.6 ps 916.5 ps  413.5 ps
+le low to park turn-on          >= 0 ps   1187.9 ps 1354.6 ps 212.0 ps 1331.5 ps 1204.1 ps 214.9 ps
+rwl low to precharge turn-on    >= 100 ps 408.8 ps  527.4 ps  132.9 ps 531.7 ps  465.9 ps  120.6 ps
+wwl low to write-driver release >= 200 ps 402.7 ps  572.7 ps  303.1 ps 595.6 ps  468.1 ps  295.7 ps
+Wordline low to predecoded line >= 200 ps 691.8 ps  583.4 ps  234.6 ps 594.9 ps  653.8 ps  207.8 ps
+=============================== ========= ========= ========= ======== ========= ========= ========
 
-Every interval meets its rule at tt, at ff and at ff, 0 C. The smallest
+Every interval meets its rule at every corner of the table. The smallest
 margin is that of the predecoded lines at ff, 0 C, 7.8 ps over the 200 ps
 rule, and the precharge turn-on there keeps 20.6 ps over its 100 ps rule.
-The ss run that was started beside the final ff run was stopped by the
-kernel's out-of-memory killer and is not counted. The earlier runs of the
-same file at ss, sf and fs, made with pre_n at its 0.80 ns bound but before
-pre_n took its buf_16 and the precharge delay its 0.6 um turn-on devices,
-gave every interval at least 468 ps and no error.
+Of the sign-off corners, ff has the least margins, where the precharge
+turn-on keeps 32.9 ps over its 100 ps rule and the predecoded lines 34.6 ps
+over their 200 ps rule.
 
 7.5 Planted faults
 ------------------
 
 Each planted fault is a patch that the sign-off applies to a copy of the
 project, and the named check must fail on that copy. The faults are listed in
-the following table, with what each patched copy gave in the CI run of
-c518c47 (``runs/ci_time.txt``).
+the following table, with what each patched copy gave in the CI run
+(``runs/ci_time.txt``).
 
 ========================= ================================== =============== ================================
 Fault                     Slip                               Must fail       Patched copy in the CI run
@@ -649,7 +626,7 @@ Fault                     Slip                               Must fail       Pat
 diode_pulldown            The chosen cell's right pull-down  hold_snm        38.26 mV at ff
                           has its gate on its own drain
                           (qb).
-short_pullup              The chosen cell's right pull-up is leakage_saving  -700.18%
+short_pullup              The chosen cell's right pull-up is leakage_saving  -695.43%
                           drawn at minimum length.
 tile_swapped_lvt          The tile script gives              LVS of the tile LVS failed
                           cell8t_rstd_slvt the layers of
@@ -678,8 +655,11 @@ and wbl and wblb held high. The leakage saving is the smallest over the data
 patterns all 0, all 1 and checkerboard, against the all-lvt macro with the
 same periphery in the same standby state.
 
-The figures in this section come from one run of the leakage model at ff,
-1.98 V, 85 C with the kit's combined model set (``runs/leakage_model_ff.txt``).
+The figures in this section come from the run of the leakage model at ff,
+1.98 V, 85 C with the kit's combined model set in the CI run, whose printed
+tables and figures are in its log (``runs/ci_time.txt``). Its rows are in
+``runs/ci_figures.md``, and the model's own record of the same design
+(``runs/leakage_model_ff.txt``) holds the same figures.
 The model finds the operating point of one cell of each variant storing 0 and
 1, and of every periphery block and kit cell in its standby state, and adds
 them up over the 2048 bits and the periphery. The decks set gmin to 1e-15,
@@ -712,9 +692,8 @@ cell8t_rstd_sstd  178.7 nA  178.7 nA  178.7 nA     81.5%
 With rbl parked, the read stack has no voltage across it and a cell leaks the
 same whatever it stores. The variants with the same storage devices therefore
 leak alike, and the saving of the chosen variant is 81.51% with every
-pattern. That figure is the leakage_saving row of this run, and it meets the
-limit of 50% and the stretch goal of 65%. The table of section 7.1 still
-holds the model's earlier run (82.06%).
+pattern. That figure is the leakage_saving row of the CI run, and it meets
+the limit of 50% and the stretch goal of 65%.
 
 .. figure:: plots/leakage_ff.png
 

@@ -107,9 +107,9 @@ what has been simulated. en is raised 2.0 ns before the edge where a read
 follows an idle cycle, and that setup also covers the address, which leaves 0
 only once en rises. The predecoders' input latches are open after idle
 cycles, so the address passes them without waiting, and the last predecoded
-line settles 0.462 ns before the read enable reaches the domino feet at ss
-(idle_pins_setup, `runs/idle_pins.txt`, last section). The read bitline has no keeper, so the macro is specified
-at 200 MHz only.
+line settles 0.46199 ns before the read enable reaches the domino feet at ss
+(idle_pins_setup, `runs/ci_figures.md`). The read bitline has no keeper, so
+the macro is specified at 200 MHz only.
 
 clk and en must be low from power-up. Every controller output is known at
 the end of the first low phase, with we, addr and din still unknown
@@ -118,15 +118,13 @@ the end of the first low phase, with we, addr and din still unknown
 The sense latch opens with le, before the read wordline has risen, and
 passes the precharged bitline as a 0 until the cell has pulled it below the
 trip point. A read of 1 where dout already holds 1 therefore dips. In the CI
-run of c518c47, with one gate's delay on every controller output, the dip at
-ss reached 1.03 V at 0 C and 0.83 V at 85 C, and dout was back above 90% of
-supply 1.951 ns after the edge at 0 C. At ff it fell through half supply, to
-0.42 V for 152 ps (logs of that run, `runs/ci_time.txt`). With the flow's
-bounds on the controller outputs the dip at ss reaches 1.38 V at 0 C and
-1.21 V at 85 C (`runs/read_access_ctrl.txt`, last section). The output hold
-time is the earliest dout change after the edge, 0.66458 ns at ff in the CI
-run (`runs/ci_figures.md`), and 0.5 ns is guaranteed. It has not been
-measured with the flow's bounds.
+run, with every controller output at its flow bound, the dip at ss reached
+1.38 V at 0 C and 1.21 V at 85 C, and dout was back above 90% of supply
+2.213 ns after the edge at 0 C and 2.206 ns after it at 85 C. At ff it fell
+through half supply, to 0.83 V, for 76 ps (logs of that run,
+`runs/ci_time.txt`). The output hold time is the earliest dout change after
+the edge, 0.70236 ns at ff in the CI run (`runs/ci_figures.md`), and 0.5 ns
+is guaranteed.
 
 ## 3. Results
 
@@ -134,33 +132,22 @@ Every transistor figure below comes from the schematic with the drawn tile
 extracted in place (rows 60 to 63, columns 28 to 31), and with the other rows
 and columns loaded by the tile's extracted wire capacitance and estimated
 gate and junction loads. Each figure names the file in `runs/` that holds
-its run. The transistor figures come from one whole CI run on a fresh clone
-of commit c518c47, whose figure table is copied in `runs/ci_figures.md`. It
-took 3533 s on 8 cores, 3436 s of it in signoff, with five macro runs side
-by side, and each checkerboard run took 897 to 1259 s there
+its run. The figures of both row tables come from one whole CI run on a
+fresh clone of commit 872f1bc, the current design, whose figure table is
+copied in `runs/ci_figures.md`. It took 4729 s on 8 cores, 4607 s of it in
+signoff, and each checkerboard run took 1239 to 1558 s there
 (`runs/ci_time.txt`). Figures that only the logs of that run hold are cited
-as the CI run of c518c47 (`runs/ci_time.txt`). That run co-simulated the
-controller, whose access latches are gated by en, with one gate's delay
-(tlogic of the corner) on each of its outputs, and took the kit cells from
-their extracted layouts. It was made before the predecoder's input latch,
-the flow's bounds in the benches, the wider enable trees and the
-falling_edges bench, and its figures stand in the tables below until the next
-whole CI run replaces them.
+as `runs/ci_time.txt`. That run co-simulated the controller with every output
+at its flow bound and took the kit cells from their extracted layouts.
 
-The CI run ended in SIGNOFF OPEN. far_read_mismatch was its only failed row,
-and it stands in `signoff/pending` after three attempts. The tile's own
-sign-off passed, and every planted fault was caught, 3 of 3 in the macro's
+That run ended in SIGNOFF OPEN. Of the 33 items of its spec check 32 passed,
+and the one that failed was far_read_mismatch, which stands in
+`signoff/pending` after three attempts. The tile's own sign-off ended in
+SIGNOFF PASS, and every planted fault was caught, 3 of 3 in the macro's
 configuration and 1 of 1 in the tile's (`runs/ci_verdicts.txt`).
 
-The leakage rows come from one run of the leakage model at ff on commit
-cc58fc5 (the first section of `runs/leakage_model_ff_earlier.txt`), and the
-CI run gave the same figures. The model adds up cells and periphery blocks
-simulated at the same corner with the kit's combined model set. Its run of
-the current design gives a saving of 81.51% and a model_agreement error of
-2.08% (`runs/leakage_model_ff.txt`). The controller's rows come from its
-testbench, power-up test and flow on commit 99b5eae. The controller and its
-testbenches have not changed since, and pre_n's bound has gone from 0.95 ns
-to 0.80 ns.
+The leakage model adds up cells and periphery blocks simulated at the same
+corner with the kit's combined model set.
 
 The rows of the specification are listed in the following table.
 
@@ -168,45 +155,48 @@ The rows of the specification are listed in the following table.
 |---|---|---|---|---|---|
 | function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits | extracted tile | `runs/ci_figures.md` |
 | function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner | extracted tile | `runs/ci_figures.md` |
-| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 2.133 ns at 0 C, 2.0747 ns at 85 C, stretch missed | extracted tile | `runs/ci_figures.md` |
-| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.53019 ns | extracted tile | `runs/ci_figures.md` |
-| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 529.76 mV (trip 1.545 V, rbl 2.075 V at latch close) | extracted tile | `runs/ci_figures.md` |
+| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 2.4539 ns at 0 C, 2.4061 ns at 85 C, stretch missed | extracted tile | `runs/ci_figures.md` |
+| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.54207 ns | extracted tile | `runs/ci_figures.md` |
+| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530.92 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/ci_figures.md` |
 | hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 469.57 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md` |
-| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.641 mA | extracted tile | `runs/ci_figures.md` |
-| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.06% with every pattern, stretch met | model | `runs/leakage_model_ff_earlier.txt` |
-| model_agreement | ff, 85 C | within 15% | 4.81% (model 49.32 nA, transient 51.82 nA) | model against extracted tile | `runs/leakage_model_ff_earlier.txt` |
-| ctrl_bench | Icarus, RTL testbench | 0 failures | 0 failures | RTL | `runs/ctrl_bench.txt` |
-| ctrl_bench_checks | Icarus, RTL testbench | at least 100 | 960 checks of every output | RTL | `runs/ctrl_bench.txt` |
-| ctrl_reset | Icarus, power-up test | 0 unknown outputs | 0 unknown outputs | RTL | `runs/ctrl_reset.txt` |
-| ctrl_setup_slow | slow Liberty, 5% derate | at least 0 ns | 0.000 ns | routed logic | `runs/ctrl_flow.txt` |
-| ctrl_hold_slow | slow Liberty, 5% derate | at least 0 ns | 0.155 ns | routed logic | `runs/ctrl_flow.txt` |
-| ctrl_setup_fast | fast Liberty, 5% derate | at least 0 ns | 0.000 ns | routed logic | `runs/ctrl_flow.txt` |
-| ctrl_hold_fast | fast Liberty, 5% derate | at least 0 ns | 0.031 ns | routed logic | `runs/ctrl_flow.txt` |
-| ctrl_route_drc | routed controller | 0 violations | 0 violations | routed logic | `runs/ctrl_flow.txt` |
-| ctrl_route_antenna | routed controller | 0 violations | 0 violations | routed logic | `runs/ctrl_flow.txt` |
+| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.7386 mA | extracted tile | `runs/ci_figures.md` |
+| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 81.51% with every pattern, stretch met | model | `runs/ci_figures.md` |
+| model_agreement | ff, 85 C | within 15% | 2.08% (model 57.13 nA, transient 58.34 nA) | model against extracted tile | `runs/ci_figures.md` |
+| ctrl_bench | Icarus, RTL testbench | 0 failures | 0 failures | RTL | `runs/ci_figures.md` |
+| ctrl_bench_checks | Icarus, RTL testbench | at least 100 | 960 checks of every output | RTL | `runs/ci_figures.md` |
+| ctrl_reset | Icarus, power-up test | 0 unknown outputs | 0 unknown outputs | RTL | `runs/ci_figures.md` |
+| ctrl_setup_slow | slow Liberty, 5% derate | at least 0 ns | 0 ns | routed logic | `runs/ci_figures.md` |
+| ctrl_hold_slow | slow Liberty, 5% derate | at least 0 ns | 0.1635 ns | routed logic | `runs/ci_figures.md` |
+| ctrl_setup_fast | fast Liberty, 5% derate | at least 0 ns | 0 ns | routed logic | `runs/ci_figures.md` |
+| ctrl_hold_fast | fast Liberty, 5% derate | at least 0 ns | 0.0395 ns | routed logic | `runs/ci_figures.md` |
+| ctrl_route_drc | routed controller | 0 violations | 0 violations | routed logic | `runs/ci_figures.md` |
+| ctrl_route_antenna | routed controller | 0 violations | 0 violations | routed logic | `runs/ci_figures.md` |
 
-The trip point and the rbl voltage at latch close of rbl_margin come from
-its log in the CI run of c518c47 (`runs/ci_time.txt`).
+The trip point and the rbl voltage at latch close of rbl_margin, and the two
+currents of model_agreement, come from their logs in the CI run
+(`runs/ci_time.txt`).
 
 The stretch goal of 2.0 ns read access was met at both temperatures with
 estimated loads (1.851 ns at 0 C, `runs/read_access_ss.txt` as committed in
-c0942a1) and is missed at both with the extracted tile, whose read bitline
-carries 0.725 fF of wire a cell against the 0.51 fF estimate.
+c0942a1). With the extracted tile, whose read bitline carries 0.725 fF of
+wire a cell against the 0.51 fF estimate, it was missed even with one gate's
+delay on every controller output (2.133 ns at 0 C in the CI run of c518c47,
+`runs/ci_figures.md` as committed in e05b657).
 
 With every controller output at its flow bound, the current design reads in
-2.454 ns at ss, 0 C and 2.406 ns at 85 C (`runs/read_access_ctrl.txt`, last
-section). The clk pin to the enable tree's output takes 0.982 ns there
-against its 0.60 ns budget, because it holds rwlen's 0.60 ns bound. The
-bitline stage takes 0.573 ns at 85 C and the sense stage 0.629 ns at 0 C,
-each against 0.55 ns. The datasheet gives every stage in section 7.3.
+2.4539 ns at ss, 0 C and 2.4061 ns at 85 C. The clk pin to the enable tree's
+output takes 0.982 ns there against its 0.60 ns budget, because it holds
+rwlen's 0.60 ns bound. The bitline stage takes 0.573 ns at 85 C and the sense
+stage 0.629 ns at 0 C, each against 0.55 ns (read_access logs of the CI run,
+`runs/ci_time.txt`). The datasheet gives every stage in section 7.3.
 
 The model_agreement error was 0.22% before the controller's access latches
 were gated by en (`runs/leakage_model_ff.txt` as committed in 474c8d9) and
 4.81% after, while the netlist model still placed the predecoders, the write
 drivers and the output buffers at the last cycle's address and data. With
-addr_l and din_l at 0, the controller's standby state, it is 2.08%
-(`runs/leakage_model_ff.txt`). The rest of the difference has not been
-analysed (datasheet, section 8).
+addr_l and din_l at 0, the controller's standby state, it is 2.08% in the CI
+run (`runs/ci_figures.md`). The rest of the difference has not been analysed
+(datasheet, section 8).
 
 The rows of the project's own are listed in the following table. The
 mismatch rows run 30 fixed-seed samples on a short bench of one cell or one
@@ -217,22 +207,21 @@ block with the extracted line loads.
 | sense_trip_mismatch | ff, 1.98 V, 85 C | mean + 3 sigma at most 1714 mV | 1611.9 mV (mean 1539.7, sigma 24.1) | schematic sense | `runs/ci_figures.md` |
 | far_read_mismatch | ss, 1.62 V, 85 C | mean + 3 sigma at most 0.55 ns | 0.60641 ns (mean 0.561, sigma 0.015), not met (three attempts, `runs/far_read_attempts.txt`) | chosen cell, extracted loads | `runs/ci_figures.md` |
 | write_mismatch | ss, 1.62 V, 0 C | mean + 3 sigma at most 1.5 ns | 0.53941 ns (mean 0.457, sigma 0.027) | chosen cell, extracted loads | `runs/ci_figures.md` |
-| output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.66458 ns | extracted tile | `runs/ci_figures.md` |
-| tile_bitline | ss, 1.62 V, 0 C and 85 C | at most 0.55 ns | 0.353 ns at 0 C, 0.405 ns at 85 C | extracted tile alone | `runs/tile_checks.txt` |
-| ctrl_latch_opening | slow Liberty, 5% derate, inputs settled at the rise | at least 0 ns | 0.017 ns | routed logic | `runs/ctrl_flow.txt` |
+| output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.70236 ns | extracted tile | `runs/ci_figures.md` |
+| tile_bitline | ss, 1.62 V, 0 C and 85 C | at most 0.55 ns | 0.353 ns at 0 C, 0.405 ns at 85 C | extracted tile alone | `runs/ci_time.txt` |
+| ctrl_latch_opening | slow Liberty, 5% derate, inputs settled at the rise | at least 0 ns | 0.0161 ns | routed logic | `runs/ci_figures.md` |
 | idle_pins_moved | ff, idle cycles with toggling pins | at most 0 lines | 0 lines (0 at ss too) | schematic | `runs/ci_figures.md` |
-| idle_pins_setup | ss, read after idle, en at 2.0 ns setup | at least 0 ns | 0.5881 ns (1.150 ns at ff) | schematic | `runs/ci_figures.md` |
-| falling_edges_function | ff, 1.98 V, 85 C, 15 cycles | 0 errors | 0 errors | extracted tile | `runs/falling_edges.txt` |
-| fall_le_to_precharge | ff, 1.98 V, 85 C | at least 0 ps | 442.4 ps | extracted tile | `runs/falling_edges.txt` |
-| fall_le_to_park | ff, 1.98 V, 85 C | at least 0 ps | 212 ps | extracted tile | `runs/falling_edges.txt` |
-| fall_rwl_to_precharge | ff, 1.98 V, 85 C | at least 100 ps | 132.9 ps | extracted tile | `runs/falling_edges.txt` |
-| fall_wwl_to_release | ff, 1.98 V, 85 C | at least 200 ps | 303.1 ps | extracted tile | `runs/falling_edges.txt` |
-| fall_wl_to_predecode | ff, 1.98 V, 85 C | at least 200 ps | 234.6 ps | extracted tile | `runs/falling_edges.txt` |
+| idle_pins_setup | ss, read after idle, en at 2.0 ns setup | at least 0 ns | 0.46199 ns (1.7087 ns at ff) | schematic | `runs/ci_figures.md` |
+| falling_edges_function | ff, 1.98 V, 85 C, 15 cycles | 0 errors | 0 errors | extracted tile | `runs/ci_figures.md` |
+| fall_le_to_precharge | ff, 1.98 V, 85 C | at least 0 ps | 442.4 ps | extracted tile | `runs/ci_figures.md` |
+| fall_le_to_park | ff, 1.98 V, 85 C | at least 0 ps | 212 ps | extracted tile | `runs/ci_figures.md` |
+| fall_rwl_to_precharge | ff, 1.98 V, 85 C | at least 100 ps | 132.9 ps | extracted tile | `runs/ci_figures.md` |
+| fall_wwl_to_release | ff, 1.98 V, 85 C | at least 200 ps | 303.1 ps | extracted tile | `runs/ci_figures.md` |
+| fall_wl_to_predecode | ff, 1.98 V, 85 C | at least 200 ps | 234.6 ps | extracted tile | `runs/ci_figures.md` |
 
-The means and sigmas of the mismatch rows and the idle_pins figures at the
-second corner come from the logs of the CI run of c518c47
-(`runs/ci_time.txt`). The falling_edges rows come from the final run of that
-bench at ff, which is not part of the CI run.
+The means and sigmas of the mismatch rows, the idle_pins figures at the
+second corner and the tile_bitline figures come from the logs of the CI run
+(`runs/ci_time.txt`).
 
 The controller's constraints (`flow/constraint.sdc`) hold each output to a
 latest change after the clock edge or after en at its setup time, and to an
@@ -248,8 +237,8 @@ following table.
 
 The routed controller meets every bound with pre_n at 0.80 ns, with a worst
 setup slack of 0.000 ns at both the slow and the fast Liberty corner and a
-worst hold slack of 0.1635 ns and 0.0395 ns (`runs/ctrl_flow.txt`, last
-section). The flow's run with pre_n at 0.95 ns took 103 s of wall time and
+worst hold slack of 0.1635 ns and 0.0395 ns, in its own record
+(`runs/ctrl_flow.txt`, last section) and in the CI run. The flow's run with pre_n at 0.95 ns took 103 s of wall time and
 128 s of CPU on two cores.
 
 Every macro bench gives each controller output its bound, the latest at tt,
@@ -260,8 +249,8 @@ stage, the read after idle missed its setup at ss (idle_pins_setup
 delay off the address path after idle cycles.
 
 Four faults are planted, each a patch that the sign-off applies to a copy.
-In the CI run of c518c47 (`runs/ci_time.txt`) diode_pulldown failed hold_snm
-(38.26 mV at ff), short_pullup failed leakage_saving (-700.18%),
+In the CI run (`runs/ci_time.txt`) diode_pulldown failed hold_snm
+(38.26 mV at ff), short_pullup failed leakage_saving (-695.43%),
 tile_swapped_lvt in `signoff/tile.toml` failed the tile's LVS, and
 le_without_read_qualifier failed ctrl_bench (99 failures).
 
