@@ -195,9 +195,8 @@ The read of a 1 at ss, 1.62 V, 0 C is shown below.
 .. figure:: plots/read_ss.png
 
    Far cell read after two idle cycles at ss, 1.62 V, 0 C, with the extracted
-   tile and one gate's delay on every controller output, in a run made before
-   the predecoder's input latch (read access 2.133 ns, as in the CI run of
-   c518c47). Written by
+   tile and every controller output at its flow bound (read access 2.454 ns,
+   as in the CI run of 872f1bc). Written by
    ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
    ``runs/plots_read_access_ss.txt``.
 
