@@ -49,6 +49,16 @@ CTRL_OUTPUTS = [f"addr_l{k}" for k in range(5, -1, -1)] + \
 
 ENABLE_GROUPS = 4
 
+# Kit buffer sizes of the control nets. pre_n takes a buf_16: precharge must
+# turn on early enough in the low phase at ss, behind pre_n's 0.80 ns bound
+# and the turn-on delay. The enable trees are a buf_8 root into buf_16
+# branches, because the tree is the longest stage of the read, which with the
+# flow's controller bounds took 2.528 ns at ss, 0 C on buf_4 and buf_8
+# (runs/read_access_ctrl.txt).
+COLUMN_BUS_BUFFERS  = {"wen": 8, "sense_le": 8, "pre_n": 16, "park": 8}
+ENABLE_ROOT_BUFFER   = 8
+ENABLE_BRANCH_BUFFER = 16
+
 
 class EmitError(ValueError):
     pass
@@ -166,11 +176,9 @@ def controller_buffers():
         lines.append(kit_buffer(f"buf_addr_l{k}", 2, f"ctl_addr_l{k}", f"addr_l{k}"))
     for c in range(COLUMNS):
         lines.append(kit_buffer(f"buf_din_l{c}", 2, f"ctl_din_l{c}", f"din_l{c}"))
-    # pre_n takes a buf_16: precharge must turn on early enough in the low
-    # phase at ss, behind pre_n's 0.80 ns bound and the turn-on delay.
-    for net in ("wen", "sense_le", "pre_n", "park"):
+    for net, size in COLUMN_BUS_BUFFERS.items():
         source = "ctl_le" if net == "sense_le" else f"ctl_{net}"
-        lines.append(kit_buffer(f"buf_{net}", 16 if net == "pre_n" else 8, source, net))
+        lines.append(kit_buffer(f"buf_{net}", size, source, net))
         lines.append(f"cbus_{net} {net} vss {COLUMN_BUS_FF}f")
 
     lines.append("* Shared column delays, placed once beside the controller")
@@ -178,14 +186,11 @@ def controller_buffers():
     for net in ("pre_dly", "park_dly", "wen_dly"):
         lines.append(f"cbus_{net} {net} vss {COLUMN_BUS_FF}f")
 
-    # buf_8 and buf_16 rather than buf_4 and buf_8: the tree is the longest
-    # stage of the read, which with the flow's controller bounds took 2.528 ns
-    # at ss, 0 C (runs/read_access_ctrl.txt).
     lines.append("* Enable trees, one branch a quarter of the rows")
     for net in ("rwlen", "wwlen"):
-        lines.append(kit_buffer(f"buf_{net}", 8, f"ctl_{net}", f"{net}_root"))
+        lines.append(kit_buffer(f"buf_{net}", ENABLE_ROOT_BUFFER, f"ctl_{net}", f"{net}_root"))
         for group in range(ENABLE_GROUPS):
-            lines.append(kit_buffer(f"buf_{net}_{group}", 16, f"{net}_root", f"{net}_g{group}"))
+            lines.append(kit_buffer(f"buf_{net}_{group}", ENABLE_BRANCH_BUFFER, f"{net}_root", f"{net}_g{group}"))
             lines.append(f"cbranch_{net}_{group} {net}_g{group} vss {ENABLE_BRANCH_FF}f")
     return lines
 

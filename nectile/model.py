@@ -352,6 +352,18 @@ def worst(blocks, *names):
     return max(blocks[name] for name in names)
 
 
+def control_buffers_na(blocks, high):
+    """Kit buffers of the column buses and enable trees in standby, sized as the emitter places them.
+
+    wen and le are low in standby, pre_n and park at high, the enables low.
+    """
+    level = {"wen": 0, "sense_le": 0, "pre_n": high, "park": high}
+    buses = sum(blocks[f"buf_{size}_in{level[net]}"] for net, size in emit.COLUMN_BUS_BUFFERS.items())
+    trees = 2 * (blocks[f"buf_{emit.ENABLE_ROOT_BUFFER}_in0"]
+                 + emit.ENABLE_GROUPS * blocks[f"buf_{emit.ENABLE_BRANCH_BUFFER}_in0"])
+    return buses + trees
+
+
 def periphery_parts(blocks, idle=False):
     """Standby leakage of the macro's periphery by part, in nA."""
     suffix = "_idle" if idle else ""
@@ -363,9 +375,7 @@ def periphery_parts(blocks, idle=False):
         "coltiming":  blocks[f"coltiming{suffix}"],
         "rowdrv":     rowdrv_na(blocks),
         "predec":     2 * worst(blocks, *(f"predec_{address}" for address in range(8))),
-        "buffers":    (38 * worst(blocks, "buf_2_in0", "buf_2_in1")
-                       + 2 * blocks["buf_8_in0"] + blocks[f"buf_8_in{high}"] + blocks[f"buf_16_in{high}"]
-                       + 2 * blocks["buf_8_in0"] + 8 * blocks["buf_16_in0"]),
+        "buffers":    38 * worst(blocks, "buf_2_in0", "buf_2_in1") + control_buffers_na(blocks, high),
         "controller": worst(blocks, "controller_pins0", "controller_pins1"),
     }
 
@@ -430,9 +440,7 @@ def netlist_model_na(cellmap, cells, blocks):
     parts["coltiming"] = blocks["coltiming"]
     parts["rowdrv"] = rowdrv_na(blocks)
     parts["predec"] = 2 * blocks["predec_0"]
-    parts["buffers"] = (sum(blocks[f"buf_2_in{bit}"] for bit in latched)
-                        + 2 * blocks["buf_8_in0"] + blocks["buf_8_in1"] + blocks["buf_16_in1"]
-                        + 2 * blocks["buf_8_in0"] + 8 * blocks["buf_16_in0"])
+    parts["buffers"] = sum(blocks[f"buf_2_in{bit}"] for bit in latched) + control_buffers_na(blocks, 1)
     # input drivers (clk, en, we low) and dout loads (dout low) on vdrv
     parts["harness"] = (3 * blocks["buf_2_in0"] + sum(blocks[f"buf_2_in{bit}"] for bit in pins)
                         + COLUMNS * blocks["inv_1_in0"])
