@@ -223,9 +223,14 @@ its fix.
        low, against the rule of at least 200 ps (229 ps at ff, 85 C).
      - The long-channel input delay stage speeds up more at cold, high
        supply than the wordline's falling path does.
-     - Open. A longer stage would break the bench's own 1.5 ns delay check
-       at ss (1.490 ns). Listed in ``signoff/pending``
-       (``runs/crossings_ff_cold_highv.txt``).
+     - The input latch that replaced the delay stage (nectile_ctrl entries
+       below) opens from the enables, so it tracks the wordline's falling
+       path: 204.9 ps in the block bench (``runs/crossings_predec3to8.txt``)
+       and 207.8 ps in the macro (``runs/falling_edges.txt``) at that
+       corner. The bench's 1.5 ns limit on the address-to-line delay was
+       dropped with the delay stage, because that delay now includes the
+       wait for the latch to open; the lines are judged by settling before
+       the next enable rises.
    * - leakage model
      - The agreement transient stopped before its first step with an
        ``.ic`` syntax error on the test tile's storage nodes.
