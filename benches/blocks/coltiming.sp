@@ -6,8 +6,8 @@ coltiming block bench
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* The controller moves its outputs tlogic after each clock edge. Each input
-* makes one pulse of 2.5 ns, in the polarity it has in a read or write.
+* The enables move tlogic after each clock edge. Each input makes one pulse
+* of 2.5 ns, in the polarity it has in a read or write.
 .param edge  = 100p
 .param rise1 = {5.0n + tlogic}
 .param fall1 = {7.5n + tlogic}
@@ -21,36 +21,41 @@ Vbuf   vdd_buf   0  {vdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* pre_n and park fall for one cycle as in the first read after idle, and wen
-* rises for one write. In standby pre_n and park are high and wen is low.
-Vpre_n pre_n_src 0  pwl(0 {vdd}  {rise1} {vdd}  {rise1+edge} 0  {fall1} 0  {fall1+edge} {vdd})
+* le rises for one read, park falls for one cycle as in the first read after
+* idle, and wen rises for one write. In standby le and wen are low and park
+* is high.
+Vle    le_src    0  pwl(0 0  {rise1} 0  {rise1+edge} {vdd}  {fall1} {vdd}  {fall1+edge} 0)
 Vpark  park_src  0  pwl(0 {vdd}  {rise1} {vdd}  {rise1+edge} 0  {fall1} 0  {fall1+edge} {vdd})
 Vwen   wen_src   0  pwl(0 0  {rise1} 0  {rise1+edge} {vdd}  {fall1} {vdd}  {fall1+edge} 0)
 
-Xbpre  pre_n_src 0 0 vdd_buf vdd_buf pre_n sky130_fd_sc_hd__buf_8
+Xble   le_src    0 0 vdd_buf vdd_buf sense_le sky130_fd_sc_hd__buf_8
 Xbpark park_src  0 0 vdd_buf vdd_buf park  sky130_fd_sc_hd__buf_8
 Xbwen  wen_src   0 0 vdd_buf vdd_buf wen   sky130_fd_sc_hd__buf_8
 
-* 32 columns and 17 fF of wire on each line. Per-column input charge at tt:
-* pre_n 2.5 fF, park 1.8 fF, wen 3.6 fF, each delayed input 2.0 fF.
-Cpre_n    pre_n    0  97f
-Cpark     park     0  76f
+* 32 columns and 17 fF of wire on each line. le carries the 32 sense latches
+* as in the precharge bench. Per-column input charge at tt over a full swing:
+* park 2.6 fF, wen 3.6 fF, pre_dly 3.4 fF, park_dly 1.9 fF, wen_dly 2.0 fF.
+Cle       sense_le 0  120f
+Cpark     park     0  100f
 Cwen      wen      0  132f
-Cpre_dly  pre_dly  0  81f
-Cpark_dly park_dly 0  81f
+Cpre_dly  pre_dly  0  126f
+Cpark_dly park_dly 0  78f
 Cwen_dly  wen_dly  0  81f
 
 * ------------------------------------------------------------------------------
 * Block under test
 * ------------------------------------------------------------------------------
-Xtime  pre_n park wen pre_dly park_dly wen_dly vdd_time 0 coltiming
+Xtime  sense_le park wen pre_dly park_dly wen_dly vdd_time 0 coltiming
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(pre_n) v(park) v(wen) v(pre_dly) v(park_dly) v(wen_dly) v(vdd_time) i(Vtime)
+.save v(sense_le) v(park) v(wen) v(pre_dly) v(park_dly) v(wen_dly) v(vdd_time) i(Vtime)
 
 .control
+* gmin is lowered because its default puts tens of pA through the junctions
+* that the leakage figure includes.
+option gmin=1e-15
 tran 2p 12n
 
 let vsup = v(vdd_time)[0]
@@ -66,8 +71,8 @@ let park_rise = -1
 let park_fall = -1
 let wen_rise = -1
 let wen_fall = -1
-meas tran pre_fall  trig v(pre_n) val=$&half fall=1 targ v(pre_dly)  val=$&half fall=1
-meas tran pre_rise  trig v(pre_n) val=$&half rise=1 targ v(pre_dly)  val=$&half rise=1
+meas tran pre_fall  trig v(sense_le) val=$&half fall=1 targ v(pre_dly)  val=$&half fall=1
+meas tran pre_rise  trig v(sense_le) val=$&half rise=1 targ v(pre_dly)  val=$&half rise=1
 meas tran park_fall trig v(park)  val=$&half fall=1 targ v(park_dly) val=$&half fall=1
 meas tran park_rise trig v(park)  val=$&half rise=1 targ v(park_dly) val=$&half rise=1
 meas tran wen_rise  trig v(wen)   val=$&half rise=1 targ v(wen_dly)  val=$&half rise=1

@@ -3,6 +3,8 @@ wrdrv block bench
 * wrdrv.sp  Write time, release delay and leakage
 * ==============================================================================
 
+.include build/macro/nectile_loads.spice
+
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
@@ -57,63 +59,69 @@ Xtime  0 0 wen pre_dly park_dly wen_dly vdd_time 0 coltiming
 Cwen     wen     0  127f
 Cwen_dly wen_dly 0  78f
 
-* wwl: 70 fF and 1 kOhm in 8 segments
-Rw1    wwl   wwl1  125
-Rw2    wwl1  wwl2  125
-Rw3    wwl2  wwl3  125
-Rw4    wwl3  wwl4  125
-Rw5    wwl4  wwl5  125
-Rw6    wwl5  wwl6  125
-Rw7    wwl6  wwl7  125
-Rw8    wwl7  wwl_far 125
-Cw1    wwl1  0  8.75f
-Cw2    wwl2  0  8.75f
-Cw3    wwl3  0  8.75f
-Cw4    wwl4  0  8.75f
-Cw5    wwl5  0  8.75f
-Cw6    wwl6  0  8.75f
-Cw7    wwl7  0  8.75f
-Cw8    wwl_far 0 8.75f
+* wwl: extracted load of the 63 other cells and the far cell's own wire,
+* 300 Ohm in 8 segments. The far cell's gates are its access devices below.
+.param wwl_seg = {wwl_load_ff * 1f / 8}
+Rw1    wwl   wwl1  37.5
+Rw2    wwl1  wwl2  37.5
+Rw3    wwl2  wwl3  37.5
+Rw4    wwl3  wwl4  37.5
+Rw5    wwl4  wwl5  37.5
+Rw6    wwl5  wwl6  37.5
+Rw7    wwl6  wwl7  37.5
+Rw8    wwl7  wwl_far 37.5
+Cw1    wwl1  0  {wwl_seg}
+Cw2    wwl2  0  {wwl_seg}
+Cw3    wwl3  0  {wwl_seg}
+Cw4    wwl4  0  {wwl_seg}
+Cw5    wwl5  0  {wwl_seg}
+Cw6    wwl6  0  {wwl_seg}
+Cw7    wwl7  0  {wwl_seg}
+Cw8    wwl_far 0 {wwl_seg + 1.24f}
 
 * ------------------------------------------------------------------------------
 * Column under test
 * ------------------------------------------------------------------------------
 Xdrv   d wen wen_dly wbl wblb vdd_drv 0 wrdrv
 
-* wbl and wblb: 60 fF and 1 kOhm each in 8 segments
-Ra1    wbl   wbl1  125
-Ra2    wbl1  wbl2  125
-Ra3    wbl2  wbl3  125
-Ra4    wbl3  wbl4  125
-Ra5    wbl4  wbl5  125
-Ra6    wbl5  wbl6  125
-Ra7    wbl6  wbl7  125
-Ra8    wbl7  wbl_far 125
-Ca1    wbl1  0  7.5f
-Ca2    wbl2  0  7.5f
-Ca3    wbl3  0  7.5f
-Ca4    wbl4  0  7.5f
-Ca5    wbl5  0  7.5f
-Ca6    wbl6  0  7.5f
-Ca7    wbl7  0  7.5f
-Ca8    wbl_far 0 7.5f
+* wbl and wblb: extracted loads of the 63 other cells and the far cell's own
+* wire, 400 Ohm each in 8 segments. nectile_loads.spice gives no wblb load,
+* so it is 63 cells of 0.698 fF of wire and 0.40 fF of device.
+.param wbl_seg  = {wbl_load_ff * 1f / 8}
+.param wblb_seg = {63 * 1.098f / 8}
+Ra1    wbl   wbl1  50
+Ra2    wbl1  wbl2  50
+Ra3    wbl2  wbl3  50
+Ra4    wbl3  wbl4  50
+Ra5    wbl4  wbl5  50
+Ra6    wbl5  wbl6  50
+Ra7    wbl6  wbl7  50
+Ra8    wbl7  wbl_far 50
+Ca1    wbl1  0  {wbl_seg}
+Ca2    wbl2  0  {wbl_seg}
+Ca3    wbl3  0  {wbl_seg}
+Ca4    wbl4  0  {wbl_seg}
+Ca5    wbl5  0  {wbl_seg}
+Ca6    wbl6  0  {wbl_seg}
+Ca7    wbl7  0  {wbl_seg}
+Ca8    wbl_far 0 {wbl_seg + 0.73f}
 
-Rc1    wblb  wblb1 125
-Rc2    wblb1 wblb2 125
-Rc3    wblb2 wblb3 125
-Rc4    wblb3 wblb4 125
-Rc5    wblb4 wblb5 125
-Rc6    wblb5 wblb6 125
-Rc7    wblb6 wblb7 125
-Rc8    wblb7 wblb_far 125
-Cc1    wblb1 0  7.5f
-Cc2    wblb2 0  7.5f
-Cc3    wblb3 0  7.5f
-Cc4    wblb4 0  7.5f
-Cc5    wblb5 0  7.5f
-Cc6    wblb6 0  7.5f
-Cc7    wblb7 0  7.5f
-Cc8    wblb_far 0 7.5f
+Rc1    wblb  wblb1 50
+Rc2    wblb1 wblb2 50
+Rc3    wblb2 wblb3 50
+Rc4    wblb3 wblb4 50
+Rc5    wblb4 wblb5 50
+Rc6    wblb5 wblb6 50
+Rc7    wblb6 wblb7 50
+Rc8    wblb7 wblb_far 50
+Cc1    wblb1 0  {wblb_seg}
+Cc2    wblb2 0  {wblb_seg}
+Cc3    wblb3 0  {wblb_seg}
+Cc4    wblb4 0  {wblb_seg}
+Cc5    wblb5 0  {wblb_seg}
+Cc6    wblb6 0  {wblb_seg}
+Cc7    wblb7 0  {wblb_seg}
+Cc8    wblb_far 0 {wblb_seg + 0.70f}
 
 * Far cell storage with standard storage NMOS
 Xpuq   q  qb vdd_cell vdd_cell sky130_fd_pr__pfet_01v8 W=0.42 L=0.3 nf=1
