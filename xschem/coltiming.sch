@@ -7,7 +7,7 @@ E {}
 T {========================================================
 coltiming.sch  Shared column delays
 ========================================================} -40 -300 0 0 0.4 0.4 {}
-C {devices/ipin.sym} 0 -235 0 0 {name=p1 lab=pre_n}
+C {devices/ipin.sym} 0 -235 0 0 {name=p1 lab=le}
 C {devices/ipin.sym} 0 -210 0 0 {name=p2 lab=park}
 C {devices/ipin.sym} 0 -185 0 0 {name=p3 lab=wen}
 C {devices/opin.sym} 0 -160 0 0 {name=p4 lab=pre_dly}
@@ -31,7 +31,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 60 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 90 0 0 {name=l2 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -20 90 0 0 {name=l2 sig_type=std_logic lab=le}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l3 sig_type=std_logic lab=pre_delay_1}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {delay stage: tracks row path} -50 132 0 0 0.2 0.2 {}
@@ -50,11 +50,11 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 230 0 1 {name=l5 sig_type=std_logic lab=pre_delay_1}
-C {devices/lab_pin.sym} -20 260 0 0 {name=l6 sig_type=std_logic lab=pre_n}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l6 sig_type=std_logic lab=le}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {short: fast re-arm} -50 302 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 90 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 90 0 0 {name=M3
 L=0.15
 W=0.42
 nf=1
@@ -65,14 +65,14 @@ as=0.1218
 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 60 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 90 0 0 {name=l10 sig_type=std_logic lab=pre_delay_1}
 C {devices/lab_pin.sym} 280 120 0 1 {name=l11 sig_type=std_logic lab=pre_delay_2}
 C {devices/lab_pin.sym} 280 90 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {short: fast re-arm} 210 132 0 0 0.2 0.2 {}
+T {short, hvt: fast re-arm, off in standby} 210 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=M4
 L=0.3
 W=0.42
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 280 290 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 260 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {delay stage: tracks row path} 210 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 90 0 0 {name=M29
-L=0.6
+L=0.45
 W=0.42
 nf=1
 mult=1
@@ -130,27 +130,27 @@ C {devices/lab_pin.sym} 500 260 0 0 {name=l118 sig_type=std_logic lab=pre_delay_
 C {devices/lab_pin.sym} 540 290 0 1 {name=l119 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 260 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {short: fast re-arm} 470 302 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 90 0 0 {name=M31
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 780 90 0 0 {name=M31
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
-ad=0.1218
-pd=1.42
-as=0.1218
-ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.3654
+pd=3.1
+as=0.3654
+ps=3.1
+nrd=0.2302 nrs=0.2302
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 800 60 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 760 90 0 0 {name=l122 sig_type=std_logic lab=pre_delay_3}
 C {devices/lab_pin.sym} 800 120 0 1 {name=l123 sig_type=std_logic lab=pre_delay_4}
 C {devices/lab_pin.sym} 800 90 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {short: fast re-arm} 730 132 0 0 0.2 0.2 {}
+T {short, hvt: fast re-arm, off in standby} 730 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M32
-L=0.6
+L=0.45
 W=0.42
 nf=1
 mult=1
@@ -169,7 +169,7 @@ C {devices/lab_pin.sym} 800 290 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 260 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {long: turn-on 100 ps past rwl at ff} 730 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 90 0 0 {name=M5
-L=0.25
+L=0.15
 W=4
 nf=1
 mult=1
@@ -186,17 +186,17 @@ C {devices/lab_pin.sym} 1060 60 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 90 0 0 {name=l18 sig_type=std_logic lab=pre_delay_4}
 C {devices/lab_pin.sym} 1060 120 0 1 {name=l19 sig_type=std_logic lab=pre_delay_5}
 C {devices/lab_pin.sym} 1060 90 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {long: off in standby} 990 132 0 0 0.2 0.2 {}
+T {taper} 990 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 260 0 0 {name=M6
-L=0.15
-W=1
+L=0.25
+W=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -205,17 +205,17 @@ C {devices/lab_pin.sym} 1060 230 0 1 {name=l21 sig_type=std_logic lab=pre_delay_
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l22 sig_type=std_logic lab=pre_delay_4}
 C {devices/lab_pin.sym} 1060 290 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 260 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {taper} 990 302 0 0 0.2 0.2 {}
+T {taper; long: off in standby} 990 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 90 0 0 {name=M7
-L=0.15
-W=6
+L=0.25
+W=8
 nf=1
 mult=1
-ad=1.74
-pd=12.58
-as=1.74
-ps=12.58
-nrd=0.0483 nrs=0.0483
+ad=2.32
+pd=16.58
+as=2.32
+ps=16.58
+nrd=0.0362 nrs=0.0362
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 1320 60 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 90 0 0 {name=l26 sig_type=std_logic lab=pre_delay_5}
 C {devices/lab_pin.sym} 1320 120 0 1 {name=l27 sig_type=std_logic lab=pre_dly}
 C {devices/lab_pin.sym} 1320 90 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {drives 32 columns and wire} 1250 132 0 0 0.2 0.2 {}
+T {drives 32 columns and wire; long: off in standby} 1250 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 260 0 0 {name=M8
 L=0.15
 W=4

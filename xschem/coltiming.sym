@@ -11,9 +11,9 @@ L 4 -100 -70 100 -70 {}
 L 4 100 -70 100 70 {}
 L 4 100 70 -100 70 {}
 L 4 -100 70 -100 -70 {}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=pre_n dir=in}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=le dir=in}
 L 4 -120 -40 -100 -40 {}
-T {pre_n} -95 -46 0 0 0.2 0.2 {}
+T {le} -95 -46 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=park dir=in}
 L 4 -120 0 -100 0 {}
 T {park} -95 -6 0 0 0.2 0.2 {}
