@@ -17,6 +17,7 @@ coltiming block bench
 * ------------------------------------------------------------------------------
 Vtime  vdd_time  0  {vdd}
 Vbuf   vdd_buf   0  {vdd}
+Vload  vdd_load  0  {vdd}
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -47,10 +48,15 @@ Cwen_dly  wen_dly  0  81f
 * ------------------------------------------------------------------------------
 Xtime  sense_le park wen pre_dly park_dly wen_dly vdd_time 0 coltiming
 
+* A copy on its own supply takes le through a full swing, and the charge
+* drawn gives the load that the block puts on the le bus.
+Vpin_le pin_le 0  pwl(0 0  1n 0  2n {vdd})
+Xpin   pin_le vdd_load 0 pin_pre_dly pin_park_dly pin_wen_dly vdd_load 0 coltiming
+
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(sense_le) v(park) v(wen) v(pre_dly) v(park_dly) v(wen_dly) v(vdd_time) i(Vtime)
+.save v(sense_le) v(park) v(wen) v(pre_dly) v(park_dly) v(wen_dly) v(vdd_time) i(Vtime) i(Vpin_le)
 
 .control
 * gmin is lowered because its default puts tens of pA through the junctions
@@ -102,6 +108,9 @@ echo "wen_fall = $&wen_fall"
 echo "pre_dly_edge = $&pre_dly_edge"
 echo "park_dly_edge = $&park_dly_edge"
 echo "wen_dly_edge = $&wen_dly_edge"
+meas tran pin_le_charge integ i(Vpin_le) from=1n to=2n
+let pin_le_ff = -pin_le_charge / vsup * 1e15
+echo "pin_le_ff = $&pin_le_ff"
 echo "coltiming_errors = $&errors"
 
 * standby leakage, from the tail of the idle time before the pulse

@@ -133,18 +133,29 @@ Xrdrv  stack vdd_cell 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Load on rbl
+* Loads of the block
 * ------------------------------------------------------------------------------
-* A second copy, off as in a read, has its rbl swept from supply to 70% of
-* it; the charge drawn gives the capacitance that the block adds to rbl.
-Vsweep rbl_sweep 0  pwl(0 {vdd}  1n {vdd}  2n {0.7*vdd})
-Xsweep vdd_load vdd_load 0 0 rbl_sweep vdd_load 0 precharge
+* A copy that is off as in a read has its rbl swept from supply to 70% of it,
+* and the charge drawn gives the capacitance that the block adds to rbl.
+* Four more copies each take one input through a full swing, the others
+* held where they sit before that input's edge.
+Vsweep  rbl_sweep 0  pwl(0 {vdd}  1n {vdd}  2n {0.7*vdd})
+Vpin_n  pin_n     0  pwl(0 0  1n 0  2n {vdd})
+Vpin_d  pin_d     0  pwl(0 0  1n 0  2n {vdd})
+Vpin_p  pin_p     0  pwl(0 0  1n 0  2n {vdd})
+Vpin_q  pin_q     0  pwl(0 0  1n 0  2n {vdd})
+Xsweep  vdd_load vdd_load 0 0 rbl_sweep vdd_load 0 precharge
+Xpin_n  pin_n 0 0 0 rbl_pin_n vdd_load 0 precharge
+Xpin_d  0 pin_d 0 0 rbl_pin_d vdd_load 0 precharge
+Xpin_p  vdd_load vdd_load pin_p vdd_load rbl_pin_p vdd_load 0 precharge
+Xpin_q  vdd_load vdd_load vdd_load pin_q rbl_pin_q vdd_load 0 precharge
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 .save v(pre_n) v(pre_dly) v(park) v(park_dly) v(sense_le) v(rwl_far) v(rbl) v(rbl_far) v(dout)
-+     v(vdd_pre) v(xpre.pre_gate) v(xpre.park_gate) i(Vpre) i(Vsweep)
++     v(vdd_pre) v(xpre.pre_gate) v(xpre.park_gate) i(Vpre) i(Vsweep) i(Vpin_n) i(Vpin_d)
++     i(Vpin_p) i(Vpin_q)
 
 .control
 tran 2p 20n
@@ -216,9 +227,17 @@ meas tran pre_off_before_rwl trig v(xpre.pre_gate) val=$&high rise=1 targ v(rwl_
 
 meas tran rbl_idle max v(rbl) from=18n to=20n
 
-* load on rbl
+* loads, in fF
 meas tran sweep_charge integ i(Vsweep) from=1n to=2n
+meas tran pin_n_charge integ i(Vpin_n) from=1n to=2n
+meas tran pin_d_charge integ i(Vpin_d) from=1n to=2n
+meas tran pin_p_charge integ i(Vpin_p) from=1n to=2n
+meas tran pin_q_charge integ i(Vpin_q) from=1n to=2n
 let precharge_rbl_ff = sweep_charge / (0.3 * vsup) * 1e15
+let pin_pre_n_ff = -pin_n_charge / vsup * 1e15
+let pin_pre_dly_ff = -pin_d_charge / vsup * 1e15
+let pin_park_ff = -pin_p_charge / vsup * 1e15
+let pin_park_dly_ff = -pin_q_charge / vsup * 1e15
 
 if pre_after_idle > 0 or rbl_ready_read < 0.95 or pre_turn_off < 0 or pre_off_before_rwl < 0
   let errors = errors + 1
@@ -243,6 +262,10 @@ echo "rwl_low_before_pre_dly = $&rwl_low_before_pre_dly"
 echo "le_low_before_pre = $&le_low_before_pre"
 echo "le_low_before_park = $&le_low_before_park"
 echo "precharge_rbl_ff = $&precharge_rbl_ff"
+echo "pin_pre_n_ff = $&pin_pre_n_ff"
+echo "pin_pre_dly_ff = $&pin_pre_dly_ff"
+echo "pin_park_ff = $&pin_park_ff"
+echo "pin_park_dly_ff = $&pin_park_dly_ff"
 echo "precharge_errors = $&errors"
 
 * standby leakage, rbl parked low
