@@ -22,7 +22,7 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CELLS := cell8t_rlvt_slvt cell8t_rlvt_sstd cell8t_rstd_slvt cell8t_rstd_sstd \
-         predec3to8 rowdrv coltiming precharge wrdrv sense
+         predec3to8 rowdrv clkgate coltiming precharge wrdrv sense
 BENCHES := checkerboard falling_edges read_access write_time rbl_margin power
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -306,7 +306,7 @@ def cell_leakage(folder, header, netlist, vdd, variants=VARIANTS, gmin=GMIN):
 
 
 PERIPHERY_BLOCKS = (
-    "coltiming", "coltiming_idle", "precharge", "precharge_idle", "wrdrv_d0", "wrdrv_d1",
+    "clkgate", "clkgate_idle", "coltiming", "coltiming_idle", "precharge", "precharge_idle", "wrdrv_d0", "wrdrv_d1",
     "sense_dout0", "sense_dout1", "sense_idle_dout0", "sense_idle_dout1",
     "rowdrv_11", "rowdrv_10", "rowdrv_01", "rowdrv_00",
 ) + tuple(f"predec_{address}" for address in range(8)) + tuple(
@@ -353,15 +353,12 @@ def worst(blocks, *names):
 
 
 def control_buffers_na(blocks, high):
-    """Kit buffers of the column buses and enable trees in standby, sized as the emitter places them.
+    """Kit buffers behind the controller's qualifiers, pre_n and park, as the emitter places them.
 
-    wen and le are low in standby, pre_n and park at high, the enables low.
+    The qualifiers are low in standby, pre_n and park at high.
     """
-    level = {"wen": 0, "sense_le": 0, "pre_n": high, "park": high}
-    buses = sum(blocks[f"buf_{size}_in{level[net]}"] for net, size in emit.COLUMN_BUS_BUFFERS.items())
-    trees = 2 * (blocks[f"buf_{emit.ENABLE_ROOT_BUFFER}_in0"]
-                 + emit.ENABLE_GROUPS * blocks[f"buf_{emit.ENABLE_BRANCH_BUFFER}_in0"])
-    return buses + trees
+    level = {"read_q": 0, "write_q": 0, "pre_n": high, "park": high}
+    return sum(blocks[f"buf_{size}_in{level[name]}"] for name, (size, _) in emit.CONTROL_BUFFERS.items())
 
 
 def periphery_parts(blocks, idle=False):
@@ -373,6 +370,7 @@ def periphery_parts(blocks, idle=False):
         "wrdrv":      COLUMNS * worst(blocks, "wrdrv_d0", "wrdrv_d1"),
         "sense":      COLUMNS * worst(blocks, f"sense{suffix}_dout0", f"sense{suffix}_dout1"),
         "coltiming":  blocks[f"coltiming{suffix}"],
+        "clkgate":    blocks[f"clkgate{suffix}"],
         "rowdrv":     rowdrv_na(blocks),
         "predec":     2 * worst(blocks, *(f"predec_{address}" for address in range(8))),
         "buffers":    38 * worst(blocks, "buf_2_in0", "buf_2_in1") + control_buffers_na(blocks, high),
@@ -438,6 +436,7 @@ def netlist_model_na(cellmap, cells, blocks):
     parts["wrdrv"] = COLUMNS * blocks["wrdrv_d0"]
     parts["sense"] = COLUMNS * blocks["sense_dout0"]
     parts["coltiming"] = blocks["coltiming"]
+    parts["clkgate"] = blocks["clkgate"]
     parts["rowdrv"] = rowdrv_na(blocks)
     parts["predec"] = 2 * blocks["predec_0"]
     parts["buffers"] = sum(blocks[f"buf_2_in{bit}"] for bit in latched) + control_buffers_na(blocks, 1)
@@ -714,7 +713,7 @@ def bench(folder, header, netlist, vdd):
 # Outside signoff the cells come from the build: leaf netlists from xschem and
 # kit cells from their extracted layouts (signoff extract).
 
-LEAF_CELLS = ("predec3to8", "rowdrv", "coltiming", "precharge", "wrdrv", "sense")
+LEAF_CELLS = ("predec3to8", "rowdrv", "clkgate", "coltiming", "precharge", "wrdrv", "sense")
 KIT_EXTRACTED = ROOT / "build" / "extracted"
 CONTROLLER_CELLS = ("dlxtn_1", "clkinv_1", "and2_0", "lpflow_isobufsrc_1", "mux2i_1")
 

@@ -23,12 +23,13 @@ CELLS   = ROWS * COLUMNS
 # Model constants
 # ------------------------------------------------------------------------------
 
-# read access at ss, 0 C and 85 C
-T_CLOCK_TO_FEET_NS  = 0.60
-T_WORDLINE_NS       = 0.35
-T_SENSE_NS          = 0.55
+# read access at ss, 0 C and 85 C: the read path's stage budget, and the
+# extracted rbl of the drawn tile
+T_CLOCK_TO_FEET_NS  = 0.50
+T_WORDLINE_NS       = 0.25
+T_SENSE_NS          = 0.50
 T_PERIPHERY_NS      = T_CLOCK_TO_FEET_NS + T_WORDLINE_NS + T_SENSE_NS
-C_RBL_FF            = 55.0
+C_RBL_FF            = 65.6
 READ_GUARD          = 1.2
 READ_CONDITIONS     = ("ss", "ss_hot")
 

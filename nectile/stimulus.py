@@ -270,8 +270,11 @@ def write_time_bench():
 
 def rbl_margin_bench():
     # Far cell stores 0, the 63 cells above it store 1 and leak; column 30 of
-    # the critical row stores 1 and discharges beside the victim.
-    cycles = [Cycle("idle")] * 2 + [Cycle("read", 63)] * 2 + [Cycle("idle")]
+    # the critical row stores 1 and discharges beside the victim. The victim
+    # is read after idle, after a read of itself, and right after a read of
+    # row 62 that discharged rbl31.
+    cycles = [Cycle("idle")] * 2 + [Cycle("read", 63)] * 2 + [Cycle("read", 62), Cycle("read", 63)] + \
+        [Cycle("idle")]
     victim = 1 << 30
 
     def bits(row, column):
@@ -323,7 +326,8 @@ BENCHES = {
 }
 
 COMMON_NODES = ["vdd", "clk", "sense_le", "pre_n", "park", "wen", "rwlen_g3", "wwlen_g3", "rwl63", "rwl63_8",
-                "wwl63", "wwl63_8", "rbl31", "rbl30", "wbl31", "wblb31", "dout31", "dout30", "dout29"]
+                "rwl62_8", "wwl63", "wwl63_8", "rbl31", "rbl31_8", "rbl30", "wbl31", "wblb31"] + \
+    [f"dout{column}" for column in range(emit.COLUMNS)]
 
 # Columns whose dout starts high. In the margin bench dout29 reads a 0 over a
 # 1, the earliest output change, as the latch opens on the precharged bitline.

@@ -87,9 +87,9 @@ def test_standby_saving_takes_leakiest_pattern(zero, one, pattern):
 def test_standby_counts_periphery_once():
     periphery, totals, savings = model.standby(cells(0.1, 0.1), blocks(1.0))
     parts = model.periphery_parts(blocks(1.0))
-    # 32 precharge, 32 wrdrv, 32 sense, coltiming, 64 rows, 2 predecoders,
-    # 52 kit buffers and the controller
-    assert periphery == pytest.approx(32 + 32 + 32 + 1 + 64 + 2 + 52 + 1)
+    # 32 precharge, 32 wrdrv, 32 sense, coltiming, the clock gates, 64 rows,
+    # 2 predecoders, 42 kit buffers and the controller
+    assert periphery == pytest.approx(32 + 32 + 32 + 1 + 1 + 64 + 2 + 42 + 1)
     assert sum(parts.values()) == pytest.approx(periphery)
     assert savings["rlvt_sstd"]["all0"] == pytest.approx(
         100 * (1 - (204.8 + periphery) / (2048 + periphery)))

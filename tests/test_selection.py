@@ -89,12 +89,13 @@ def test_missing_rbl_load_fails(tmp_path):
 def test_prediction_equations():
     _, predictions = pick("base.json")
     entry = predictions["rstd_sstd"]
-    assert entry["read_access.t_read_ns"]["ss"] == pytest.approx((1.50 + 0.40) * 1.2)
-    assert entry["read_access.t_read_ns"]["ss_hot"] == pytest.approx((1.50 + 0.38) * 1.2)
+    # periphery budget 1.25 ns; the table's 55 fF rbl scaled to the extracted 65.6 fF
+    assert entry["read_access.t_read_ns"]["ss"] == pytest.approx((1.25 + 0.40 * 65.6 / 55) * 1.2)
+    assert entry["read_access.t_read_ns"]["ss_hot"] == pytest.approx((1.25 + 0.38 * 65.6 / 55) * 1.2)
     assert entry["write_time.t_write_ns"]["ss"] == pytest.approx(0.45 * 1.2)
-    droop = 63 * 0.3e-9 * 2.5e-9 / 55e-15
-    # two neighbours, each 1 fF against 55 fF of bitline and both couplings
-    coupling = 2 * 1.98 * 1.0 / (55.0 + 2 * 1.0)
+    droop = 63 * 0.3e-9 * 2.5e-9 / 65.6e-15
+    # two neighbours, each 1 fF against 65.6 fF of bitline and both couplings
+    coupling = 2 * 1.98 * 1.0 / (65.6 + 2 * 1.0)
     assert entry["rbl_margin.margin_mv"]["ff"] == pytest.approx(1e3 * (1.98 - droop - coupling - 1.55))
     assert entry["hold_snm.snm_mv"]["fs"] == pytest.approx(580 - 120)
     expected = 100 * (1 - (2048 * 0.0702 + 90) / (2048 * 0.455 + 90))
@@ -115,7 +116,7 @@ def test_discharge_time_scales_with_table_load(tmp_path):
     path = tmp_path / "tables.json"
     path.write_text(json.dumps(table))
     predictions = selection.predict(selection.load_tables(path), periphery=PERIPHERY)
-    assert predictions["rstd_sstd"]["read_access.t_read_ns"]["ss"] == pytest.approx((1.50 + 0.20) * 1.2)
+    assert predictions["rstd_sstd"]["read_access.t_read_ns"]["ss"] == pytest.approx((1.25 + 0.40 * 65.6 / 110) * 1.2)
 
 
 # ------------------------------------------------------------------------------

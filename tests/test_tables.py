@@ -121,8 +121,8 @@ def test_conditions_cover_every_judged_row():
 
 
 def test_deck_loads():
-    assert tables.deck_load_ff("read", "crbl") == 55.0
-    assert tables.deck_load_ff("write", "cwire") == 60.0
+    assert tables.deck_load_ff("read", "crbl") == 65.6
+    assert tables.deck_load_ff("write", "cwire") == 72.2
 
 
 def test_every_deck_has_its_cell_token():

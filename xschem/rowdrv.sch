@@ -59,13 +59,13 @@ C {devices/lab_pin.sym} 450 -780 2 0 {name=l8 sig_type=std_logic lab=vdd}
 T {weak keeper: holds rdyn, loses to 3-stack} 500 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=Mrfoot
 L=0.15
-W=1.2
+W=2
 nf=1
 mult=1
-ad=0.348
-pd=2.98
-as=0.348
-ps=2.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0
@@ -77,16 +77,16 @@ C {devices/lab_pin.sym} 120 -630 2 0 {name=l9 sig_type=std_logic lab=rdyn}
 C {devices/lab_pin.sym} 120 -570 2 0 {name=l10 sig_type=std_logic lab=rmid1}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l11 sig_type=std_logic lab=rwlen}
 C {devices/lab_pin.sym} 120 -600 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {enable on top: last input to arrive} 170 -620 0 0 0.2 0.2 {}
+T {enable on top, last to arrive; 2 um like the stack} 170 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -480 0 0 {name=Mra
 L=0.15
-W=1.2
+W=2
 nf=1
 mult=1
-ad=0.348
-pd=2.98
-as=0.348
-ps=2.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0
@@ -98,16 +98,16 @@ C {devices/lab_pin.sym} 120 -510 2 0 {name=l13 sig_type=std_logic lab=rmid1}
 C {devices/lab_pin.sym} 120 -450 2 0 {name=l14 sig_type=std_logic lab=rmid2}
 C {devices/lab_pin.sym} 80 -480 0 0 {name=l15 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 120 -480 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {1.2 um: pa and pb each load 8 rows} 170 -500 0 0 0.2 0.2 {}
+T {2 um: discharges the 16 um driver gate; pa and pb load 8 rows} 170 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -360 0 0 {name=Mrb
 L=0.15
-W=1.2
+W=2
 nf=1
 mult=1
-ad=0.348
-pd=2.98
-as=0.348
-ps=2.98
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0
@@ -119,16 +119,16 @@ C {devices/lab_pin.sym} 120 -390 2 0 {name=l17 sig_type=std_logic lab=rmid2}
 C {devices/lab_pin.sym} 120 -330 2 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -360 0 0 {name=l19 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 120 -360 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {1.2 um: pa and pb each load 8 rows} 170 -380 0 0 0.2 0.2 {}
+T {2 um: discharges the 16 um driver gate; pa and pb load 8 rows} 170 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 430 -560 0 0 {name=Mrdrvp
 L=0.25
-W=5
+W=16
 nf=1
 mult=1
-ad=1.45
-pd=10.58
-as=1.45
-ps=10.58
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
 nrd=0
 nrs=0
 sa=0
@@ -140,16 +140,16 @@ C {devices/lab_pin.sym} 450 -590 2 0 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 450 -530 2 0 {name=l22 sig_type=std_logic lab=rwl}
 C {devices/lab_pin.sym} 410 -560 0 0 {name=l23 sig_type=std_logic lab=rdyn}
 C {devices/lab_pin.sym} 450 -560 2 0 {name=l24 sig_type=std_logic lab=vdd}
-T {L 0.25: off with vdd across in standby} 500 -580 0 0 0.2 0.2 {}
+T {16 um: 64.6 fF rwl in 0.28 ns at ss; L 0.25 for standby} 500 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 430 -400 0 0 {name=Mrdrvn
 L=0.15
-W=1.5
+W=2
 nf=1
 mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
 nrd=0
 nrs=0
 sa=0
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 450 -430 2 0 {name=l25 sig_type=std_logic lab=rwl}
 C {devices/lab_pin.sym} 450 -370 2 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 410 -400 0 0 {name=l27 sig_type=std_logic lab=rdyn}
 C {devices/lab_pin.sym} 450 -400 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {pulls rwl low, sets the fall} 500 -420 0 0 0.2 0.2 {}
+T {2 um: pulls rwl low ahead of the precharge} 500 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 -780 0 0 {name=Mwpre
 L=0.15
 W=0.8

@@ -99,12 +99,13 @@ xdrv_din29 src_din_rest vss vss vdrv vdrv din29 sky130_fd_sc_hd__buf_2
 xdrv_din30 src_din_rest vss vss vdrv vdrv din30 sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Controller and its output buffers
+* Controller, its output buffers and the clock gates
 * ------------------------------------------------------------------------------
-* As in the macro: buf_2 on addr_l and din_l, buf_8 and 20 fF of bus on wen,
-* le, pre_n and park, and a buf_8 into one buf_16 branch for each of rwlen and
-* wwlen. The branches carry their wire but no row drivers, so rwlen_g rises
-* earlier than in the macro and the setup margin below is on the safe side.
+* As in the macro: buf_2 on addr_l, din_l, the qualifiers and the controller's
+* pre_n, buf_8 on park, and the clock gates on the clk pin driving 20 fF of
+* bus on wen, le and pre_n. The enable branches carry their wire but no row
+* drivers, so rwlen_g0 rises earlier than in the macro and the setup margin
+* below is on the safe side.
 .include build/macro/nectile_ctrl.spice
 
 xbuf_addr_l5 ctl_addr_l5 vss vss vdd vdd addr_l5 sky130_fd_sc_hd__buf_2
@@ -114,55 +115,62 @@ xbuf_addr_l2 ctl_addr_l2 vss vss vdd vdd addr_l2 sky130_fd_sc_hd__buf_2
 xbuf_addr_l1 ctl_addr_l1 vss vss vdd vdd addr_l1 sky130_fd_sc_hd__buf_2
 xbuf_addr_l0 ctl_addr_l0 vss vss vdd vdd addr_l0 sky130_fd_sc_hd__buf_2
 xbuf_din_l31 ctl_din_l31 vss vss vdd vdd din_l31 sky130_fd_sc_hd__buf_2
-xbuf_wen     ctl_wen     vss vss vdd vdd wen     sky130_fd_sc_hd__buf_8
-xbuf_le      ctl_le      vss vss vdd vdd sense_le sky130_fd_sc_hd__buf_8
-xbuf_pre_n   ctl_pre_n   vss vss vdd vdd pre_n   sky130_fd_sc_hd__buf_16
+xbuf_read_q  ctl_read_q  vss vss vdd vdd read_q  sky130_fd_sc_hd__buf_2
+xbuf_write_q ctl_write_q vss vss vdd vdd write_q sky130_fd_sc_hd__buf_2
+xbuf_pre_n   ctl_pre_n   vss vss vdd vdd pre_n_ctl sky130_fd_sc_hd__buf_2
 xbuf_park    ctl_park    vss vss vdd vdd park    sky130_fd_sc_hd__buf_8
-xbuf_rwlen   ctl_rwlen   vss vss vdd vdd rwlen_root sky130_fd_sc_hd__buf_8
-xbuf_rwlen_g rwlen_root  vss vss vdd vdd rwlen_g sky130_fd_sc_hd__buf_16
-xbuf_wwlen   ctl_wwlen   vss vss vdd vdd wwlen_root sky130_fd_sc_hd__buf_8
-xbuf_wwlen_g wwlen_root  vss vss vdd vdd wwlen_g sky130_fd_sc_hd__buf_16
+
+xclkgate clk read_q write_q pre_n_ctl rwlen_g0 rwlen_g1 rwlen_g2 rwlen_g3
++        wwlen_g0 wwlen_g1 wwlen_g2 wwlen_g3 sense_le wen pre_n vdd vss clkgate
 cbus_wen      wen      vss 20f
 cbus_sense_le sense_le vss 20f
 cbus_pre_n    pre_n    vss 20f
 cbus_park     park     vss 20f
-cbranch_rwlen rwlen_g  vss 10f
-cbranch_wwlen wwlen_g  vss 10f
+cbranch_r0    rwlen_g0 vss 10f
+cbranch_r1    rwlen_g1 vss 10f
+cbranch_r2    rwlen_g2 vss 10f
+cbranch_r3    rwlen_g3 vss 10f
+cbranch_w0    wwlen_g0 vss 10f
+cbranch_w1    wwlen_g1 vss 10f
+cbranch_w2    wwlen_g2 vss 10f
+cbranch_w3    wwlen_g3 vss 10f
 
 * ------------------------------------------------------------------------------
 * Predecoders, column timing and one write driver
 * ------------------------------------------------------------------------------
-* 30 fF on each predecoded line and 60 fF on each write bitline, as the
-* macro netlist estimates them.
-xpredec_a addr_l2 addr_l1 addr_l0 rwlen_g wwlen_g pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 vdd vss predec3to8
-xpredec_b addr_l5 addr_l4 addr_l3 rwlen_g wwlen_g pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vdd vss predec3to8
-cpa0 pa0 vss 30f
-cpa1 pa1 vss 30f
-cpa2 pa2 vss 30f
-cpa3 pa3 vss 30f
-cpa4 pa4 vss 30f
-cpa5 pa5 vss 30f
-cpa6 pa6 vss 30f
-cpa7 pa7 vss 30f
-cpb0 pb0 vss 30f
-cpb1 pb1 vss 30f
-cpb2 pb2 vss 30f
-cpb3 pb3 vss 30f
-cpb4 pb4 vss 30f
-cpb5 pb5 vss 30f
-cpb6 pb6 vss 30f
-cpb7 pb7 vss 30f
+* Each predecoded line carries the macro's 30 fF of wire and the gates of the
+* 8 row drivers it selects (2 um read and 1.2 um write stack device each, at
+* about 1.9 fF/um), 79 fF in all. Each write bitline carries its extracted
+* load (wbl 72.2 fF, wblb 70.3 fF).
+xpredec_a addr_l2 addr_l1 addr_l0 rwlen_g3 wwlen_g3 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 vdd vss predec3to8
+xpredec_b addr_l5 addr_l4 addr_l3 rwlen_g3 wwlen_g3 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0 vdd vss predec3to8
+cpa0 pa0 vss 79f
+cpa1 pa1 vss 79f
+cpa2 pa2 vss 79f
+cpa3 pa3 vss 79f
+cpa4 pa4 vss 79f
+cpa5 pa5 vss 79f
+cpa6 pa6 vss 79f
+cpa7 pa7 vss 79f
+cpb0 pb0 vss 79f
+cpb1 pb1 vss 79f
+cpb2 pb2 vss 79f
+cpb3 pb3 vss 79f
+cpb4 pb4 vss 79f
+cpb5 pb5 vss 79f
+cpb6 pb6 vss 79f
+cpb7 pb7 vss 79f
 
-xcoltiming pre_n park wen pre_dly park_dly wen_dly vdd vss coltiming
+xcoltiming sense_le park wen pre_dly park_dly wen_dly vdd vss coltiming
 cbus_pre_dly  pre_dly  vss 20f
 cbus_park_dly park_dly vss 20f
 cbus_wen_dly  wen_dly  vss 20f
 
 xwd31 din_l31 wen wen_dly wbl31 wblb31 vdd vss wrdrv
-cwbl31  wbl31  vss 60f
-cwblb31 wblb31 vss 60f
+cwbl31  wbl31  vss 72.2f
+cwblb31 wblb31 vss 70.3f
 
-.save v(vdd) v(clk) v(en) v(rwlen_g) v(wen) v(din_l31) v(addr_l0) v(addr_l5)
+.save v(vdd) v(clk) v(en) v(rwlen_g0) v(wen) v(din_l31) v(addr_l0) v(addr_l5)
 +     v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7)
 +     v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
 +     v(xwd31.data) v(xwd31.latch_n)
@@ -202,14 +210,14 @@ let moved_lines = moved_predecoded + moved_latch
 * Read after idle
 * ------------------------------------------------------------------------------
 * Row 21 selects pa5 and pb2. The setup margin runs from the last of the
-* four predecoded lines that change to rwlen_g rising at the domino feet.
+* four predecoded lines that change to rwlen_g0 rising at the domino feet.
 meas tran t_en    when v(en)=half rise=1 from=20n
 meas tran t_pa5   when v(pa5)=half rise=1 from=26n
 meas tran t_pb2   when v(pb2)=half rise=1 from=26n
 meas tran t_pa0   when v(pa0)=half fall=1 from=26n
 meas tran t_pb0   when v(pb0)=half fall=1 from=26n
 meas tran t_clk   when v(clk)=half rise=1 from=27n
-meas tran t_foot  when v(rwlen_g)=half rise=1 from=27n
+meas tran t_foot  when v(rwlen_g0)=half rise=1 from=27n
 let t_settle = max(max(t_pa5, t_pb2), max(t_pa0, t_pb0))
 let setup_margin_ns = (t_foot - t_settle)*1e9
 let en_setup_ns = (t_clk - t_en)*1e9

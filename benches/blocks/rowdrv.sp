@@ -59,7 +59,7 @@ Cwb3   wwlen_b3  0  10f
 * ------------------------------------------------------------------------------
 Xdut   pa pb rwlen_b0 wwlen_b0 rwl wwl vdd_dut 0 rowdrv
 
-* rwl: 40 fF and 1 kOhm in 8 segments
+* rwl: 64.6 fF from the extracted tile and 1 kOhm in 8 segments
 Rr1    rwl   rwl1  125
 Rr2    rwl1  rwl2  125
 Rr3    rwl2  rwl3  125
@@ -68,16 +68,16 @@ Rr5    rwl4  rwl5  125
 Rr6    rwl5  rwl6  125
 Rr7    rwl6  rwl7  125
 Rr8    rwl7  rwl_far 125
-Cr1    rwl1  0  5f
-Cr2    rwl2  0  5f
-Cr3    rwl3  0  5f
-Cr4    rwl4  0  5f
-Cr5    rwl5  0  5f
-Cr6    rwl6  0  5f
-Cr7    rwl7  0  5f
-Cr8    rwl_far 0 5f
+Cr1    rwl1  0  8.075f
+Cr2    rwl2  0  8.075f
+Cr3    rwl3  0  8.075f
+Cr4    rwl4  0  8.075f
+Cr5    rwl5  0  8.075f
+Cr6    rwl6  0  8.075f
+Cr7    rwl7  0  8.075f
+Cr8    rwl_far 0 8.075f
 
-* wwl: 70 fF and 1 kOhm in 8 segments
+* wwl: 92.4 fF from the extracted tile and 1 kOhm in 8 segments
 Rw1    wwl   wwl1  125
 Rw2    wwl1  wwl2  125
 Rw3    wwl2  wwl3  125
@@ -86,14 +86,14 @@ Rw5    wwl4  wwl5  125
 Rw6    wwl5  wwl6  125
 Rw7    wwl6  wwl7  125
 Rw8    wwl7  wwl_far 125
-Cw1    wwl1  0  8.75f
-Cw2    wwl2  0  8.75f
-Cw3    wwl3  0  8.75f
-Cw4    wwl4  0  8.75f
-Cw5    wwl5  0  8.75f
-Cw6    wwl6  0  8.75f
-Cw7    wwl7  0  8.75f
-Cw8    wwl_far 0 8.75f
+Cw1    wwl1  0  11.55f
+Cw2    wwl2  0  11.55f
+Cw3    wwl3  0  11.55f
+Cw4    wwl4  0  11.55f
+Cw5    wwl5  0  11.55f
+Cw6    wwl6  0  11.55f
+Cw7    wwl7  0  11.55f
+Cw8    wwl_far 0 11.55f
 
 * ------------------------------------------------------------------------------
 * Other 63 rows

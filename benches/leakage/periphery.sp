@@ -7,7 +7,7 @@ Nectile periphery standby leakage
 * Input levels
 * ------------------------------------------------------------------------------
 * Standby is the clock stopped low with en low: pre_n and park high, every
-* enable low, rbl parked. Block inputs come from two rails through 1 kOhm.
+* enable and le low, rbl parked. Block inputs come from two rails through 1 kOhm.
 * Inputs that standby leaves open (data, address, dout) get both levels.
 vhi_src  hi_src  0  {vdd}
 vlo_src  lo_src  0  0
@@ -31,7 +31,7 @@ vsense_dout1      v_sense_dout1      0  {vdd}
 vsense_idle_dout0 v_sense_idle_dout0 0  {vdd}
 vsense_idle_dout1 v_sense_idle_dout1 0  {vdd}
 
-xcoltiming      hi hi lo pre_dly park_dly wen_dly v_coltiming 0 coltiming
+xcoltiming      lo hi lo pre_dly park_dly wen_dly v_coltiming 0 coltiming
 xcoltiming_idle lo lo lo pre_dly_idle park_dly_idle wen_dly_idle v_coltiming_idle 0 coltiming
 
 xprecharge      hi pre_dly hi park_dly rbl_parked v_precharge 0 precharge
@@ -50,6 +50,16 @@ xsense_idle_dout1 hi lo dout_idle1 v_sense_idle_dout1 0 sense
 .nodeset v(xsense_dout1.latch_n)=0          v(dout1)={vdd}
 .nodeset v(xsense_idle_dout0.latch_n)={vdd} v(dout_idle0)=0
 .nodeset v(xsense_idle_dout1.latch_n)=0     v(dout_idle1)={vdd}
+
+* ------------------------------------------------------------------------------
+* Clock gates
+* ------------------------------------------------------------------------------
+* clk and both qualifiers low; the controller's pre_n high in standby and low
+* in the idle set, where rbl is held high.
+vclkgate       v_clkgate       0  {vdd}
+vclkgate_idle  v_clkgate_idle  0  {vdd}
+xclkgate      lo lo lo hi r0 r1 r2 r3 w0 w1 w2 w3 le wen pre_n v_clkgate 0 clkgate
+xclkgate_idle lo lo lo lo ri0 ri1 ri2 ri3 wi0 wi1 wi2 wi3 le_idle wen_idle pre_n_idle v_clkgate_idle 0 clkgate
 
 * ------------------------------------------------------------------------------
 * Row drivers and predecoders
@@ -123,7 +133,7 @@ xcontroller_pins1  lo lo lo hi v_controller_pins1 0 nectile_ctrl_standby
 * ------------------------------------------------------------------------------
 .control
 op
-foreach block coltiming coltiming_idle precharge precharge_idle wrdrv_d0 wrdrv_d1 sense_dout0 sense_dout1 sense_idle_dout0 sense_idle_dout1 rowdrv_11 rowdrv_10 rowdrv_01 rowdrv_00 predec_0 predec_1 predec_2 predec_3 predec_4 predec_5 predec_6 predec_7 buf_2_in0 buf_2_in1 buf_8_in0 buf_8_in1 buf_16_in0 buf_16_in1 inv_1_in0 inv_1_in1 controller_pins0 controller_pins1
+foreach block clkgate clkgate_idle coltiming coltiming_idle precharge precharge_idle wrdrv_d0 wrdrv_d1 sense_dout0 sense_dout1 sense_idle_dout0 sense_idle_dout1 rowdrv_11 rowdrv_10 rowdrv_01 rowdrv_00 predec_0 predec_1 predec_2 predec_3 predec_4 predec_5 predec_6 predec_7 buf_2_in0 buf_2_in1 buf_8_in0 buf_8_in1 buf_16_in0 buf_16_in1 inv_1_in0 inv_1_in1 controller_pins0 controller_pins1
   let leak = -1e9 * i(v$block)
   echo "leak_$block = $&leak"
 end

@@ -7,7 +7,8 @@ Nectile bitcell read stack
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-.param crbl = 55f
+* Extracted rbl of the drawn tile, the whole column: 65.6 fF
+.param crbl = 65.6f
 .param tedge = 100p
 .param tstart = 0.5n
 

@@ -7,8 +7,10 @@ Nectile bitcell write
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-* rwire is about 220 um of met1 at 0.9 ohm/um, the length of one column.
-.param cwire = 60f
+* cwire is the heavier extracted write bitline of the drawn tile (wbl 72.2 fF,
+* wblb 70.3 fF). rwire is about 220 um of met1 at 0.9 ohm/um, the length of
+* one column.
+.param cwire = 72.2f
 .param rwire = 200
 .param tedge = 100p
 .param tstart = 0.5n
