@@ -352,7 +352,7 @@ record-ctrl: setup
 	@for bench in ctrl_bench ctrl_reset ctrl_flow; do \
 	  case $$bench in ctrl_flow) cmd="flow/run_flow.sh" ;; *) cmd="tb/run_bench.sh $$bench" ;; esac; \
 	  { echo "# $$bench"; \
-	    echo "# command: $$cmd"; \
+	    echo "# command: $$cmd$$(test $$bench = ctrl_flow && echo " (FLOW_CORES=$${FLOW_CORES:-2})")"; \
 	    echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
 	    echo "# started: $$(date -u '+%F %T UTC') on $$(nproc) cores ($$(taskset -pc $$$$ | sed 's/.*: //'))"; \
 	    start=$$(date +%s); \
@@ -362,11 +362,13 @@ record-ctrl: setup
 	done
 
 # The testbench on a copy with the planted logic fault
+FAULT_CTRL := tests/faults/read_q_without_en.patch
+
 fault-ctrl:
 	@rm -rf $(RECORD)/fault-ctrl && mkdir -p runs $(RECORD)/fault-ctrl
 	cp -r rtl tb $(RECORD)/fault-ctrl/
-	cd $(RECORD)/fault-ctrl && patch -p1 < $(CURDIR)/tests/faults/le_without_read_qualifier.patch
-	@{ echo "# ctrl_bench with tests/faults/le_without_read_qualifier.patch applied to a copy"; \
+	cd $(RECORD)/fault-ctrl && patch -p1 < $(CURDIR)/$(FAULT_CTRL)
+	@{ echo "# ctrl_bench with $(FAULT_CTRL) applied to a copy"; \
 	   echo "# command: tb/run_bench.sh ctrl_bench"; \
 	   echo "# commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo ' with uncommitted changes')"; \
 	   echo "# started: $$(date -u '+%F %T UTC')"; \

@@ -23,18 +23,21 @@ export SETUP_SLACK_MARGIN = 0.05
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
-# About 90 cells (930 um2) in a 4900 um2 core, near 20% utilisation. The die
-# is larger than the cells need so that the 85 pins sit 4 um apart on its
-# edge. On a 57 um die the detailed router was still clearing violations
-# after 6 minutes, and here it finishes in about 10 s.
+# About 130 cells (1430 um2 with taps) in a 4900 um2 core, near 30%
+# utilisation. The die is larger than the cells need so that the 83 pins sit
+# 4 um apart on its edge. On a 57 um die the detailed router was still
+# clearing violations after 6 minutes, and here it finishes in about 10 s.
 export DIE_AREA       = 0 0 90 90
 export CORE_AREA      = 10 10 80 80
 export PLACE_DENSITY  = 0.65
 
-# Inputs get port buffers, so en can be split to its 40 loads. Outputs get
+# Inputs get port buffers, so en can be split to its 43 loads. Outputs get
 # none, because the benches already place a kit buffer on every output.
+# pre_resize.tcl puts en's 38 latch gates behind a buffer of their own
+# before repair builds the tree.
 export DONT_BUFFER_PORTS = 0
 export BUFFER_PORTS_ARGS = -inputs
+export PRE_RESIZE_TCL    = $(NECTILE_ROOT)/flow/pre_resize.tcl
 
 # ------------------------------------------------------------------------------
 # Clock tree

@@ -34,33 +34,47 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # in the low phase. tco_min is the earliest change after either clock edge.
 # An entry holds one bound for both edges of the output, or a rising and a
 # falling one. The co-simulation takes its output delays from these tables.
-# tco_min is one value for every output, so the co-simulation at the fast
-# corner adds no skew between outputs. Each output's own earliest change in
-# the routed controller is later.
+#
+# Each bound is the routed controller's own figure at the worse flow corner,
+# rounded up by 0.01 to 0.03 ns (runs/ctrl_flow.txt). Bounds tighter than
+# that move repair enough that the next run misses them by as much.
+#
+#   addr_l   late en through its gate and latch, settled ahead of the
+#            predecoders and the clock gates
+#   read_q   late en through the qualifier latch, settled 0.6 ns before the
+#            rise at the clock gates
+#   write_q  as read_q
+#   pre_n    rise is the clk pin through one gate, which the timer counts as
+#            clock network, so repair leaves it alone. Fall is one gate after
+#            en, and precharge gets 2.0 ns less this bound after idle cycles
+#   park     fall releases rbl one gate after en. Rise follows en_l after
+#            the access
+#   din_l    as addr_l, for the write drivers
+#
+# tco_min is the earliest change at the fast corner, rounded down. read_q and
+# write_q must stay put for at least 0.10 ns after the fall, because the clock
+# gates see the clk pin itself. park's fall follows en rather than a clock
+# edge, so its tco_min stays at 0.10 ns, about one gate after en.
 array set tco_max {
-  rwlen   0.60
-  le      0.60
-  wwlen   0.60
-  wen     0.60
-  pre_n   0.80
-  park    1.50
-  addr_l  1.60
-  din_l   1.60
+  addr_l   {1.58 1.40}
+  read_q   {1.40 1.12}
+  write_q  {1.42 1.12}
+  pre_n    {0.62 0.49}
+  park     {1.33 0.42}
+  din_l    {1.60 1.42}
 }
 array set tco_min {
-  rwlen   0.10
-  le      0.10
-  wwlen   0.10
-  wen     0.10
-  pre_n   0.10
-  park    0.10
-  addr_l  0.10
-  din_l   0.10
+  addr_l   {0.41 0.33}
+  read_q   {0.41 0.33}
+  write_q  {0.41 0.33}
+  pre_n    {0.14 0.10}
+  park     {0.41 0.10}
+  din_l    {0.41 0.33}
 }
 
 # Loads are the kit buffers that take each output into the array
-set_load 0.0045 [get_ports {rwlen le wwlen wen pre_n park}]
-set_load 0.0025 [get_ports {addr_l[*] din_l[*]}]
+set_load 0.0025 [get_ports {addr_l[*] read_q write_q pre_n din_l[*]}]
+set_load 0.0045 [get_ports park]
 set_output_delay -clock clk 0 [all_outputs]
 
 # en at its setup time arrives en_arrival after the rise, late_input after
@@ -72,10 +86,9 @@ set_output_delay -clock clk 0 [all_outputs]
 # edge.
 #
 # The timer cannot tell a latch opening at the fall from a path borrowing
-# through it, so the opening (clock fall to output) is held only to
-# tco_max + late_input. tco_max of park, addr_l and din_l is therefore set no
-# lower than their opening path in the routed controller, timed with every
-# input at its hold time.
+# through it, so here the opening is held only to tco_max + late_input.
+# flow/report_corners.tcl times the openings again with every input settled
+# at the rise, against tco_max alone.
 set en_arrival [expr {$clock_period - $input_setup}]
 set late_input [expr {$en_arrival - $low_phase}]
 
@@ -95,14 +108,16 @@ foreach name [array names tco_max] {
   }
 }
 
-# The enables and the high-phase term of pre_n are clk ANDed with a latch
-# output. A latch change in the low phase cannot move them, because the clock
-# holds each gate off, but it must have passed the gate before the rise. So
-# these paths are held to tco_max after the rise rather than after the fall.
-set gated {rwlen le wwlen wen pre_n}
-foreach name $gated {
-  foreach edge {rise fall} index {0 end} {
-    set_max_delay [expr {$low_phase + [lindex $tco_max($name) $index]}] \
-      -from [all_registers -level_sensitive] -${edge}_to [get_ports $name]
-  }
+# The high-phase term of pre_n is clk ANDed with write_q. A change of
+# write_q in the low phase cannot move pre_n, because the clock holds that
+# term off, but it must have passed the gate before the rise. So this path is
+# held to tco_max after the rise rather than after the fall.
+foreach edge {rise fall} index {0 end} {
+  set_max_delay [expr {$low_phase + [lindex $tco_max(pre_n) $index]}] \
+    -from [all_registers -level_sensitive] -${edge}_to [get_ports pre_n]
 }
+
+# park falls only when en rises, and en_l rises only behind en, so en_l
+# rising never moves park. Without this the timer holds park's fall to the
+# latch path rather than to the one gate after en.
+set_false_path -rise_through [get_pins {en_l$_DLATCH_N_/Q}] -fall_to [get_ports park]

@@ -5,12 +5,13 @@ import pathlib
 import re
 
 CONSTRAINTS = pathlib.Path(__file__).resolve().parent.parent / "flow" / "constraint.sdc"
-OUTPUTS = ("rwlen", "le", "wwlen", "wen", "pre_n", "park", "addr_l", "din_l")
+OUTPUTS = ("addr_l", "read_q", "write_q", "pre_n", "park", "din_l")
 TABLES = ("tco_max", "tco_min")
 
 # An entry gives one bound for both edges of an output, or a rising and a
-# falling one
-ENTRY = re.compile(r"^\s*([a-z_]+)\s+(-?[0-9]*\.?[0-9]+)(?:\s+(-?[0-9]*\.?[0-9]+))?\s*$")
+# falling one in braces, as Tcl's array set reads them
+NUMBER = r"(-?[0-9]*\.?[0-9]+)"
+ENTRY = re.compile(rf"^\s*([a-z_]+)\s+(?:{NUMBER}|\{{\s*{NUMBER}\s+{NUMBER}\s*\}})\s*$")
 
 # Only the fast process corners give the controller a one-gate delay (tlogic)
 # below this, 60 ps against 100 ps and more elsewhere.
@@ -38,9 +39,9 @@ def read_output_delays(path=CONSTRAINTS, table="tco_max"):
         match = ENTRY.match(line)
         if not match:
             raise TimingError(f"{path}: cannot read {table} entry {line.strip()!r}")
-        name = match.group(1)
-        rise = float(match.group(2))
-        fall = float(match.group(3)) if match.group(3) else rise
+        name, single, rise, fall = match.groups()
+        rise = float(single or rise)
+        fall = float(single or fall)
         if name in delays:
             raise TimingError(f"{path}: {table} of {name} given twice")
         delays[name] = (rise * 1e-9, fall * 1e-9)

@@ -6,9 +6,13 @@ import pathlib
 import re
 import sys
 
+from nectile.ctrl_timing import OUTPUTS
+
 CORNERS = ("slow", "fast")
+CHECKS = ("latest", "earliest", "opening")
+EDGES = ("rise", "fall")
 SLACK = re.compile(r"^(setup|hold)_slack_([a-z]+) = (-?[0-9]+\.[0-9]+)$")
-OPENING = re.compile(r"^opening_slack_slow = (-?[0-9]+\.[0-9]+)$")
+OUTPUT_SLACK = re.compile(r"^([a-z_]+)\s+([a-z]+)\s+([a-z]+)\s+([a-z]+)\s+(-?[0-9]+\.[0-9]+)$")
 DRC_MARKER = re.compile(r"^\s*violation type:", re.IGNORECASE)
 ANTENNA_TOTAL = re.compile(r"^\s*(?:\[INFO ANT-[0-9]+\]\s*)?Found (\d+) net violations\.\s*$")
 ROUTER_TOTAL = re.compile(r"^\s*(?:\[INFO DRT-[0-9]+\]\s*)?Number of violations = (\d+)\.?\s*$")
@@ -37,15 +41,42 @@ def read_slack(text):
     return slack
 
 
-def read_opening(text):
-    """Slow-corner slack with no latch borrowing, from opening_slack.rpt."""
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    if len(lines) != 1:
-        raise ReportError(f"expected one line of opening slack, found {len(lines)}")
-    match = OPENING.match(lines[0])
-    if not match:
-        raise ReportError(f"unparsed opening slack line {lines[0]!r}")
-    return float(match.group(1))
+def read_output_slack(text):
+    """{(output, corner, check, edge): slack in ns} from output_slack.rpt.
+
+    Every output must have exactly one row for each corner, check and edge.
+    """
+    slack = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = OUTPUT_SLACK.match(line.strip())
+        if not match:
+            raise ReportError(f"unparsed output slack line {line!r}")
+        key = match.groups()[:4]
+        name, corner, check, edge = key
+        if name not in OUTPUTS or corner not in CORNERS or check not in CHECKS or edge not in EDGES:
+            raise ReportError(f"unknown output slack row {line.strip()!r}")
+        if key in slack:
+            raise ReportError(f"output slack {key} given twice")
+        slack[key] = float(match.group(5))
+    missing = [(name, corner, check, edge) for name in OUTPUTS for corner in CORNERS
+               for check in CHECKS for edge in EDGES if (name, corner, check, edge) not in slack]
+    if missing:
+        raise ReportError(f"output slack missing for {missing[:4]}{' and more' if len(missing) > 4 else ''}")
+    return slack
+
+
+def output_figures(slack):
+    """Worst slack of every output at each corner, and the worst over outputs."""
+    result = {}
+    for corner in CORNERS:
+        worst = {name: min(value for (output, at, _, _), value in slack.items() if output == name and at == corner)
+                 for name in OUTPUTS}
+        result[f"output_slack_{corner}_ns"] = min(worst.values())
+        for name in OUTPUTS:
+            result[f"{name}_slack_{corner}_ns"] = worst[name]
+    return result
 
 
 def count_drc(text):
@@ -74,7 +105,7 @@ def figures(reports, logs):
     reports, logs = pathlib.Path(reports), pathlib.Path(logs)
     slack = read_slack((reports / "corner_slack.rpt").read_text())
     result = {f"{kind}_slack_{corner}_ns": value for (kind, corner), value in sorted(slack.items())}
-    result["opening_slack_slow_ns"] = read_opening((reports / "opening_slack.rpt").read_text())
+    result.update(output_figures(read_output_slack((reports / "output_slack.rpt").read_text())))
 
     # The router writes its DRC report only with the final result, empty when
     # clean, so its count must agree with the log's last iteration.

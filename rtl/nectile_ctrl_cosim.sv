@@ -6,29 +6,27 @@
 // The ports are vectors so that the d_cosim node lists follow the declaration
 // order. Each is at most 32 bits wide, because the ivlng bridge of ngspice-45
 // passes nothing through a wider port. Taken in order, the node lists are
-// {clk, en, we, addr, din} and {addr_l, rwlen, wwlen, wen, le, pre_n, park,
-// din_l}, most significant bit first.
+// {clk, en, we, addr, din} and {addr_l, read_q, write_q, pre_n, park, din_l},
+// most significant bit first.
 module nectile_ctrl_cosim (
   input  wire [8:0]  in_ctrl,
   input  wire [31:0] in_data,
-  output wire [11:0] out_ctrl,
+  output wire [9:0]  out_ctrl,
   output wire [31:0] out_data
 );
 
   nectile_ctrl u_ctrl (
-    .clk    (in_ctrl[8]),
-    .en     (in_ctrl[7]),
-    .we     (in_ctrl[6]),
-    .addr   (in_ctrl[5:0]),
-    .din    (in_data),
-    .addr_l (out_ctrl[11:6]),
-    .rwlen  (out_ctrl[5]),
-    .wwlen  (out_ctrl[4]),
-    .wen    (out_ctrl[3]),
-    .le     (out_ctrl[2]),
-    .pre_n  (out_ctrl[1]),
-    .park   (out_ctrl[0]),
-    .din_l  (out_data)
+    .clk     (in_ctrl[8]),
+    .en      (in_ctrl[7]),
+    .we      (in_ctrl[6]),
+    .addr    (in_ctrl[5:0]),
+    .din     (in_data),
+    .addr_l  (out_ctrl[9:4]),
+    .read_q  (out_ctrl[3]),
+    .write_q (out_ctrl[2]),
+    .pre_n   (out_ctrl[1]),
+    .park    (out_ctrl[0]),
+    .din_l   (out_data)
   );
 
 endmodule

@@ -4,9 +4,9 @@
 `timescale 1ps/1ps
 
 // The model states what the array must see in each phase. Through the high
-// phase it holds the access taken at the rising edge. Through the low phase
-// the enables are off, precharge follows en, and addr_l and din_l follow the
-// pins while en is high and read 0 while it is low.
+// phase it holds the access taken at the rising edge, and park also follows
+// the en pin of the next cycle. Through the low phase every output follows
+// the pins, and addr_l and din_l read 0 while en is low.
 module nectile_ctrl_model (
   input  logic        clk,
   input  logic        en,
@@ -14,13 +14,11 @@ module nectile_ctrl_model (
   input  logic [5:0]  addr,
   input  logic [31:0] din,
   output logic [5:0]  addr_l,
-  output logic [31:0] din_l,
-  output logic        rwlen,
-  output logic        wwlen,
-  output logic        wen,
-  output logic        le,
+  output logic        read_q,
+  output logic        write_q,
   output logic        pre_n,
-  output logic        park
+  output logic        park,
+  output logic [31:0] din_l
 );
 
   logic        access;
@@ -38,23 +36,19 @@ module nectile_ctrl_model (
 
   always_comb begin
     if (clk) begin
-      rwlen  = access && !write;
-      le     = access && !write;
-      wwlen  = access && write;
-      wen    = access && write;
-      pre_n  = !(access && write);
-      park   = !access;
-      addr_l = access ? row : 6'd0;
-      din_l  = access ? word : 32'd0;
+      read_q  = access && !write;
+      write_q = access && write;
+      pre_n   = !(access && write);
+      park    = !(access || en);
+      addr_l  = access ? row : 6'd0;
+      din_l   = access ? word : 32'd0;
     end else begin
-      rwlen  = 1'b0;
-      le     = 1'b0;
-      wwlen  = 1'b0;
-      wen    = 1'b0;
-      pre_n  = !en;
-      park   = !en;
-      addr_l = en ? addr : 6'd0;
-      din_l  = en ? din : 32'd0;
+      read_q  = en && !we;
+      write_q = en && we;
+      pre_n   = !en;
+      park    = !en;
+      addr_l  = en ? addr : 6'd0;
+      din_l   = en ? din : 32'd0;
     end
   end
 

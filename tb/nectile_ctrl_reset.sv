@@ -19,30 +19,28 @@ module nectile_ctrl_reset;
   logic [31:0] din  = 'x;
 
   logic [5:0]  addr_l;
+  logic        read_q, write_q, pre_n, park;
   logic [31:0] din_l;
-  logic        rwlen, wwlen, wen, le, pre_n, park;
 
   nectile_ctrl dut (
     .clk, .en, .we, .addr, .din,
-    .addr_l, .din_l, .rwlen, .wwlen, .wen, .le, .pre_n, .park
+    .addr_l, .read_q, .write_q, .pre_n, .park, .din_l
   );
 
   // ---------------------------------------------------------------------------
   // Checks
   // ---------------------------------------------------------------------------
   // An output counts once, however many of its bits or samples are unknown.
-  logic [7:0] unknown = '0;
+  logic [5:0] unknown = '0;
   int         count;
 
   task automatic sample();
     unknown[0] |= $isunknown(addr_l);
-    unknown[1] |= $isunknown(din_l);
-    unknown[2] |= $isunknown(rwlen);
-    unknown[3] |= $isunknown(le);
-    unknown[4] |= $isunknown(wwlen);
-    unknown[5] |= $isunknown(wen);
-    unknown[6] |= $isunknown(pre_n);
-    unknown[7] |= $isunknown(park);
+    unknown[1] |= $isunknown(read_q);
+    unknown[2] |= $isunknown(write_q);
+    unknown[3] |= $isunknown(pre_n);
+    unknown[4] |= $isunknown(park);
+    unknown[5] |= $isunknown(din_l);
   endtask
 
   // The first low phase lasts until the first rising edge at PERIOD - HIGH.
@@ -63,13 +61,11 @@ module nectile_ctrl_reset;
 
     count = $countones(unknown);
     if (unknown[0]) $display("unknown output: addr_l");
-    if (unknown[1]) $display("unknown output: din_l");
-    if (unknown[2]) $display("unknown output: rwlen");
-    if (unknown[3]) $display("unknown output: le");
-    if (unknown[4]) $display("unknown output: wwlen");
-    if (unknown[5]) $display("unknown output: wen");
-    if (unknown[6]) $display("unknown output: pre_n");
-    if (unknown[7]) $display("unknown output: park");
+    if (unknown[1]) $display("unknown output: read_q");
+    if (unknown[2]) $display("unknown output: write_q");
+    if (unknown[3]) $display("unknown output: pre_n");
+    if (unknown[4]) $display("unknown output: park");
+    if (unknown[5]) $display("unknown output: din_l");
     $display("unknown_outputs = %0d", count);
     if (count != 0)
       $fatal(1, "outputs unknown after the first low phase");

@@ -18,7 +18,7 @@ module nectile_ctrl_tb;
   localparam int SEED_MIXED_TRAFFIC = 1793;
 
   localparam int SAMPLES = 6;
-  localparam int OUTPUTS = 8;
+  localparam int OUTPUTS = 6;
 
   // Sample points within a cycle, from its rising edge. The first comes
   // before the hold limit, the last after the setup limit.
@@ -37,11 +37,9 @@ module nectile_ctrl_tb;
     case (index)
       0:       return "addr_l";
       1:       return "din_l";
-      2:       return "rwlen";
-      3:       return "le";
-      4:       return "wwlen";
-      5:       return "wen";
-      6:       return "pre_n";
+      2:       return "read_q";
+      3:       return "write_q";
+      4:       return "pre_n";
       default: return "park";
     endcase
   endfunction
@@ -56,23 +54,21 @@ module nectile_ctrl_tb;
   logic [31:0] din  = '0;
 
   logic [5:0]  addr_l,  model_addr_l;
-  logic [31:0] din_l,   model_din_l;
-  logic        rwlen,   model_rwlen;
-  logic        wwlen,   model_wwlen;
-  logic        wen,     model_wen;
-  logic        le,      model_le;
+  logic        read_q,  model_read_q;
+  logic        write_q, model_write_q;
   logic        pre_n,   model_pre_n;
   logic        park,    model_park;
+  logic [31:0] din_l,   model_din_l;
 
   nectile_ctrl dut (
     .clk, .en, .we, .addr, .din,
-    .addr_l, .din_l, .rwlen, .wwlen, .wen, .le, .pre_n, .park
+    .addr_l, .read_q, .write_q, .pre_n, .park, .din_l
   );
 
   nectile_ctrl_model model (
     .clk, .en, .we, .addr, .din,
-    .addr_l (model_addr_l), .din_l (model_din_l), .rwlen (model_rwlen), .wwlen (model_wwlen),
-    .wen (model_wen), .le (model_le), .pre_n (model_pre_n), .park (model_park)
+    .addr_l (model_addr_l), .read_q (model_read_q), .write_q (model_write_q),
+    .pre_n (model_pre_n), .park (model_park), .din_l (model_din_l)
   );
 
   // ---------------------------------------------------------------------------
@@ -193,12 +189,10 @@ module nectile_ctrl_tb;
         #((k + 1) * PERIOD + sample_time(s) - $time);
         compare(0, 32'(addr_l), 32'(model_addr_l));
         compare(1, din_l, model_din_l);
-        compare(2, 32'(rwlen), 32'(model_rwlen));
-        compare(3, 32'(le), 32'(model_le));
-        compare(4, 32'(wwlen), 32'(model_wwlen));
-        compare(5, 32'(wen), 32'(model_wen));
-        compare(6, 32'(pre_n), 32'(model_pre_n));
-        compare(7, 32'(park), 32'(model_park));
+        compare(2, 32'(read_q), 32'(model_read_q));
+        compare(3, 32'(write_q), 32'(model_write_q));
+        compare(4, 32'(pre_n), 32'(model_pre_n));
+        compare(5, 32'(park), 32'(model_park));
       end
     end
 

@@ -9,11 +9,13 @@ bench=${1:?usage: run_bench.sh ctrl_bench|ctrl_reset}
 work=${SIGNOFF_DIR:-$root/build/tb}
 mkdir -p "$work"
 
+# Sources are named from the root, so messages carry no absolute paths
+cd "$root"
 case $bench in
-  ctrl_bench) sources=("$root/tb/nectile_ctrl_model.sv" "$root/tb/nectile_ctrl_tb.sv") ;;
-  ctrl_reset) sources=("$root/tb/nectile_ctrl_reset.sv") ;;
+  ctrl_bench) sources=(tb/nectile_ctrl_model.sv tb/nectile_ctrl_tb.sv) ;;
+  ctrl_reset) sources=(tb/nectile_ctrl_reset.sv) ;;
   *)          echo "run_bench.sh: unknown bench $bench" >&2; exit 2 ;;
 esac
 
-iverilog -g2012 -Wall -o "$work/$bench.vvp" "$root/rtl/nectile_ctrl.sv" "${sources[@]}"
+iverilog -g2012 -Wall -o "$work/$bench.vvp" rtl/nectile_ctrl.sv "${sources[@]}"
 vvp -n "$work/$bench.vvp"

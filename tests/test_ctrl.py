@@ -21,20 +21,18 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iver
 
 def reference(steps):
     """Expected wrapper outputs for each (clk, en, we, addr, din) step."""
-    en_l = we_l = addr_q = din_q = 0
+    en_l = read_q = write_q = addr_l = din_l = 0
     expected = []
     for clk, en, we, addr, din in steps:
         if not clk:
             en_l = en
-            if en:
-                we_l, addr_q, din_q = we, addr, din
-        addr_l = addr_q if en_l else 0
-        din_l = din_q if en_l else 0
-        read = clk & en_l & (1 - we_l)
-        write = clk & en_l & we_l
-        pre_n = 1 - (en_l & ((1 - clk) | we_l))
-        park = 1 - en_l
-        controls = (addr_l << 6) | (read << 5) | (write << 4) | (write << 3) | (read << 2) | (pre_n << 1) | park
+            read_q = en & (1 - we)
+            write_q = en & we
+            addr_l = addr if en else 0
+            din_l = din if en else 0
+        pre_n = 1 - ((en & (1 - clk)) | (clk & write_q))
+        park = 1 - (en | en_l)
+        controls = (addr_l << 4) | (read_q << 3) | (write_q << 2) | (pre_n << 1) | park
         expected.append((controls, din_l))
     return expected
 
@@ -53,7 +51,7 @@ def stimulus(count, seed):
 
 def bench_source(steps):
     lines = ["`timescale 1ps/1ps", "module tb;", "  logic [8:0] in_ctrl;", "  logic [31:0] in_data;",
-             "  wire [11:0] out_ctrl;", "  wire [31:0] out_data;",
+             "  wire [9:0] out_ctrl;", "  wire [31:0] out_data;",
              "  nectile_ctrl_cosim dut (.in_ctrl, .in_data, .out_ctrl, .out_data);", "  initial begin"]
     for clk, en, we, addr, din in steps:
         lines.append(f"    in_ctrl = 9'h{(clk << 8) | (en << 7) | (we << 6) | addr:03x}; in_data = 32'h{din:08x};")
@@ -83,8 +81,16 @@ def test_wrapper_matches_reference(tmp_path):
 
 def test_reference_never_mixes_read_and_write():
     for controls, _ in reference(stimulus(600, seed=11)):
-        read, write = (controls >> 5) & 1, (controls >> 4) & 1
+        read, write = (controls >> 3) & 1, (controls >> 2) & 1
         assert not (read and write)
+
+
+def test_reference_park_follows_en_pin():
+    # idle, then en rises in the high phase: park falls with en, not at the fall
+    steps = [(0, 0, 0, 0, 0), (1, 0, 0, 0, 0), (1, 1, 0, 5, 0), (0, 1, 0, 5, 0), (1, 1, 0, 5, 0),
+             (1, 0, 0, 0, 0), (0, 0, 0, 0, 0)]
+    park = [controls & 1 for controls, _ in reference(steps)]
+    assert park == [1, 1, 0, 0, 0, 0, 1]
 
 
 @needs_icarus

@@ -37,15 +37,48 @@ def test_slack_garbled_or_missing_fails():
         flow_report.read_slack(SLACK + "setup_slack_slow = 0.2000\n")
 
 
-def test_opening_slack_known_answer():
-    assert flow_report.read_opening("opening_slack_slow = -0.0420\n") == pytest.approx(-0.042)
-    assert flow_report.read_opening("opening_slack_slow = 0.1250\n") == pytest.approx(0.125)
+def output_slack_text(overrides=None, skip=()):
+    """A whole output slack report, 0.5 ns everywhere but in overrides."""
+    overrides = overrides or {}
+    lines = []
+    for corner in flow_report.CORNERS:
+        for name in ctrl_timing.OUTPUTS:
+            for check in flow_report.CHECKS:
+                for edge in flow_report.EDGES:
+                    key = (name, corner, check, edge)
+                    if key not in skip:
+                        lines.append(f"{name:8s} {corner:5s} {check:9s} {edge:5s} {overrides.get(key, 0.5):8.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_output_slack_known_answer():
+    text = output_slack_text({("park", "slow", "latest", "fall"): -0.0123, ("read_q", "fast", "earliest", "rise"): 0.04})
+    slack = flow_report.read_output_slack(text)
+    assert len(slack) == len(ctrl_timing.OUTPUTS) * 2 * 3 * 2
+    assert slack[("park", "slow", "latest", "fall")] == pytest.approx(-0.0123)
+    figures = flow_report.output_figures(slack)
+    assert figures["output_slack_slow_ns"] == pytest.approx(-0.0123)
+    assert figures["park_slack_slow_ns"] == pytest.approx(-0.0123)
+    assert figures["park_slack_fast_ns"] == pytest.approx(0.5)
+    assert figures["read_q_slack_fast_ns"] == pytest.approx(0.04)
+    assert figures["output_slack_fast_ns"] == pytest.approx(0.04)
+    assert figures["addr_l_slack_slow_ns"] == pytest.approx(0.5)
+
+
+def test_output_slack_garbled_missing_or_unknown_fails():
+    good = output_slack_text()
     with pytest.raises(flow_report.ReportError):
-        flow_report.read_opening("")
+        flow_report.read_output_slack(good.replace("0.5000", "0.5O00", 1))
     with pytest.raises(flow_report.ReportError):
-        flow_report.read_opening("opening_slack_fast = 0.1250\n")
+        flow_report.read_output_slack(output_slack_text(skip={("pre_n", "fast", "opening", "rise")}))
     with pytest.raises(flow_report.ReportError):
-        flow_report.read_opening("opening_slack_slow = 0.1250\nopening_slack_slow = 0.2\n")
+        flow_report.read_output_slack(good + "pre_n    fast  opening   rise    0.5000\n")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.read_output_slack(good + "rwlen    fast  opening   rise    0.5000\n")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.read_output_slack(good + "pre_n    typ   opening   rise    0.5000\n")
+    with pytest.raises(flow_report.ReportError):
+        flow_report.read_output_slack("")
 
 
 def test_drc_and_antenna_counts():
@@ -76,7 +109,20 @@ def test_figures_of_a_clean_run():
         "hold_slack_slow_ns": pytest.approx(0.31),
         "setup_slack_fast_ns": pytest.approx(0.0),
         "setup_slack_slow_ns": pytest.approx(0.062),
-        "opening_slack_slow_ns": pytest.approx(0.017),
+        "output_slack_slow_ns": pytest.approx(0.019),
+        "addr_l_slack_slow_ns": pytest.approx(0.5),
+        "read_q_slack_slow_ns": pytest.approx(0.2537),
+        "write_q_slack_slow_ns": pytest.approx(0.5),
+        "pre_n_slack_slow_ns": pytest.approx(0.019),
+        "park_slack_slow_ns": pytest.approx(0.031),
+        "din_l_slack_slow_ns": pytest.approx(0.5),
+        "output_slack_fast_ns": pytest.approx(0.0104),
+        "addr_l_slack_fast_ns": pytest.approx(0.0104),
+        "read_q_slack_fast_ns": pytest.approx(0.5),
+        "write_q_slack_fast_ns": pytest.approx(0.5),
+        "pre_n_slack_fast_ns": pytest.approx(0.5),
+        "park_slack_fast_ns": pytest.approx(0.5),
+        "din_l_slack_fast_ns": pytest.approx(0.012),
         "drc_violations": 0,
         "antenna_violations": 0,
     }
@@ -109,11 +155,11 @@ def delay_at(expression, tlogic):
 
 def test_output_delays_known_answer():
     latest = ctrl_timing.read_output_delays(CASES / "constraint_good.sdc")
-    assert latest["wwlen"] == pytest.approx((0.40e-9, 0.40e-9))
+    assert latest["write_q"] == pytest.approx((0.40e-9, 0.40e-9))
     assert latest["din_l"] == pytest.approx((1.00e-9, 1.00e-9))
     assert latest["addr_l"] == pytest.approx((1.20e-9, 1.20e-9))
     earliest = ctrl_timing.read_output_delays(CASES / "constraint_good.sdc", "tco_min")
-    assert earliest["wwlen"] == pytest.approx((0.08e-9, 0.08e-9))
+    assert earliest["write_q"] == pytest.approx((0.08e-9, 0.08e-9))
     assert earliest["addr_l"] == pytest.approx((0.12e-9, 0.12e-9))
 
 
@@ -128,11 +174,12 @@ def test_output_delays_by_edge():
 def test_output_bounds_pair_each_output():
     bounds = ctrl_timing.read_output_bounds(CASES / "constraint_good.sdc")
     assert bounds["addr_l"]["rise"] == pytest.approx((0.12e-9, 1.20e-9))
-    assert bounds["wwlen"]["fall"] == pytest.approx((0.08e-9, 0.40e-9))
+    assert bounds["write_q"]["fall"] == pytest.approx((0.08e-9, 0.40e-9))
 
 
 def test_output_delays_garbled_or_missing_fails():
-    for name in ("constraint_garbled.sdc", "constraint_missing.sdc", "no_such_file.sdc"):
+    for name in ("constraint_garbled.sdc", "constraint_missing.sdc", "constraint_unbraced.sdc",
+                 "no_such_file.sdc"):
         with pytest.raises((ctrl_timing.TimingError, OSError)):
             ctrl_timing.read_output_delays(CASES / name)
     with pytest.raises(ctrl_timing.TimingError):
@@ -167,13 +214,25 @@ def test_output_groups():
     assert ctrl_timing.group_of("addr_l5") == "addr_l"
     assert ctrl_timing.group_of("din_l31") == "din_l"
     assert ctrl_timing.group_of("pre_n") == "pre_n"
+    assert ctrl_timing.group_of("read_q") == "read_q"
     with pytest.raises(ctrl_timing.TimingError):
         ctrl_timing.group_of("dout3")
+    with pytest.raises(ctrl_timing.TimingError):
+        ctrl_timing.group_of("rwlen")
 
 
 def test_project_constraints_cover_every_output():
     bounds = ctrl_timing.read_output_bounds()
     assert set(bounds) == set(ctrl_timing.OUTPUTS)
+
+
+def test_project_qualifiers_hold_past_the_fall():
+    bounds = ctrl_timing.read_output_bounds()
+    for name in ("read_q", "write_q"):
+        for edge in ("rise", "fall"):
+            earliest, latest = bounds[name][edge]
+            assert earliest >= 0.10e-9
+            assert latest <= 2.0e-9
 
 
 def test_controller_netlist_delays_follow_the_bounds():

@@ -112,17 +112,15 @@ Xbdin0   din0_src   0 0 vdd_buf vdd_buf din0   sky130_fd_sc_hd__buf_2
 Aadc   [clk en we addr5 addr4 addr3 addr2 addr1 addr0 din31 din30 din29 din28 din27 din26 din25 din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0]
 +      [d_clk d_en d_we d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0 d_din31 d_din30 d_din29 d_din28 d_din27 d_din26 d_din25 d_din24 d_din23 d_din22 d_din21 d_din20 d_din19 d_din18 d_din17 d_din16 d_din15 d_din14 d_din13 d_din12 d_din11 d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0] to_logic
 Actrl  [d_clk d_en d_we d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0 d_din31 d_din30 d_din29 d_din28 d_din27 d_din26 d_din25 d_din24 d_din23 d_din22 d_din21 d_din20 d_din19 d_din18 d_din17 d_din16 d_din15 d_din14 d_din13 d_din12 d_din11 d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0]
-+      [r_addr_l5 r_addr_l4 r_addr_l3 r_addr_l2 r_addr_l1 r_addr_l0 r_rwlen r_wwlen r_wen r_le_pin r_pre_n r_park r_din_l31 r_din_l30 r_din_l29 r_din_l28 r_din_l27 r_din_l26 r_din_l25 r_din_l24 r_din_l23 r_din_l22 r_din_l21 r_din_l20 r_din_l19 r_din_l18 r_din_l17 r_din_l16 r_din_l15 r_din_l14 r_din_l13 r_din_l12 r_din_l11 r_din_l10 r_din_l9 r_din_l8 r_din_l7 r_din_l6 r_din_l5 r_din_l4 r_din_l3 r_din_l2 r_din_l1 r_din_l0] ctrl
++      [r_addr_l5 r_addr_l4 r_addr_l3 r_addr_l2 r_addr_l1 r_addr_l0 r_read_q r_write_q r_pre_n r_park r_din_l31 r_din_l30 r_din_l29 r_din_l28 r_din_l27 r_din_l26 r_din_l25 r_din_l24 r_din_l23 r_din_l22 r_din_l21 r_din_l20 r_din_l19 r_din_l18 r_din_l17 r_din_l16 r_din_l15 r_din_l14 r_din_l13 r_din_l12 r_din_l11 r_din_l10 r_din_l9 r_din_l8 r_din_l7 r_din_l6 r_din_l5 r_din_l4 r_din_l3 r_din_l2 r_din_l1 r_din_l0] ctrl
 Adaddr_l5 r_addr_l5 q_addr_l5 logic_dl
 Adaddr_l4 r_addr_l4 q_addr_l4 logic_dl
 Adaddr_l3 r_addr_l3 q_addr_l3 logic_dl
 Adaddr_l2 r_addr_l2 q_addr_l2 logic_dl
 Adaddr_l1 r_addr_l1 q_addr_l1 logic_dl
 Adaddr_l0 r_addr_l0 q_addr_l0 logic_dl
-Adrwlen   r_rwlen q_rwlen logic_dl
-Adwwlen   r_wwlen q_wwlen logic_dl
-Adwen     r_wen q_wen logic_dl
-Adle_pin  r_le_pin q_le_pin logic_dl
+Adread_q  r_read_q q_read_q logic_dl
+Adwrite_q r_write_q q_write_q logic_dl
 Adpre_n   r_pre_n q_pre_n logic_dl
 Adpark    r_park q_park logic_dl
 Addin_l31 r_din_l31 q_din_l31 logic_dl
@@ -157,23 +155,20 @@ Addin_l3  r_din_l3 q_din_l3 logic_dl
 Addin_l2  r_din_l2 q_din_l2 logic_dl
 Addin_l1  r_din_l1 q_din_l1 logic_dl
 Addin_l0  r_din_l0 q_din_l0 logic_dl
-Adac   [q_addr_l5 q_addr_l4 q_addr_l3 q_addr_l2 q_addr_l1 q_addr_l0 q_rwlen q_wwlen q_wen q_le_pin q_pre_n q_park q_din_l31 q_din_l30 q_din_l29 q_din_l28 q_din_l27 q_din_l26 q_din_l25 q_din_l24 q_din_l23 q_din_l22 q_din_l21 q_din_l20 q_din_l19 q_din_l18 q_din_l17 q_din_l16 q_din_l15 q_din_l14 q_din_l13 q_din_l12 q_din_l11 q_din_l10 q_din_l9 q_din_l8 q_din_l7 q_din_l6 q_din_l5 q_din_l4 q_din_l3 q_din_l2 q_din_l1 q_din_l0]
-+      [a_addr_l5 a_addr_l4 a_addr_l3 a_addr_l2 a_addr_l1 a_addr_l0 a_rwlen a_wwlen a_wen a_le_pin a_pre_n a_park a_din_l31 a_din_l30 a_din_l29 a_din_l28 a_din_l27 a_din_l26 a_din_l25 a_din_l24 a_din_l23 a_din_l22 a_din_l21 a_din_l20 a_din_l19 a_din_l18 a_din_l17 a_din_l16 a_din_l15 a_din_l14 a_din_l13 a_din_l12 a_din_l11 a_din_l10 a_din_l9 a_din_l8 a_din_l7 a_din_l6 a_din_l5 a_din_l4 a_din_l3 a_din_l2 a_din_l1 a_din_l0] to_rail
+Adac   [q_addr_l5 q_addr_l4 q_addr_l3 q_addr_l2 q_addr_l1 q_addr_l0 q_read_q q_write_q q_pre_n q_park q_din_l31 q_din_l30 q_din_l29 q_din_l28 q_din_l27 q_din_l26 q_din_l25 q_din_l24 q_din_l23 q_din_l22 q_din_l21 q_din_l20 q_din_l19 q_din_l18 q_din_l17 q_din_l16 q_din_l15 q_din_l14 q_din_l13 q_din_l12 q_din_l11 q_din_l10 q_din_l9 q_din_l8 q_din_l7 q_din_l6 q_din_l5 q_din_l4 q_din_l3 q_din_l2 q_din_l1 q_din_l0]
++      [a_addr_l5 a_addr_l4 a_addr_l3 a_addr_l2 a_addr_l1 a_addr_l0 a_read_q a_write_q a_pre_n a_park a_din_l31 a_din_l30 a_din_l29 a_din_l28 a_din_l27 a_din_l26 a_din_l25 a_din_l24 a_din_l23 a_din_l22 a_din_l21 a_din_l20 a_din_l19 a_din_l18 a_din_l17 a_din_l16 a_din_l15 a_din_l14 a_din_l13 a_din_l12 a_din_l11 a_din_l10 a_din_l9 a_din_l8 a_din_l7 a_din_l6 a_din_l5 a_din_l4 a_din_l3 a_din_l2 a_din_l1 a_din_l0] to_rail
 
-* Enables leave through buf_4, the others through buf_2, each with 5 fF.
-* The le node is named le_pin because le is an operator in the control language.
+* park leaves through buf_8, the others through buf_2, each with 5 fF.
 Xoaddr_l5 a_addr_l5 0 0 vdd_buf vdd_buf addr_l5 sky130_fd_sc_hd__buf_2
 Xoaddr_l4 a_addr_l4 0 0 vdd_buf vdd_buf addr_l4 sky130_fd_sc_hd__buf_2
 Xoaddr_l3 a_addr_l3 0 0 vdd_buf vdd_buf addr_l3 sky130_fd_sc_hd__buf_2
 Xoaddr_l2 a_addr_l2 0 0 vdd_buf vdd_buf addr_l2 sky130_fd_sc_hd__buf_2
 Xoaddr_l1 a_addr_l1 0 0 vdd_buf vdd_buf addr_l1 sky130_fd_sc_hd__buf_2
 Xoaddr_l0 a_addr_l0 0 0 vdd_buf vdd_buf addr_l0 sky130_fd_sc_hd__buf_2
-Xorwlen   a_rwlen 0 0 vdd_buf vdd_buf rwlen sky130_fd_sc_hd__buf_4
-Xowwlen   a_wwlen 0 0 vdd_buf vdd_buf wwlen sky130_fd_sc_hd__buf_4
-Xowen     a_wen 0 0 vdd_buf vdd_buf wen sky130_fd_sc_hd__buf_2
-Xole_pin  a_le_pin 0 0 vdd_buf vdd_buf le_pin sky130_fd_sc_hd__buf_2
+Xoread_q  a_read_q 0 0 vdd_buf vdd_buf read_q sky130_fd_sc_hd__buf_2
+Xowrite_q a_write_q 0 0 vdd_buf vdd_buf write_q sky130_fd_sc_hd__buf_2
 Xopre_n   a_pre_n 0 0 vdd_buf vdd_buf pre_n sky130_fd_sc_hd__buf_2
-Xopark    a_park 0 0 vdd_buf vdd_buf park sky130_fd_sc_hd__buf_2
+Xopark    a_park 0 0 vdd_buf vdd_buf park sky130_fd_sc_hd__buf_8
 Xodin_l31 a_din_l31 0 0 vdd_buf vdd_buf din_l31 sky130_fd_sc_hd__buf_2
 Xodin_l30 a_din_l30 0 0 vdd_buf vdd_buf din_l30 sky130_fd_sc_hd__buf_2
 Xodin_l29 a_din_l29 0 0 vdd_buf vdd_buf din_l29 sky130_fd_sc_hd__buf_2
@@ -212,10 +207,8 @@ Caddr_l3  addr_l3 0 5f
 Caddr_l2  addr_l2 0 5f
 Caddr_l1  addr_l1 0 5f
 Caddr_l0  addr_l0 0 5f
-Crwlen    rwlen 0 5f
-Cwwlen    wwlen 0 5f
-Cwen      wen 0 5f
-Cle_pin   le_pin 0 5f
+Cread_q   read_q 0 5f
+Cwrite_q  write_q 0 5f
 Cpre_n    pre_n 0 5f
 Cpark     park 0 5f
 Cdin_l31  din_l31 0 5f
@@ -254,8 +247,8 @@ Cdin_l0   din_l0 0 5f
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(clk) v(vdd_buf) v(addr_l5) v(addr_l4) v(addr_l3) v(addr_l2) v(addr_l1) v(addr_l0)
-+     v(rwlen) v(wwlen) v(wen) v(le_pin) v(pre_n) v(park)
+.save v(clk) v(en) v(vdd_buf) v(addr_l5) v(addr_l4) v(addr_l3) v(addr_l2) v(addr_l1) v(addr_l0)
++     v(read_q) v(write_q) v(pre_n) v(park)
 +     v(din_l31) v(din_l30) v(din_l29) v(din_l28) v(din_l27) v(din_l26) v(din_l25) v(din_l24)
 +     v(din_l23) v(din_l22) v(din_l21) v(din_l20) v(din_l19) v(din_l18) v(din_l17) v(din_l16)
 +     v(din_l15) v(din_l14) v(din_l13) v(din_l12) v(din_l11) v(din_l10) v(din_l9) v(din_l8)
@@ -275,10 +268,8 @@ let din_hi = 32768*(v(din_l31) gt half) + 16384*(v(din_l30) gt half) + 8192*(v(d
 +         + 128*(v(din_l23) gt half) + 64*(v(din_l22) gt half) + 32*(v(din_l21) gt half) + 16*(v(din_l20) gt half) + 8*(v(din_l19) gt half) + 4*(v(din_l18) gt half) + 2*(v(din_l17) gt half) + 1*(v(din_l16) gt half)
 let din_lo = 32768*(v(din_l15) gt half) + 16384*(v(din_l14) gt half) + 8192*(v(din_l13) gt half) + 4096*(v(din_l12) gt half) + 2048*(v(din_l11) gt half) + 1024*(v(din_l10) gt half) + 512*(v(din_l9) gt half) + 256*(v(din_l8) gt half)
 +         + 128*(v(din_l7) gt half) + 64*(v(din_l6) gt half) + 32*(v(din_l5) gt half) + 16*(v(din_l4) gt half) + 8*(v(din_l3) gt half) + 4*(v(din_l2) gt half) + 2*(v(din_l1) gt half) + 1*(v(din_l0) gt half)
-let rwlen_v = v(rwlen) gt half
-let le_pin_v = v(le_pin) gt half
-let wwlen_v = v(wwlen) gt half
-let wen_v = v(wen) gt half
+let read_q_v = v(read_q) gt half
+let write_q_v = v(write_q) gt half
 let pre_n_v = v(pre_n) gt half
 let park_v = v(park) gt half
 
@@ -298,25 +289,15 @@ if din_lo[430] ne 22136
   let seen = din_lo[430]
   echo mismatch at 4.3 ns: din_lo is $&seen, expected 22136
 end
-if rwlen_v[430] ne 1
+if read_q_v[430] ne 1
   let mismatches = mismatches + 1
-  let seen = rwlen_v[430]
-  echo mismatch at 4.3 ns: rwlen_v is $&seen, expected 1
+  let seen = read_q_v[430]
+  echo mismatch at 4.3 ns: read_q_v is $&seen, expected 1
 end
-if le_pin_v[430] ne 1
+if write_q_v[430] ne 0
   let mismatches = mismatches + 1
-  let seen = le_pin_v[430]
-  echo mismatch at 4.3 ns: le_pin_v is $&seen, expected 1
-end
-if wwlen_v[430] ne 0
-  let mismatches = mismatches + 1
-  let seen = wwlen_v[430]
-  echo mismatch at 4.3 ns: wwlen_v is $&seen, expected 0
-end
-if wen_v[430] ne 0
-  let mismatches = mismatches + 1
-  let seen = wen_v[430]
-  echo mismatch at 4.3 ns: wen_v is $&seen, expected 0
+  let seen = write_q_v[430]
+  echo mismatch at 4.3 ns: write_q_v is $&seen, expected 0
 end
 if pre_n_v[430] ne 1
   let mismatches = mismatches + 1
@@ -344,25 +325,15 @@ if din_lo[650] ne 3990
   let seen = din_lo[650]
   echo mismatch at 6.5 ns: din_lo is $&seen, expected 3990
 end
-if rwlen_v[650] ne 0
+if read_q_v[650] ne 0
   let mismatches = mismatches + 1
-  let seen = rwlen_v[650]
-  echo mismatch at 6.5 ns: rwlen_v is $&seen, expected 0
+  let seen = read_q_v[650]
+  echo mismatch at 6.5 ns: read_q_v is $&seen, expected 0
 end
-if le_pin_v[650] ne 0
+if write_q_v[650] ne 1
   let mismatches = mismatches + 1
-  let seen = le_pin_v[650]
-  echo mismatch at 6.5 ns: le_pin_v is $&seen, expected 0
-end
-if wwlen_v[650] ne 0
-  let mismatches = mismatches + 1
-  let seen = wwlen_v[650]
-  echo mismatch at 6.5 ns: wwlen_v is $&seen, expected 0
-end
-if wen_v[650] ne 0
-  let mismatches = mismatches + 1
-  let seen = wen_v[650]
-  echo mismatch at 6.5 ns: wen_v is $&seen, expected 0
+  let seen = write_q_v[650]
+  echo mismatch at 6.5 ns: write_q_v is $&seen, expected 1
 end
 if pre_n_v[650] ne 0
   let mismatches = mismatches + 1
@@ -390,25 +361,15 @@ if din_lo[930] ne 3990
   let seen = din_lo[930]
   echo mismatch at 9.3 ns: din_lo is $&seen, expected 3990
 end
-if rwlen_v[930] ne 0
+if read_q_v[930] ne 0
   let mismatches = mismatches + 1
-  let seen = rwlen_v[930]
-  echo mismatch at 9.3 ns: rwlen_v is $&seen, expected 0
+  let seen = read_q_v[930]
+  echo mismatch at 9.3 ns: read_q_v is $&seen, expected 0
 end
-if le_pin_v[930] ne 0
+if write_q_v[930] ne 1
   let mismatches = mismatches + 1
-  let seen = le_pin_v[930]
-  echo mismatch at 9.3 ns: le_pin_v is $&seen, expected 0
-end
-if wwlen_v[930] ne 1
-  let mismatches = mismatches + 1
-  let seen = wwlen_v[930]
-  echo mismatch at 9.3 ns: wwlen_v is $&seen, expected 1
-end
-if wen_v[930] ne 1
-  let mismatches = mismatches + 1
-  let seen = wen_v[930]
-  echo mismatch at 9.3 ns: wen_v is $&seen, expected 1
+  let seen = write_q_v[930]
+  echo mismatch at 9.3 ns: write_q_v is $&seen, expected 1
 end
 if pre_n_v[930] ne 0
   let mismatches = mismatches + 1
@@ -436,25 +397,15 @@ if din_lo[1150] ne 0
   let seen = din_lo[1150]
   echo mismatch at 11.5 ns: din_lo is $&seen, expected 0
 end
-if rwlen_v[1150] ne 0
+if read_q_v[1150] ne 0
   let mismatches = mismatches + 1
-  let seen = rwlen_v[1150]
-  echo mismatch at 11.5 ns: rwlen_v is $&seen, expected 0
+  let seen = read_q_v[1150]
+  echo mismatch at 11.5 ns: read_q_v is $&seen, expected 0
 end
-if le_pin_v[1150] ne 0
+if write_q_v[1150] ne 0
   let mismatches = mismatches + 1
-  let seen = le_pin_v[1150]
-  echo mismatch at 11.5 ns: le_pin_v is $&seen, expected 0
-end
-if wwlen_v[1150] ne 0
-  let mismatches = mismatches + 1
-  let seen = wwlen_v[1150]
-  echo mismatch at 11.5 ns: wwlen_v is $&seen, expected 0
-end
-if wen_v[1150] ne 0
-  let mismatches = mismatches + 1
-  let seen = wen_v[1150]
-  echo mismatch at 11.5 ns: wen_v is $&seen, expected 0
+  let seen = write_q_v[1150]
+  echo mismatch at 11.5 ns: write_q_v is $&seen, expected 0
 end
 if pre_n_v[1150] ne 1
   let mismatches = mismatches + 1
@@ -466,7 +417,7 @@ if park_v[1150] ne 1
   let seen = park_v[1150]
   echo mismatch at 11.5 ns: park_v is $&seen, expected 1
 end
-* 14.3 ns, high phase of the idle cycle 3, addr_l and din_l at 0
+* 14.3 ns, high phase of the idle cycle 3, park already down behind en
 if addr_v[1430] ne 0
   let mismatches = mismatches + 1
   let seen = addr_v[1430]
@@ -482,35 +433,25 @@ if din_lo[1430] ne 0
   let seen = din_lo[1430]
   echo mismatch at 14.3 ns: din_lo is $&seen, expected 0
 end
-if rwlen_v[1430] ne 0
+if read_q_v[1430] ne 0
   let mismatches = mismatches + 1
-  let seen = rwlen_v[1430]
-  echo mismatch at 14.3 ns: rwlen_v is $&seen, expected 0
+  let seen = read_q_v[1430]
+  echo mismatch at 14.3 ns: read_q_v is $&seen, expected 0
 end
-if le_pin_v[1430] ne 0
+if write_q_v[1430] ne 0
   let mismatches = mismatches + 1
-  let seen = le_pin_v[1430]
-  echo mismatch at 14.3 ns: le_pin_v is $&seen, expected 0
-end
-if wwlen_v[1430] ne 0
-  let mismatches = mismatches + 1
-  let seen = wwlen_v[1430]
-  echo mismatch at 14.3 ns: wwlen_v is $&seen, expected 0
-end
-if wen_v[1430] ne 0
-  let mismatches = mismatches + 1
-  let seen = wen_v[1430]
-  echo mismatch at 14.3 ns: wen_v is $&seen, expected 0
+  let seen = write_q_v[1430]
+  echo mismatch at 14.3 ns: write_q_v is $&seen, expected 0
 end
 if pre_n_v[1430] ne 1
   let mismatches = mismatches + 1
   let seen = pre_n_v[1430]
   echo mismatch at 14.3 ns: pre_n_v is $&seen, expected 1
 end
-if park_v[1430] ne 1
+if park_v[1430] ne 0
   let mismatches = mismatches + 1
   let seen = park_v[1430]
-  echo mismatch at 14.3 ns: park_v is $&seen, expected 1
+  echo mismatch at 14.3 ns: park_v is $&seen, expected 0
 end
 * 16.5 ns, low phase, cycle 4 inputs
 if addr_v[1650] ne 0
@@ -528,25 +469,15 @@ if din_lo[1650] ne 0
   let seen = din_lo[1650]
   echo mismatch at 16.5 ns: din_lo is $&seen, expected 0
 end
-if rwlen_v[1650] ne 0
+if read_q_v[1650] ne 1
   let mismatches = mismatches + 1
-  let seen = rwlen_v[1650]
-  echo mismatch at 16.5 ns: rwlen_v is $&seen, expected 0
+  let seen = read_q_v[1650]
+  echo mismatch at 16.5 ns: read_q_v is $&seen, expected 1
 end
-if le_pin_v[1650] ne 0
+if write_q_v[1650] ne 0
   let mismatches = mismatches + 1
-  let seen = le_pin_v[1650]
-  echo mismatch at 16.5 ns: le_pin_v is $&seen, expected 0
-end
-if wwlen_v[1650] ne 0
-  let mismatches = mismatches + 1
-  let seen = wwlen_v[1650]
-  echo mismatch at 16.5 ns: wwlen_v is $&seen, expected 0
-end
-if wen_v[1650] ne 0
-  let mismatches = mismatches + 1
-  let seen = wen_v[1650]
-  echo mismatch at 16.5 ns: wen_v is $&seen, expected 0
+  let seen = write_q_v[1650]
+  echo mismatch at 16.5 ns: write_q_v is $&seen, expected 0
 end
 if pre_n_v[1650] ne 0
   let mismatches = mismatches + 1
@@ -574,25 +505,15 @@ if din_lo[1930] ne 0
   let seen = din_lo[1930]
   echo mismatch at 19.3 ns: din_lo is $&seen, expected 0
 end
-if rwlen_v[1930] ne 1
+if read_q_v[1930] ne 1
   let mismatches = mismatches + 1
-  let seen = rwlen_v[1930]
-  echo mismatch at 19.3 ns: rwlen_v is $&seen, expected 1
+  let seen = read_q_v[1930]
+  echo mismatch at 19.3 ns: read_q_v is $&seen, expected 1
 end
-if le_pin_v[1930] ne 1
+if write_q_v[1930] ne 0
   let mismatches = mismatches + 1
-  let seen = le_pin_v[1930]
-  echo mismatch at 19.3 ns: le_pin_v is $&seen, expected 1
-end
-if wwlen_v[1930] ne 0
-  let mismatches = mismatches + 1
-  let seen = wwlen_v[1930]
-  echo mismatch at 19.3 ns: wwlen_v is $&seen, expected 0
-end
-if wen_v[1930] ne 0
-  let mismatches = mismatches + 1
-  let seen = wen_v[1930]
-  echo mismatch at 19.3 ns: wen_v is $&seen, expected 0
+  let seen = write_q_v[1930]
+  echo mismatch at 19.3 ns: write_q_v is $&seen, expected 0
 end
 if pre_n_v[1930] ne 1
   let mismatches = mismatches + 1
@@ -605,35 +526,35 @@ if park_v[1930] ne 0
   echo mismatch at 19.3 ns: park_v is $&seen, expected 0
 end
 
-* no read enable in the write cycle, no write enable in reads
-meas tran read_in_write  max v(rwlen) from=7n to=10.5n
-meas tran le_in_write    max v(le_pin) from=7n to=10.5n
-meas tran write_in_read  max v(wwlen) from=2n to=5.5n
-meas tran wen_in_read    max v(wen)   from=17n to=20.5n
-meas tran any_in_idle    max v(wen)   from=12n to=15.5n
+* no read qualifier in the write cycle or the idle one, no write qualifier in reads
+meas tran read_in_write  max v(read_q)  from=7n to=10.5n
+meas tran read_in_idle   max v(read_q)  from=11n to=14.9n
+meas tran write_in_read  max v(write_q) from=2n to=4.9n
+meas tran write_in_idle  max v(write_q) from=12n to=15.5n
+meas tran write_in_read2 max v(write_q) from=17n to=20.5n
 if read_in_write gt low
   let mismatches = mismatches + 1
 end
-if le_in_write gt low
+if read_in_idle gt low
   let mismatches = mismatches + 1
 end
 if write_in_read gt low
   let mismatches = mismatches + 1
 end
-if wen_in_read gt low
+if write_in_idle gt low
   let mismatches = mismatches + 1
 end
-if any_in_idle gt low
+if write_in_read2 gt low
   let mismatches = mismatches + 1
 end
 
-* clock pin to enable pin
-meas tran clk_to_rwlen trig v(clk) val=half rise=1 targ v(rwlen) val=half rise=1
-meas tran clk_to_wwlen trig v(clk) val=half rise=2 targ v(wwlen) val=half rise=1
+* clock and en pins to outputs
+meas tran clk_to_pre_n trig v(clk) val=half rise=1 targ v(pre_n) val=half rise=1
+meas tran en_to_park   trig v(en) val=half rise=1 td=12n targ v(park) val=half fall=1 td=12n
 meas tran clk_to_addr  trig v(clk) val=half fall=1 targ v(addr_l0) val=half cross=1
 
-echo "ctrl_clk_to_rwlen = $&clk_to_rwlen"
-echo "ctrl_clk_to_wwlen = $&clk_to_wwlen"
+echo "ctrl_clk_to_pre_n = $&clk_to_pre_n"
+echo "ctrl_en_to_park = $&en_to_park"
 echo "ctrl_clk_to_addr = $&clk_to_addr"
 echo "ctrl_mismatches = $&mismatches"
 .endc
