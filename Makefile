@@ -253,7 +253,7 @@ clean:
 
 .PHONY: model record-model record-liberty
 
-KIT_CELLS     := buf_2 buf_4 buf_8 buf_16 inv_1 dlxtn_1 clkinv_1 and2_0 lpflow_isobufsrc_1 mux2i_1
+KIT_CELLS     := buf_2 buf_4 buf_8 buf_16 inv_1 dlxtn_1 clkinv_1 and2_0 lpflow_isobufsrc_1 mux2i_1 nor2_1 o21a_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 
 model: build/model/periphery.json

@@ -35,12 +35,13 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 # An entry holds one bound for both edges of the output, or a rising and a
 # falling one. The co-simulation takes its output delays from these tables.
 #
-# Each bound is the routed controller's own figure at the worse flow corner,
-# rounded up by 0.01 to 0.03 ns (runs/ctrl_flow.txt). Bounds tighter than
-# that move repair enough that the next run misses them by as much.
+# Each bound holds the routed controller's own figure at the worse flow
+# corner with 0.03 to 0.1 ns to spare (runs/ctrl_flow.txt). Bounds set at the
+# routed figures moved repair enough that the next run missed them by as
+# much.
 #
-#   addr_l   late en through its gate and latch, settled ahead of the
-#            predecoders and the clock gates
+#   addr_l   the address latch opening at the fall through the gate that
+#            follows it. From en the bound is ten_max below
 #   read_q   late en through the qualifier latch, settled 0.6 ns before the
 #            rise at the clock gates
 #   write_q  as read_q
@@ -51,25 +52,38 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 #            the access
 #   din_l    as addr_l, for the write drivers
 #
-# tco_min is the earliest change at the fast corner, rounded down. read_q and
+# tco_min is the earliest change at the fast corner, rounded down. addr_l
+# may change one gate after the clock fall, because en from the pin gates
+# it; the predecoders' own latches hold it back from the rows. read_q and
 # write_q must stay put for at least 0.10 ns after the fall, because the clock
 # gates see the clk pin itself. park's fall follows en rather than a clock
 # edge, so its tco_min stays at 0.10 ns, about one gate after en.
 array set tco_max {
-  addr_l   {1.58 1.40}
-  read_q   {1.40 1.12}
-  write_q  {1.42 1.12}
-  pre_n    {0.62 0.49}
-  park     {1.33 0.42}
-  din_l    {1.60 1.42}
+  addr_l   {1.98 1.90}
+  read_q   {1.45 1.17}
+  write_q  {1.47 1.17}
+  pre_n    {0.66 0.53}
+  park     {1.76 0.47}
+  din_l    {1.66 1.48}
 }
 array set tco_min {
-  addr_l   {0.41 0.33}
+  addr_l   {0.10 0.10}
   read_q   {0.41 0.33}
   write_q  {0.41 0.33}
   pre_n    {0.14 0.10}
   park     {0.41 0.10}
   din_l    {0.41 0.33}
+}
+
+# en reaches addr_l through the address gate alone in the low phase, after
+# the address latch, so after idle cycles the address follows en by these
+# bounds rather than by the latch's. The co-simulation times addr_l's gate
+# by them and its latch by tco_max and tco_min.
+array set ten_max {
+  addr_l   {0.85 0.85}
+}
+array set ten_min {
+  addr_l   {0.10 0.10}
 }
 
 # Loads are the kit buffers that take each output into the array
@@ -101,9 +115,14 @@ foreach name [array names tco_max] {
   foreach edge {rise fall} index {0 end} {
     set latest   [lindex $tco_max($name) $index]
     set earliest [lindex $tco_min($name) $index]
+    if {[info exists ten_max($name)]} {
+      set from_en [lindex $ten_max($name) $index]
+    } else {
+      set from_en $latest
+    }
     set_max_delay $latest -from [get_ports clk] -${edge}_to $ports
     set_max_delay [expr {$latest + $late_input}] -fall_from [get_clocks clk] -${edge}_to $ports
-    set_max_delay [expr {$latest + $en_arrival}] -from [get_ports en] -${edge}_to $ports
+    set_max_delay [expr {$from_en + $en_arrival}] -from [get_ports en] -${edge}_to $ports
     set_min_delay $earliest -from [get_clocks clk] -${edge}_to $ports
   }
 }

@@ -1,8 +1,9 @@
 # ==============================================================================
 # pre_resize.tcl  en's latch gates behind a buffer of their own
 # ==============================================================================
-# The en pin's port buffer drives the 38 gates ahead of the addr_l and din_l
-# latches and the few loads that start precharge and release park. Buffered
+# The en pin's port buffer drives the 32 gates ahead of the din_l latches and
+# the few loads that start precharge, release park and open the address
+# gate. Buffered
 # as one net, the fast loads end up deep in the tree, or the latch gates do.
 # The latch gates are moved here behind one buffer, which repair then splits,
 # so the fast loads stay on the port buffer.
@@ -37,22 +38,22 @@ if {[llength $buffers] > 0} {
 }
 set en_net [port_buffer_net]
 
-# a gate belongs to the latches when its output feeds an addr_l or din_l latch
+# a gate belongs to the latches when its output feeds a din_l latch
 set latch_gates {}
 foreach pin [get_pins -of_objects $en_net -filter "direction == input"] {
   set gate [get_cells -of_objects $pin]
   foreach output [get_pins -of_objects $gate -filter "direction == output"] {
     foreach load [get_pins -of_objects [get_nets -of_objects $output] -filter "direction == input"] {
       set name [get_full_name [get_cells -of_objects $load]]
-      if {[string match {addr_l*} $name] || [string match {din_l*} $name]} {
+      if {[string match {din_l*} $name]} {
         lappend latch_gates $pin
         break
       }
     }
   }
 }
-if {[llength $latch_gates] != 38} {
-  error "pre_resize.tcl: expected 38 latch gates on en, found [llength $latch_gates]"
+if {[llength $latch_gates] != 32} {
+  error "pre_resize.tcl: expected 32 latch gates on en, found [llength $latch_gates]"
 }
 insert_buffer -buffer_cell sky130_fd_sc_hd__buf_8 -net $en_net -load_pins $latch_gates \
   -buffer_name en_latch_gates -net_name en_latch_gates

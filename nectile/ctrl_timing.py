@@ -6,7 +6,11 @@ import re
 
 CONSTRAINTS = pathlib.Path(__file__).resolve().parent.parent / "flow" / "constraint.sdc"
 OUTPUTS = ("addr_l", "read_q", "write_q", "pre_n", "park", "din_l")
-TABLES = ("tco_max", "tco_min")
+TABLES = ("tco_max", "tco_min", "ten_max", "ten_min")
+
+# Outputs with a bound of their own from the en pin, in tables ten_max and
+# ten_min
+EN_OUTPUTS = ("addr_l",)
 
 # An entry gives one bound for both edges of an output, or a rising and a
 # falling one in braces, as Tcl's array set reads them
@@ -48,8 +52,9 @@ def read_output_delays(path=CONSTRAINTS, table="tco_max"):
     else:
         raise TimingError(f"{path}: {table} block is not closed")
 
-    missing = [name for name in OUTPUTS if name not in delays]
-    unknown = [name for name in delays if name not in OUTPUTS]
+    expected = EN_OUTPUTS if table.startswith("ten") else OUTPUTS
+    missing = [name for name in expected if name not in delays]
+    unknown = [name for name in delays if name not in expected]
     if missing or unknown:
         raise TimingError(f"{path}: {table} missing {missing}, unknown {unknown}")
     if any(value <= 0.0 for pair in delays.values() for value in pair):
@@ -71,6 +76,21 @@ def read_output_bounds(path=CONSTRAINTS):
     return bounds
 
 
+def read_gate_bounds(path=CONSTRAINTS):
+    """{edge: (earliest, latest)} of addr_l's gate, in seconds.
+
+    The gate rises from the en pin within the low phase, by the ten tables,
+    and falls when en_l falls behind the clock fall, by addr_l's own tco
+    bounds.
+    """
+    bounds = read_output_bounds(path)["addr_l"]
+    latest = read_output_delays(path, "ten_max")["addr_l"]
+    earliest = read_output_delays(path, "ten_min")["addr_l"]
+    if earliest[0] > latest[0]:
+        raise TimingError(f"{path}: ten_min of addr_l exceeds its ten_max")
+    return {"rise": (earliest[0], latest[0]), "fall": bounds["fall"]}
+
+
 def cosim_delay(earliest, latest):
     """ngspice expression for one output's delay at whichever corner is run.
 
@@ -85,7 +105,15 @@ def cosim_delay(earliest, latest):
 
 
 def group_of(output):
-    """The constraint group of one wrapper output (addr_l3 is in addr_l)."""
+    """The constraint group of one wrapper output (din_l3 is in din_l).
+
+    The address latch's bits addr_q0 to addr_q5 take addr_l's bounds, and
+    its gate addr_en has a group of its own.
+    """
+    if output == "addr_en":
+        return "addr_en"
+    if re.fullmatch(r"addr_q[0-9]+", output):
+        return "addr_l"
     for name in ("addr_l", "din_l"):
         if re.fullmatch(rf"{name}[0-9]+", output):
             return name

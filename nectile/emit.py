@@ -43,9 +43,16 @@ DOUT_WIRE_FF     = 10.0
 # Controller outputs in the order of the co-simulation wrapper's vector
 CTRL_INPUTS = ["clk", "en", "we"] + [f"addr{k}" for k in range(5, -1, -1)] + \
     [f"din{c}" for c in range(COLUMNS - 1, -1, -1)]
-CTRL_OUTPUTS = [f"addr_l{k}" for k in range(5, -1, -1)] + \
-    ["read_q", "write_q", "pre_n", "park"] + \
+CTRL_OUTPUTS = [f"addr_q{k}" for k in range(5, -1, -1)] + \
+    ["addr_en", "read_q", "write_q", "pre_n", "park"] + \
     [f"din_l{c}" for c in range(COLUMNS - 1, -1, -1)]
+
+# Controller outputs as the array sees them, with the digital net that
+# drives each. addr_l is the address latch gated by addr_en, rebuilt from the
+# wrapper's two outputs behind their own delays.
+ARRAY_OUTPUTS = [(f"addr_l{k}", f"gate_addr_l{k}") for k in range(5, -1, -1)] + \
+    [(name, f"dly_{name}") for name in ("read_q", "write_q", "pre_n", "park")] + \
+    [(f"din_l{c}", f"dly_din_l{c}") for c in range(COLUMNS - 1, -1, -1)]
 
 ENABLE_GROUPS = 4
 
@@ -376,16 +383,20 @@ def controller_netlist(vvp="$ROOT/build/ctrl/nectile_ctrl_cosim.vvp", delays="bo
         lines.append(".model ctrl_delay d_buffer(rise_delay={tlogic} fall_delay={tlogic})")
     elif delays == "bounds":
         bounds = ctrl_timing.read_output_bounds()
+        bounds["addr_en"] = ctrl_timing.read_gate_bounds()
         for name in CTRL_OUTPUTS:
             lines.append(f"adly_{name} rtl_{name} dly_{name} ctrl_delay_{ctrl_timing.group_of(name)}")
-        for group in ctrl_timing.OUTPUTS:
+        for group in ctrl_timing.OUTPUTS + ("addr_en",):
             rise = ctrl_timing.cosim_delay(*bounds[group]["rise"])
             fall = ctrl_timing.cosim_delay(*bounds[group]["fall"])
             lines.append(f".model ctrl_delay_{group} d_buffer(rise_delay={rise} fall_delay={fall})")
     else:
         raise EmitError(f"unknown controller delays {delays!r}")
-    delayed = " ".join(f"dly_{name}" for name in CTRL_OUTPUTS)
-    analog = " ".join(f"ctl_{name}" for name in CTRL_OUTPUTS)
+    for k in range(5, -1, -1):
+        lines.append(f"agate_addr_l{k} [dly_addr_q{k} dly_addr_en] gate_addr_l{k} ctrl_gate")
+    lines.append(".model ctrl_gate d_and(rise_delay=1e-12 fall_delay=1e-12)")
+    delayed = " ".join(source for _, source in ARRAY_OUTPUTS)
+    analog = " ".join(f"ctl_{name}" for name, _ in ARRAY_OUTPUTS)
     lines.append(f"actrl_out [{delayed}] [{analog}] ctrl_dac")
     lines.append(".model ctrl_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 "
                  "t_rise=50e-12 t_fall=50e-12)")

@@ -715,7 +715,7 @@ def bench(folder, header, netlist, vdd):
 
 LEAF_CELLS = ("predec3to8", "rowdrv", "clkgate", "coltiming", "precharge", "wrdrv", "sense")
 KIT_EXTRACTED = ROOT / "build" / "extracted"
-CONTROLLER_CELLS = ("dlxtn_1", "clkinv_1", "and2_0", "lpflow_isobufsrc_1", "mux2i_1")
+CONTROLLER_CELLS = ("dlxtn_1", "clkinv_1", "and2_0", "lpflow_isobufsrc_1", "mux2i_1", "nor2_1", "o21a_1")
 
 
 def build_netlist(folder, leaf_cells, kit_cells):

@@ -17,7 +17,9 @@ module nectile_ctrl (
   output logic [31:0] din_l
 );
 
-  logic en_l;
+  logic       en_l;
+  logic [5:0] addr_q;
+  logic       addr_en;
 
   // Enable latch, open while clk is low
   always_latch begin
@@ -26,17 +28,17 @@ module nectile_ctrl (
   end
 
   // Access latches
-  // Every latch opens with the clock low, and the access latches take the
-  // pins ANDed with the en pin, so they hold 0 through idle cycles and pin
-  // activity stays out of the predecoders and the write drivers. read_q and
-  // write_q leave here as levels. The clock gates at the array edge AND them
-  // with the clk pin, so they must be settled before the rise and held until
-  // after the fall.
+  // Every latch opens with the clock low. The qualifier and data latches take
+  // the pins ANDed with the en pin, so they hold 0 through idle cycles and pin
+  // activity stays out of the write drivers. The address is gated below.
+  // read_q and write_q leave here as levels. The clock gates at the array
+  // edge AND them with the clk pin, so they must be settled before the rise
+  // and held until after the fall.
   always_latch begin
     if (!clk) begin
       read_q  <= en & ~we;
       write_q <= en & we;
-      addr_l  <= addr & {6{en}};
+      addr_q  <= addr;
       din_l   <= din & {32{en}};
     end
   end
@@ -51,6 +53,18 @@ module nectile_ctrl (
   always_comb begin
     pre_n = ~((en & ~clk) | (clk & write_q));
     park  = ~(en | en_l);
+  end
+
+  // Address gate
+  // The address latch takes the pins alone, and its output is gated after
+  // the latch by en or en_l, as park is. addr_l reads 0 while both are low,
+  // but after idle cycles it follows en through one gate, not through the
+  // latch, so the predecoders settle before the clock gates fire. An en that
+  // rises in the high phase of an idle cycle passes the address latched at
+  // that edge, which no wordline uses.
+  always_comb begin
+    addr_en = en | en_l;
+    addr_l  = addr_q & {6{addr_en}};
   end
 
 endmodule

@@ -6,7 +6,9 @@
 // The model states what the array must see in each phase. Through the high
 // phase it holds the access taken at the rising edge, and park also follows
 // the en pin of the next cycle. Through the low phase every output follows
-// the pins, and addr_l and din_l read 0 while en is low.
+// the pins, and addr_l and din_l read 0 while en is low. In the high phase
+// addr_l also follows the en pin of the next cycle, with the address taken
+// at the edge.
 module nectile_ctrl_model (
   input  logic        clk,
   input  logic        en,
@@ -24,6 +26,7 @@ module nectile_ctrl_model (
   logic        access;
   logic        write;
   logic [5:0]  row;
+  logic [5:0]  row_any;
   logic [31:0] word;
 
   // Access taken at the rising edge
@@ -31,6 +34,7 @@ module nectile_ctrl_model (
     access <= en;
     write  <= we;
     row    <= en ? addr : row;
+    row_any <= addr;
     word   <= en ? din : word;
   end
 
@@ -40,7 +44,7 @@ module nectile_ctrl_model (
       write_q = access && write;
       pre_n   = !(access && write);
       park    = !(access || en);
-      addr_l  = access ? row : 6'd0;
+      addr_l  = (access || en) ? row_any : 6'd0;
       din_l   = access ? word : 32'd0;
     end else begin
       read_q  = en && !we;

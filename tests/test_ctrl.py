@@ -21,18 +21,19 @@ needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iver
 
 def reference(steps):
     """Expected wrapper outputs for each (clk, en, we, addr, din) step."""
-    en_l = read_q = write_q = addr_l = din_l = 0
+    en_l = read_q = write_q = addr_q = din_l = 0
     expected = []
     for clk, en, we, addr, din in steps:
         if not clk:
             en_l = en
             read_q = en & (1 - we)
             write_q = en & we
-            addr_l = addr if en else 0
+            addr_q = addr
             din_l = din if en else 0
         pre_n = 1 - ((en & (1 - clk)) | (clk & write_q))
         park = 1 - (en | en_l)
-        controls = (addr_l << 4) | (read_q << 3) | (write_q << 2) | (pre_n << 1) | park
+        addr_en = en | en_l
+        controls = (addr_q << 5) | (addr_en << 4) | (read_q << 3) | (write_q << 2) | (pre_n << 1) | park
         expected.append((controls, din_l))
     return expected
 
@@ -51,7 +52,7 @@ def stimulus(count, seed):
 
 def bench_source(steps):
     lines = ["`timescale 1ps/1ps", "module tb;", "  logic [8:0] in_ctrl;", "  logic [31:0] in_data;",
-             "  wire [9:0] out_ctrl;", "  wire [31:0] out_data;",
+             "  wire [10:0] out_ctrl;", "  wire [31:0] out_data;",
              "  nectile_ctrl_cosim dut (.in_ctrl, .in_data, .out_ctrl, .out_data);", "  initial begin"]
     for clk, en, we, addr, din in steps:
         lines.append(f"    in_ctrl = 9'h{(clk << 8) | (en << 7) | (we << 6) | addr:03x}; in_data = 32'h{din:08x};")

@@ -243,9 +243,10 @@ def test_controller_netlist_delays_follow_the_bounds():
         match = re.match(r"^\.model ctrl_delay_(\w+) d_buffer\(rise_delay=(\{.*?\}) fall_delay=(\{.*?\})\)$", line)
         if match:
             models[match.group(1)] = (match.group(2), match.group(3))
-    assert set(models) == set(ctrl_timing.OUTPUTS)
+    assert set(models) == set(ctrl_timing.OUTPUTS) | {"addr_en"}
 
     bounds = ctrl_timing.read_output_bounds()
+    bounds["addr_en"] = ctrl_timing.read_gate_bounds()
     for name, (rise, fall) in models.items():
         for expression, edge in ((rise, "rise"), (fall, "fall")):
             earliest, latest = bounds[name][edge]

@@ -112,7 +112,15 @@ Xbdin0   din0_src   0 0 vdd_buf vdd_buf din0   sky130_fd_sc_hd__buf_2
 Aadc   [clk en we addr5 addr4 addr3 addr2 addr1 addr0 din31 din30 din29 din28 din27 din26 din25 din24 din23 din22 din21 din20 din19 din18 din17 din16 din15 din14 din13 din12 din11 din10 din9 din8 din7 din6 din5 din4 din3 din2 din1 din0]
 +      [d_clk d_en d_we d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0 d_din31 d_din30 d_din29 d_din28 d_din27 d_din26 d_din25 d_din24 d_din23 d_din22 d_din21 d_din20 d_din19 d_din18 d_din17 d_din16 d_din15 d_din14 d_din13 d_din12 d_din11 d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0] to_logic
 Actrl  [d_clk d_en d_we d_addr5 d_addr4 d_addr3 d_addr2 d_addr1 d_addr0 d_din31 d_din30 d_din29 d_din28 d_din27 d_din26 d_din25 d_din24 d_din23 d_din22 d_din21 d_din20 d_din19 d_din18 d_din17 d_din16 d_din15 d_din14 d_din13 d_din12 d_din11 d_din10 d_din9 d_din8 d_din7 d_din6 d_din5 d_din4 d_din3 d_din2 d_din1 d_din0]
-+      [r_addr_l5 r_addr_l4 r_addr_l3 r_addr_l2 r_addr_l1 r_addr_l0 r_read_q r_write_q r_pre_n r_park r_din_l31 r_din_l30 r_din_l29 r_din_l28 r_din_l27 r_din_l26 r_din_l25 r_din_l24 r_din_l23 r_din_l22 r_din_l21 r_din_l20 r_din_l19 r_din_l18 r_din_l17 r_din_l16 r_din_l15 r_din_l14 r_din_l13 r_din_l12 r_din_l11 r_din_l10 r_din_l9 r_din_l8 r_din_l7 r_din_l6 r_din_l5 r_din_l4 r_din_l3 r_din_l2 r_din_l1 r_din_l0] ctrl
++      [r_addr_q5 r_addr_q4 r_addr_q3 r_addr_q2 r_addr_q1 r_addr_q0 r_addr_en r_read_q r_write_q r_pre_n r_park r_din_l31 r_din_l30 r_din_l29 r_din_l28 r_din_l27 r_din_l26 r_din_l25 r_din_l24 r_din_l23 r_din_l22 r_din_l21 r_din_l20 r_din_l19 r_din_l18 r_din_l17 r_din_l16 r_din_l15 r_din_l14 r_din_l13 r_din_l12 r_din_l11 r_din_l10 r_din_l9 r_din_l8 r_din_l7 r_din_l6 r_din_l5 r_din_l4 r_din_l3 r_din_l2 r_din_l1 r_din_l0] ctrl
+* The wrapper gives the address latch and its gate; addr_l is their AND
+Agaddr_l5 [r_addr_q5 r_addr_en] r_addr_l5 logic_and
+Agaddr_l4 [r_addr_q4 r_addr_en] r_addr_l4 logic_and
+Agaddr_l3 [r_addr_q3 r_addr_en] r_addr_l3 logic_and
+Agaddr_l2 [r_addr_q2 r_addr_en] r_addr_l2 logic_and
+Agaddr_l1 [r_addr_q1 r_addr_en] r_addr_l1 logic_and
+Agaddr_l0 [r_addr_q0 r_addr_en] r_addr_l0 logic_and
+.model logic_and d_and(rise_delay=1e-12 fall_delay=1e-12)
 Adaddr_l5 r_addr_l5 q_addr_l5 logic_dl
 Adaddr_l4 r_addr_l4 q_addr_l4 logic_dl
 Adaddr_l3 r_addr_l3 q_addr_l3 logic_dl
@@ -417,11 +425,12 @@ if park_v[1150] ne 1
   let seen = park_v[1150]
   echo mismatch at 11.5 ns: park_v is $&seen, expected 1
 end
-* 14.3 ns, high phase of the idle cycle 3, park already down behind en
-if addr_v[1430] ne 0
+* 14.3 ns, high phase of the idle cycle 3, park already down behind en, and
+* addr_l open behind en with the address latched at that edge (63)
+if addr_v[1430] ne 63
   let mismatches = mismatches + 1
   let seen = addr_v[1430]
-  echo mismatch at 14.3 ns: addr_v is $&seen, expected 0
+  echo mismatch at 14.3 ns: addr_v is $&seen, expected 63
 end
 if din_hi[1430] ne 0
   let mismatches = mismatches + 1
