@@ -323,3 +323,173 @@ the following table. R5 and R6 are fixed with the leakage model and stay in
        predecoded lines against the enable at the domino feet
        (``idle_pins_setup`` at ss). ``ctrl_bench`` checks the idle outputs
        in every phase, and ``ctrl_reset`` the power-up state.
+
+5. Review of the first release
+==============================
+
+The released macro was reviewed against its own figures, a fresh-clone CI
+run, the drawn tile and block benches of the read path at ss. The findings
+are listed in the following table. Those marked for a later step stand in
+``signoff/pending`` until the part that they cover is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - At ss, 1.62 V the far cell's read took 2.454 ns nominal, about
+       2.53 ns at 3 sigma of the far cell's and the sense's mismatch, and
+       far_read_mismatch missed its 0.55 ns stage (0.606 ns).
+     - high
+     - The read path was rebuilt: clock gates at the array edge, a faster
+       row driver, precharge without overshoot and a faster sense output.
+     - ``read_access_budget`` (1.8 ns at ss, 0 C and 85 C),
+       ``read_slice_mismatch`` (mean plus 3 sigma of 30 samples of the read
+       slice bench, 2.0 ns) and ``far_read_mismatch``.
+   * - R13
+     - clk pin to the domino feet took 0.982 ns: the controller's 0.60 ns
+       rwlen bound and a kit buf_8 into four buf_16.
+     - high
+     - The controller leaves its latched qualifiers (read_q, write_q), and
+       the block ``clkgate`` ANDs each with the clk pin in a transistor
+       NAND that roots its enable tree. Each of the four branch inverters
+       is sized for its 16 domino feet.
+     - ``read_access`` prints ``t_stage_tree_ns``; the read slice bench
+       and ``read_access_budget``.
+   * - R14
+     - rbl started a read 60 mV above supply at ss and ended it 96 mV above
+       at ff, lifted by the precharge device as it turned off.
+     - medium
+     - The precharge device is an hvt 3/0.15 um device, and a 1.5 um hvt
+       dummy on rbl, driven in antiphase, takes back its channel charge.
+       Sizing alone could not reach 20 mV at ff and still precharge a
+       parked rbl in time, and pre_n's edge is not slowed.
+     - ``rbl_start_slow`` (ss, read_access) and ``rbl_start_fast`` (ff,
+       rbl_margin), each at most 20 mV.
+   * - R15
+     - Tables, selection and block benches loaded their lines with the
+       first estimates, 17 to 61% below the extracted loads.
+     - medium
+     - The read and write tables, the selection's rbl and the precharge,
+       coltiming, wrdrv, rowdrv, sense, sense_trip and idle_pins benches take
+       the extracted loads (rbl 65.6 fF, wbl 72.2 fF, wblb 70.3 fF, rwl
+       64.6 fF, wwl 92.4 fF).
+     - ``tests/test_tables.py`` and ``tests/test_selection.py``; the en
+       setup after idle is shown by ``precharge_after_idle``.
+   * - R16
+     - The cell's pull-downs are not drawn as mirror images.
+     - high
+     - The redrawn matched cell of the next step (10.2).
+     - Listed in ``signoff/pending``.
+   * - R17
+     - Row rails are strapped at one edge only and never simulated.
+     - high
+     - Straps every 8 columns and drawn rail resistance (10.2).
+     - Listed in ``signoff/pending``.
+   * - R18
+     - rwl and wwl couple at minimum spacing, grounded in the emitted loads.
+     - medium
+     - A static line or spacing and a coupling capacitor (10.2).
+     - Listed in ``signoff/pending``.
+   * - R19
+     - The headline standby names no model set.
+     - medium
+     - Standby and saving in both model sets (10.2).
+     - Listed in ``signoff/pending``.
+   * - R20
+     - The model's instance counts are not checked against the netlist.
+     - low
+     - A census test (10.2).
+     - Listed in ``signoff/pending``.
+   * - R21
+     - The bit-failure rate is extrapolated past what 30 samples hold.
+     - high
+     - Margins in sigma with a 95% bound, and read failure (10.3).
+     - Listed in ``signoff/pending``.
+   * - R22
+     - The flow printed latch borrowing, not each output's margin against
+       its bound.
+     - low
+     - The flow prints every output's slack against its own bounds at both
+       library corners, latch openings timed against tco_max alone.
+     - ``ctrl_outputs_slow`` and ``ctrl_outputs_fast``, each at least 0 ns.
+   * - R23
+     - A whole CI run took 4,729 s on 8 cores.
+     - medium
+     - Faults stay on short benches and nothing is cut from a check; the
+       run is recorded.
+     - ``runs/ci_time.txt`` (``make record-ci``).
+   * - R24
+     - The cell is about twice the size a logic-rule 8T cell needs.
+     - low
+     - Redraw toward 10 um2 (10.2).
+     - Listed in ``signoff/pending``.
+   * - R25
+     - The read after idle found rbl31 below 10% of supply until 0.186 ns
+       after the edge, held back by the precharge's delayed turn-on.
+     - high
+     - The turn-on delay starts from le, so after idle cycles and writes it
+       has run out and the precharge turns on with pre_n. park falls one
+       gate after en, and pre_n's fall bound is 0.53 ns.
+     - ``precharge_after_idle``: the far end of a parked rbl31 at 95% of
+       supply before the edge at ss, 0 C and 85 C.
+   * - R26
+     - On reads that keep a 1 other columns than 31 dipped to ground.
+     - medium
+     - The read benches measure the dip on every column that holds a 1,
+       and le opens through three stages that follow the wordline rather
+       than ahead of it.
+     - ``read_access`` prints ``dout_dip_v`` and its column, ``rbl_margin``
+       the dip at ff; the datasheet gives the worst.
+   * - R27
+     - rbl_margin never read a 0 right after a discharging read.
+     - low
+     - rbl_margin reads the far cell's 0 after a read of row 62 that
+       discharged rbl31, and the worst read counts.
+     - ``rbl_margin`` (``rbl_close_after_read_mv``) and
+       ``precharge_after_read`` (rbl31 at 95% or more at the next edge, ss).
+
+6. Review of the second-release plan
+====================================
+
+The findings on the plan of the second release are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With a faster wordline, pre_n at its 0.80 ns bound would leave the
+       precharge on while the far cell discharges.
+     - high
+     - pre_n at the columns is the controller's pre_n ORed with the read
+       root in ``clkgate``, so precharge turns off one gate after the read
+       enable, ahead of the enable tree.
+     - ``precharge_off_slow`` (ss), ``precharge_off_fast`` (ff) and
+       ``read_slice_precharge_off`` at every corner.
+   * - P2
+     - A retention row on the whole macro cannot be met by the array alone.
+     - high
+     - The row is on the array (10.3).
+     - Listed in ``signoff/pending``.
+   * - P3
+     - Parking rbl at vssc turns on every sense inverter.
+     - medium
+     - rbl stays parked at vss (10.3).
+     - Listed in ``signoff/pending``.
+   * - P4
+     - A short retention transient never reaches the retention level.
+     - medium
+     - The retention bench starts from the settled operating point (10.3).
+     - Listed in ``signoff/pending``.

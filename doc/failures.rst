@@ -373,3 +373,55 @@ its fix.
      - park's 1.50 ns bound and the park delay at ss, 0 C.
      - The judge looks for park's turn-on until the idle cycle's clock fall,
        because nothing uses rbl in that cycle. le still falls first.
+
+3. Read path of the second release
+==================================
+
+The failures met while the read path was rebuilt are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Part
+     - Failure
+     - Cause
+     - Fix
+   * - predecoder
+     - With the clock gates at the array edge the domino feet rose 0.18 ns
+       after the edge at ss, and the read after idle found its predecoded
+       lines settling 0.38 ns after the edge: idle_pins_setup at -0.201 ns,
+       so the row left armed by address 0 would fire.
+     - The address reached the predecoders through the controller's
+       en-gated latch (1.58 ns bound from en) and then 0.68 ns of
+       predecoder with hvt output drivers on 79 fF lines.
+     - The controller gates its address after the latch, so after idle it
+       follows en by one gate, and the predecoder's input inverters,
+       buffers and output drivers were enlarged. The address change made in
+       the previous high phase still waits for the latch opening at the
+       clock fall, whose routed bound grew to 1.98 ns with the gate behind
+       it: idle_pins_setup is 0.106 ns at ss.
+   * - controller flow
+     - Moving the address gate after the latch left pre_n and park 0.28 ns
+       over their bounds, and the latch openings 0.46 ns over.
+     - en's port buffer took the address gate as well, and repair rebuilt
+       the trees differently with each set of bounds.
+     - The latch-gate buffer of ``flow/pre_resize.tcl`` now takes only the
+       32 din gates, and every bound holds the routed figure with 0.03 to
+       0.1 ns to spare (``runs/ctrl_flow.txt``).
+   * - coltiming
+     - With the precharge delay started from le the block leaked 247 nA at
+       ff, 1.98 V, 85 C.
+     - le is low in standby where pre_n was high, which left the chain's
+       0.15 um output and re-arm PMOS off with the supply across them.
+     - hvt re-arm PMOS and a 0.25 um output PMOS: 0.40 nA
+       (``runs/coltiming_corners.txt``).
+   * - precharge
+     - No size of the precharge device both kept rbl within 20 mV of supply
+       at ff and lifted a parked rbl to 95% before the edge at ss.
+     - The channel and overlap charge of a device large enough for the
+       precharge after idle lifts rbl by 50 to 90 mV as it turns off.
+     - An hvt 3/0.15 um device with a 1.5 um hvt dummy on rbl whose gate
+       moves the other way, which takes the charge back: 5.6 to 10.0 mV
+       (``runs/precharge_corners.txt``).
