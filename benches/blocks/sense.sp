@@ -7,22 +7,35 @@ sense block bench
 * Timing
 * ------------------------------------------------------------------------------
 * The clock rises at 5, 10, 15 ... ns and falls at 2.5, 7.5, 12.5 ... ns, and
-* the controller moves its outputs tlogic after an edge. The read wordline is
-* modelled as in the precharge bench.
-.param edge   = 100p
-.param rowon  = {3*tlogic + 0.05n}
-.param rowoff = {2*tlogic + 0.09n}
-.param fall1  = {2.5n + tlogic}
-.param rise1  = {5.0n + tlogic}
-.param fall2  = {7.5n + tlogic}
-.param rise2  = {10.0n + tlogic}
-.param fall3  = {12.5n + tlogic}
-.param fall4  = {17.5n + tlogic}
-.param rise5  = {20.0n + tlogic}
-.param fall5  = {22.5n + tlogic}
-.param fall6  = {27.5n + tlogic}
-.param rise7  = {30.0n + tlogic}
-.param fall7  = {32.5n + tlogic}
+* the controller moves pre_n and park tlogic after an edge. le comes from the
+* clock gate at the array edge and the far read wordline rises with it. Their
+* lags are 0.75 ns and 0.25 ns at ss and 0.30 ns and 0.10 ns at ff, and the
+* corner is told from tlogic.
+.param edge    = 100p
+.param le_lag  = {tlogic > 0.1n ? 0.75n : 0.30n}
+.param le_tail = {tlogic > 0.1n ? 0.25n : 0.10n}
+.param fall1   = {2.5n + tlogic}
+.param fall2   = {7.5n + tlogic}
+.param fall3   = {12.5n + tlogic}
+.param fall4   = {17.5n + tlogic}
+.param fall5   = {22.5n + tlogic}
+.param fall6   = {27.5n + tlogic}
+.param fall7   = {32.5n + tlogic}
+.param rise1   = {5.0n + tlogic}
+.param rise2   = {10.0n + tlogic}
+.param rise3   = {15.0n + tlogic}
+.param rise4   = {20.0n + tlogic}
+.param rise6   = {30.0n + tlogic}
+.param open1   = {5.0n + le_lag - edge/2}
+.param open2   = {10.0n + le_lag - edge/2}
+.param open3   = {15.0n + le_lag - edge/2}
+.param open4   = {20.0n + le_lag - edge/2}
+.param open6   = {30.0n + le_lag - edge/2}
+.param close1  = {7.5n + le_tail - edge/2}
+.param close2  = {12.5n + le_tail - edge/2}
+.param close3  = {17.5n + le_tail - edge/2}
+.param close4  = {22.5n + le_tail - edge/2}
+.param close6  = {32.5n + le_tail - edge/2}
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -37,38 +50,44 @@ Vtime  vdd_time  0  {vdd}
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* Cycles from 5 ns: read 0, read 1, write, read 0, idle, read 1, then idle.
-* The read of 0 at 20 ns is followed by idle so that park rises as le falls.
+* Reads at 5, 10, 15 and 20 ns of 0, 1, 1 and 0, idle at 25 ns, a read of
+* qlast at 30 ns, then idle. The read at 10 ns times the stage from a 0, the
+* one at 15 ns shows the dip of a 1 kept, and the one at 20 ns times the hold
+* and the read of a 0.
 Vpre_n pre_n_src 0  pwl(0 {vdd}  {fall1} {vdd}  {fall1+edge} 0  {rise1} 0  {rise1+edge} {vdd}
 +                      {fall2} {vdd}  {fall2+edge} 0  {rise2} 0  {rise2+edge} {vdd}
-+                      {fall3} {vdd}  {fall3+edge} 0  {rise5} 0  {rise5+edge} {vdd}
-+                      {fall6} {vdd}  {fall6+edge} 0  {rise7} 0  {rise7+edge} {vdd})
++                      {fall3} {vdd}  {fall3+edge} 0  {rise3} 0  {rise3+edge} {vdd}
++                      {fall4} {vdd}  {fall4+edge} 0  {rise4} 0  {rise4+edge} {vdd}
++                      {fall6} {vdd}  {fall6+edge} 0  {rise6} 0  {rise6+edge} {vdd})
 Vpark  park_src  0  pwl(0 {vdd}  {fall1} {vdd}  {fall1+edge} 0  {fall5} 0  {fall5+edge} {vdd}
 +                      {fall6} {vdd}  {fall6+edge} 0  {fall7} 0  {fall7+edge} {vdd})
-Vle    le_src    0  pwl(0 0  {rise1} 0  {rise1+edge} {vdd}  {fall2} {vdd}  {fall2+edge} 0
-+                      {rise2} 0  {rise2+edge} {vdd}  {fall3} {vdd}  {fall3+edge} 0
-+                      {rise5} 0  {rise5+edge} {vdd}  {fall5} {vdd}  {fall5+edge} 0
-+                      {rise7} 0  {rise7+edge} {vdd}  {fall7} {vdd}  {fall7+edge} 0)
-Vrwl   rwl_src   0  pwl(0 0  {rise1+rowon} 0  {rise1+rowon+edge} {vdd}  {fall2+rowoff} {vdd}  {fall2+rowoff+edge} 0
-+                      {rise2+rowon} 0  {rise2+rowon+edge} {vdd}  {fall3+rowoff} {vdd}  {fall3+rowoff+edge} 0
-+                      {rise5+rowon} 0  {rise5+rowon+edge} {vdd}  {fall5+rowoff} {vdd}  {fall5+rowoff+edge} 0
-+                      {rise7+rowon} 0  {rise7+rowon+edge} {vdd}  {fall7+rowoff} {vdd}  {fall7+rowoff+edge} 0)
+
+* le and the far rwl are ideal edges. le passes through a probe so that the
+* charge one sense draws from the bus can be measured.
+Vle    le_bus    0  pwl(0 0  {open1} 0  {open1+edge} {vdd}  {close1} {vdd}  {close1+edge} 0
++                      {open2} 0  {open2+edge} {vdd}  {close2} {vdd}  {close2+edge} 0
++                      {open3} 0  {open3+edge} {vdd}  {close3} {vdd}  {close3+edge} 0
++                      {open4} 0  {open4+edge} {vdd}  {close4} {vdd}  {close4+edge} 0
++                      {open6} 0  {open6+edge} {vdd}  {close6} {vdd}  {close6+edge} 0)
+Vleprobe le_bus le  0
+Vrwl   rwl       0  pwl(0 0  {open1} 0  {open1+edge} {vdd}  {close1} {vdd}  {close1+edge} 0
++                      {open2} 0  {open2+edge} {vdd}  {close2} {vdd}  {close2+edge} 0
++                      {open3} 0  {open3+edge} {vdd}  {close3} {vdd}  {close3+edge} 0
++                      {open4} 0  {open4+edge} {vdd}  {close4} {vdd}  {close4+edge} 0
++                      {open6} 0  {open6+edge} {vdd}  {close6} {vdd}  {close6+edge} 0)
 
 * Stored value of the far cell, changed in low phases only. qlast is the
 * value of the last read, which the control block flips for the second
 * standby run.
 .param qlast = 1
-Vq     q 0  pwl(0 0  {fall2} 0  {fall2+edge} {vdd}  {fall4} {vdd}  {fall4+edge} 0  {fall6} 0  {fall6+edge} {qlast*vdd})
+Vq     q 0  pwl(0 0  {fall2} 0  {fall2+edge} {vdd}  {fall4} {vdd}  {fall4+edge} 0
++               {fall6} 0  {fall6+edge} {qlast*vdd})
 
 * Controller output buffers, each loaded by the other 31 columns and wire
 Xbpre  pre_n_src 0 0 vdd_buf vdd_buf pre_n sky130_fd_sc_hd__buf_8
 Xbpark park_src  0 0 vdd_buf vdd_buf park  sky130_fd_sc_hd__buf_8
-Xble   le_src    0 0 vdd_buf vdd_buf le    sky130_fd_sc_hd__buf_8
-Xbrwl  rwl_src   0 0 vdd_buf vdd_buf rwl   sky130_fd_sc_hd__buf_4
 Cpre_n pre_n 0  150f
 Cpark  park  0  150f
-Cle    le    0  120f
-Crwl   rwl   0  40f
 
 * Shared delays, as placed once for the 32 columns
 Xtime  pre_n park 0 pre_dly park_dly wen_dly vdd_time 0 coltiming
@@ -83,23 +102,23 @@ Xpre   pre_n pre_dly park park_dly rbl vdd_pre 0 precharge
 Xload  dout 0 0 vdd_cell vdd_cell dout_n sky130_fd_sc_hd__inv_1
 Cdout  dout 0  10f
 
-* rbl: 55 fF and 1 kOhm in 8 segments
-Rb1    rbl   rbl1  125
-Rb2    rbl1  rbl2  125
-Rb3    rbl2  rbl3  125
-Rb4    rbl3  rbl4  125
-Rb5    rbl4  rbl5  125
-Rb6    rbl5  rbl6  125
-Rb7    rbl6  rbl7  125
-Rb8    rbl7  rbl_far 125
-Cb1    rbl1  0  6.875f
-Cb2    rbl2  0  6.875f
-Cb3    rbl3  0  6.875f
-Cb4    rbl4  0  6.875f
-Cb5    rbl5  0  6.875f
-Cb6    rbl6  0  6.875f
-Cb7    rbl7  0  6.875f
-Cb8    rbl_far 0 6.875f
+* rbl from the extracted tile: 65.6 fF and 400 Ohm in 8 segments
+Rb1    rbl   rbl1  50
+Rb2    rbl1  rbl2  50
+Rb3    rbl2  rbl3  50
+Rb4    rbl3  rbl4  50
+Rb5    rbl4  rbl5  50
+Rb6    rbl5  rbl6  50
+Rb7    rbl6  rbl7  50
+Rb8    rbl7  rbl_far 50
+Cb1    rbl1  0  8.2f
+Cb2    rbl2  0  8.2f
+Cb3    rbl3  0  8.2f
+Cb4    rbl4  0  8.2f
+Cb5    rbl5  0  8.2f
+Cb6    rbl6  0  8.2f
+Cb7    rbl7  0  8.2f
+Cb8    rbl_far 0 8.2f
 
 * Far read stack
 Xracc  rbl_far rwl stack 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1
@@ -118,7 +137,8 @@ Xtload dout_dc 0 0 vdd_trip vdd_trip dout_dc_n sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(rbl) v(rbl_far) v(dout) v(dout_dc) v(vdd_trip) v(vdd_sense) i(Vsense)
+.save v(rbl) v(rbl_far) v(le) v(rwl) v(dout) v(dout_dc) v(vdd_trip) v(vdd_sense)
++     i(Vsense) i(Vleprobe)
 
 .control
 dc Vrbl 0 2 1m
@@ -128,58 +148,109 @@ let sense_trip = -1
 meas dc sense_trip when v(dout_dc)=$&half fall=1
 set trip = $&sense_trip
 
-tran 2p 35n
+tran 2p 36n
 
 let vsup = v(vdd_sense)[0]
 let half = vsup / 2
 let low  = vsup / 10
 let high = vsup * 0.9
+let quarter = vsup * 0.75
 let errors = 0
 
-* rbl crossing the trip point to dout at half supply
+* Stage: rbl at 75% of supply to dout at 90%, from a 0 and after idle
+let stage = -1
+let stage_idle = -1
+meas tran stage      trig v(rbl) val=$&quarter fall=1 td=10n targ v(dout) val=$&high rise=1 td=10n
+meas tran stage_idle trig v(rbl) val=$&quarter fall=1 td=30n targ v(dout) val=$&high rise=1 td=30n
 let trip_to_dout = -1
-let trip_to_dout_idle = -1
-meas tran trip_to_dout      trig v(rbl) val=$trip fall=1 td=10n targ v(dout) val=$&half rise=1 td=10n
-meas tran trip_to_dout_idle trig v(rbl) val=$trip fall=1 td=30n targ v(dout) val=$&half rise=1 td=30n
-meas tran dout_valid        when v(dout)=$&half rise=1 td=10n
-let clock_to_dout = dout_valid - 10n
+meas tran trip_to_dout trig v(rbl) val=$trip fall=1 td=10n targ v(dout) val=$&half rise=1 td=10n
+let stage_ns = stage * 1e9
+let stage_idle_ns = stage_idle * 1e9
 
-* dout after each read and through the following cycles
-meas tran first_read0 find v(dout) at=7.4n
-meas tran read1_min   min v(dout) from=12.6n to=20n
+* le at half supply in each read
+meas tran le_open2 when v(le)=$&half rise=1 td=10n
+meas tran le_open3 when v(le)=$&half rise=1 td=15n
+meas tran le_open4 when v(le)=$&half rise=1 td=20n
+meas tran le_close3 when v(le)=$&half fall=1 td=15n
+
+* Read of a 0 after a 1. The cell never moves rbl, so the first change of
+* dout comes from the latch alone and is the earliest a kept 1 can see.
+let hold = -1
+let read0 = -1
+meas tran dout_leave4 when v(dout)=$&high fall=1 td=20n
+meas tran dout_low4   when v(dout)=$&low  fall=1 td=20n
+let hold_ns = (dout_leave4 - le_open4) * 1e9
+let read0_ns = (dout_low4 - le_open4) * 1e9
+let hold_after_clock_ns = (dout_leave4 - 20n) * 1e9
+
+* Read of a 1 after a 0, first change of dout after le
+meas tran dout_leave2 when v(dout)=$&low rise=1 td=10n
+let hold_rise_ns = (dout_leave2 - le_open2) * 1e9
+
+* Dip of a 1 kept: depth below supply, and time below 90% of supply
+meas tran dip_min min v(dout) from=15n to=20n
+let dip_depth_mv = (vsup - dip_min) * 1e3
+let dip_width_ps = 0
+let hold_dip_ns = 5
+if dip_min < high
+  meas tran dip_in  when v(dout)=$&high fall=1 td=15n
+  meas tran dip_out when v(dout)=$&high rise=1 td=15n
+  let dip_width_ps = (dip_out - dip_in) * 1e12
+  let hold_dip_ns = (dip_in - le_open3) * 1e9
+end
+
+* dout at the end of each read and through idle
+meas tran read0_first find v(dout) at=7.4n
+meas tran read1_end   find v(dout) at=12.4n
+meas tran read11_end  find v(dout) at=17.4n
 meas tran read0_end   find v(dout) at=22.4n
-meas tran read0_max   max v(dout) from=22.4n to=30n
-meas tran idle1_min   min v(dout) from=32.6n to=35n
-meas tran rbl_read0   min v(rbl)  from=20n   to=22.5n
+meas tran idle0_max   max v(dout) from=22.6n to=30n
+meas tran read1_idle  find v(dout) at=32.4n
+meas tran idle1_min   min v(dout) from=32.8n to=36n
+meas tran le_close4  when v(le)=$&half fall=1 td=22n
+meas tran rbl_read0   min v(rbl)  from=20n   to=$&le_close4
 let sense_trip = $trip
 let trip_fraction = sense_trip / vsup
 let read0_margin = rbl_read0 - sense_trip
 
-if sense_trip < 0 or trip_to_dout < 0 or trip_to_dout_idle < 0
+* Charge drawn from le in its rise, as a capacitance
+let charge_from = le_open2 - 100p
+let charge_to = le_open2 + 400p
+meas tran le_charge integ i(Vleprobe) from=$&charge_from to=$&charge_to
+let le_cap_ff = abs(le_charge) / vsup * 1e15
+
+if sense_trip < 0 or stage < 0 or stage_idle < 0 or hold_ns < 0 or read0_ns < 0
   let errors = errors + 1
 end
-if read1_min < high or idle1_min < high
+if read1_end < high or read11_end < high or read1_idle < high or idle1_min < high
   let errors = errors + 1
 end
-if first_read0 > low or read0_end > low or read0_max > low
+if read0_first > low or read0_end > low or idle0_max > low
   let errors = errors + 1
 end
 
 echo "sense_trip = $&sense_trip"
 echo "trip_fraction = $&trip_fraction"
-echo "trip_to_dout = $&trip_to_dout"
-echo "trip_to_dout_idle = $&trip_to_dout_idle"
-echo "clock_to_dout = $&clock_to_dout"
 echo "read0_margin = $&read0_margin"
-echo "hold_read1_min = $&read1_min"
-echo "hold_read0_max = $&read0_max"
-echo "hold_idle1_min = $&idle1_min"
+echo "stage_ns = $&stage_ns"
+echo "stage_idle_ns = $&stage_idle_ns"
+echo "trip_to_dout = $&trip_to_dout"
+echo "read0_ns = $&read0_ns"
+echo "hold_ns = $&hold_ns"
+echo "hold_after_clock_ns = $&hold_after_clock_ns"
+echo "hold_rise_ns = $&hold_rise_ns"
+echo "hold_dip_ns = $&hold_dip_ns"
+echo "dip_depth_mv = $&dip_depth_mv"
+echo "dip_width_ps = $&dip_width_ps"
+echo "le_cap_ff = $&le_cap_ff"
 echo "sense_errors = $&errors"
 
-* standby leakage
+* Standby leakage
 * Floating stack nodes in the latch take microseconds to settle even at
 * ff, so leakage comes from long runs with coarse steps, once for each
-* value held on dout.
+* value held on dout. gmin is lowered first because at its default every
+* node would carry about 10 pA.
+option gmin=1e-15
 tran 20p 5u 0 5n
 meas tran isense avg i(Vsense) from=4.8u to=5u
 meas tran dout_end find v(dout) at=5u
