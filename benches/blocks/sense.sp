@@ -213,9 +213,10 @@ let sense_trip = $trip
 let trip_fraction = sense_trip / vsup
 let read0_margin = rbl_read0 - sense_trip
 
-* Charge drawn from le in its rise, as a capacitance
-let charge_from = le_open2 - 100p
-let charge_to = le_open2 + 400p
+* Charge drawn from le in its rise, as a capacitance. The read of a 0 is
+* used because nothing else in the sense moves during the edge.
+let charge_from = le_open4 - 100p
+let charge_to = le_open4 + 100p
 meas tran le_charge integ i(Vleprobe) from=$&charge_from to=$&charge_to
 let le_cap_ff = abs(le_charge) / vsup * 1e15
 

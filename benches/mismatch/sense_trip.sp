@@ -15,7 +15,7 @@ Nectile sense trip point under mismatch
 * ------------------------------------------------------------------------------
 vdd     vdd     0   {vdd}
 vload   vload   0   {vdd}
-vrbl    rbl     0   pwl(0 {vdd}  1n {vdd}  {1n+tramp} 0  {1n+2*tramp} {vdd})
+vrbl    rbl_far 0   pwl(0 {vdd}  1n {vdd}  {1n+tramp} 0  {1n+2*tramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * Sense under test and its load
@@ -25,6 +25,25 @@ vrbl    rbl     0   pwl(0 {vdd}  1n {vdd}  {1n+tramp} 0  {1n+2*tramp} {vdd})
 xsense  rbl vdd dout vdd 0 sense
 xload   dout 0 0 vload vload dout_n sky130_fd_sc_hd__inv_1
 cdout   dout 0  10f
+
+* rbl from the extracted tile: 65.6 fF and 400 Ohm in 8 segments, driven
+* from the far end as the cell drives it
+rb1     rbl     rbl1    50
+rb2     rbl1    rbl2    50
+rb3     rbl2    rbl3    50
+rb4     rbl3    rbl4    50
+rb5     rbl4    rbl5    50
+rb6     rbl5    rbl6    50
+rb7     rbl6    rbl7    50
+rb8     rbl7    rbl_far 50
+cb1     rbl1    0   8.2f
+cb2     rbl2    0   8.2f
+cb3     rbl3    0   8.2f
+cb4     rbl4    0   8.2f
+cb5     rbl5    0   8.2f
+cb6     rbl6    0   8.2f
+cb7     rbl7    0   8.2f
+cb8     rbl_far 0   8.2f
 
 .save v(rbl) v(dout) v(vdd)
 
