@@ -46,6 +46,8 @@ Vcell  vdd_cell  0  {vdd}
 Vbuf   vdd_buf   0  {vdd}
 Vtrip  vdd_trip  0  {vdd}
 Vtime  vdd_time  0  {vdd}
+Vidle0 vdd_idle0 0  {vdd}
+Vidle1 vdd_idle1 0  {vdd}
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -127,6 +129,20 @@ Xrdrv  stack q 0 0 sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1
 +      ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
+* Idle copies
+* ------------------------------------------------------------------------------
+* Two more senses on the same le with rbl held high between reads, as it is
+* when the precharge stays on instead of parking. The second reads a 1 at
+* 30 ns, so each holds a different dout afterwards.
+Vridle1 rbl_idle1 0  pwl(0 {vdd}  29n {vdd}  {29n+edge} 0  34n 0  {34n+edge} {vdd})
+Xidle0  vdd_idle0 le_bus dout_idle0 vdd_idle0 0 sense
+Xidle1  rbl_idle1 le_bus dout_idle1 vdd_idle1 0 sense
+Xiload0 dout_idle0 0 0 vdd_cell vdd_cell dout_idle0_n sky130_fd_sc_hd__inv_1
+Xiload1 dout_idle1 0 0 vdd_cell vdd_cell dout_idle1_n sky130_fd_sc_hd__inv_1
+Cidle0  dout_idle0 0  10f
+Cidle1  dout_idle1 0  10f
+
+* ------------------------------------------------------------------------------
 * Trip point copy
 * ------------------------------------------------------------------------------
 * A second sense with le tied high and rbl on a swept source.
@@ -137,8 +153,11 @@ Xtload dout_dc 0 0 vdd_trip vdd_trip dout_dc_n sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
-.save v(rbl) v(rbl_far) v(le) v(rwl) v(dout) v(dout_dc) v(vdd_trip) v(vdd_sense)
-+     i(Vsense) i(Vleprobe)
+* At the default gmin every node carries about 10 pA at 1.98 V.
+.options gmin=1e-15
+
+.save v(rbl) v(rbl_far) v(le) v(rwl) v(dout) v(dout_dc) v(dout_idle0) v(dout_idle1)
++     v(vdd_trip) v(vdd_sense) i(Vsense) i(Vleprobe) i(Vidle0) i(Vidle1)
 
 .control
 dc Vrbl 0 2 1m
@@ -208,7 +227,7 @@ meas tran idle0_max   max v(dout) from=22.6n to=30n
 meas tran read1_idle  find v(dout) at=32.4n
 meas tran idle1_min   min v(dout) from=32.8n to=36n
 meas tran le_close4  when v(le)=$&half fall=1 td=22n
-meas tran rbl_read0   min v(rbl)  from=20n   to=$&le_close4
+meas tran rbl_read0   min v(rbl)  from=$&le_open4 to=$&le_close4
 let sense_trip = $trip
 let trip_fraction = sense_trip / vsup
 let read0_margin = rbl_read0 - sense_trip
@@ -247,27 +266,37 @@ echo "le_cap_ff = $&le_cap_ff"
 echo "sense_errors = $&errors"
 
 * Standby leakage
-* Floating stack nodes in the latch take microseconds to settle even at
-* ff, so leakage comes from long runs with coarse steps, once for each
-* value held on dout. gmin is lowered first because at its default every
-* node would carry about 10 pA.
-option gmin=1e-15
-tran 20p 5u 0 5n
-meas tran isense avg i(Vsense) from=4.8u to=5u
-meas tran dout_end find v(dout) at=5u
+* Floating stack nodes in the latch, bootstrapped above vdd by the last
+* edges, take tens of microseconds to settle at ss, so leakage comes from
+* long runs with coarse steps, once for each value held on dout. The idle
+* copies are read in the first run.
+tran 20p 40u 0 20n
+meas tran isense avg i(Vsense) from=39u to=40u
+meas tran iidle0 avg i(Vidle0) from=39u to=40u
+meas tran iidle1 avg i(Vidle1) from=39u to=40u
+meas tran dout_end find v(dout) at=40u
+meas tran idle0_end find v(dout_idle0) at=40u
+meas tran idle1_end find v(dout_idle1) at=40u
 let leak_sense_dout1 = -isense
+let leak_sense_idle_dout0 = -iidle0
+let leak_sense_idle_dout1 = -iidle1
 let standby_errors = 0
-if dout_end < v(vdd_sense)[0] * 0.9
-  let standby_errors = 1
+if dout_end < v(vdd_sense)[0] * 0.9 or idle1_end < v(vdd_sense)[0] * 0.9
+  let standby_errors = standby_errors + 1
+end
+if idle0_end > v(vdd_sense)[0] * 0.1
+  let standby_errors = standby_errors + 1
 end
 echo "leak_sense_dout1 = $&leak_sense_dout1"
+echo "leak_sense_idle_dout0 = $&leak_sense_idle_dout0"
+echo "leak_sense_idle_dout1 = $&leak_sense_idle_dout1"
 set held_errors = $&standby_errors
 
 alterparam qlast = 0
 reset
-tran 20p 5u 0 5n
-meas tran isense avg i(Vsense) from=4.8u to=5u
-meas tran dout_end find v(dout) at=5u
+tran 20p 40u 0 20n
+meas tran isense avg i(Vsense) from=39u to=40u
+meas tran dout_end find v(dout) at=40u
 let leak_sense_dout0 = -isense
 let standby_errors = $held_errors
 if dout_end > v(vdd_sense)[0] * 0.1
