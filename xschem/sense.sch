@@ -16,25 +16,26 @@ T {Skewed inverter} 0 -30 0 0 0.4 0.4 {}
 T {The pull-up that sets the trip point is gated by le, not rbl.
 An rbl-gated PMOS carries too little current above about 0.7 V
 at ss 0 C to switch near 75% of supply.
-M1 and M2 are kept at short length, where the trip is nearly
-the same fraction of supply at ss 0 C and at ff 85 C. M1 is hvt
-because rbl sits high with le low between reads.} 0 -150 0 0 0.25 0.25 {}
+M1 and M2 are kept short, where the trip is nearly the same
+fraction of supply at ss 0 C and at ff 85 C. M1 is 0.2 long
+rather than hvt: rbl sits high with le low between reads, and
+an hvt M1 lifts the trip at fs 85 C to within 0.1 V of supply.} 150 -200 0 0 0.25 0.25 {}
 T {Latch} 520 -30 0 0 0.4 0.4 {}
 T {M7 sits at vdd so that latch_p must charge before latch_n
 rises, which holds the old dout for a while after le opens.} 520 -110 0 0 0.25 0.25 {}
 T {Output driver} 1560 -30 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 60 0 0 {name=M1
-L=0.15
-W=3.36
+C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=M1
+L=0.2
+W=3
 nf=1
 mult=1
-ad=0.9744
-pd=7.3
-as=0.9744
-ps=7.3
-nrd=0.0863 nrs=0.0863
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -44,14 +45,14 @@ C {devices/lab_pin.sym} 20 60 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {sets trip with M2; on while le high} -50 102 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=M2
 L=0.18
-W=1.63
+W=1.7
 nf=1
 mult=1
-ad=0.4727
-pd=3.84
-as=0.4727
-ps=3.84
-nrd=0.1779 nrs=0.1779
+ad=0.493
+pd=3.98
+as=0.493
+ps=3.98
+nrd=0.1706 nrs=0.1706
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
