@@ -206,16 +206,20 @@ let hold_after_clock_ns = (dout_leave4 - 20n) * 1e9
 meas tran dout_leave2 when v(dout)=$&low rise=1 td=10n
 let hold_rise_ns = (dout_leave2 - le_open2) * 1e9
 
-* Dip of a 1 kept: depth below supply, and time below 90% of supply
+* Dip of a 1 kept: depth below supply and full width at half depth
 meas tran dip_min min v(dout) from=15n to=20n
 let dip_depth_mv = (vsup - dip_min) * 1e3
 let dip_width_ps = 0
-let hold_dip_ns = 5
-if dip_min < high
-  meas tran dip_in  when v(dout)=$&high fall=1 td=15n
-  meas tran dip_out when v(dout)=$&high rise=1 td=15n
+if dip_depth_mv > 1
+  let dip_half = vsup - (vsup - dip_min) / 2
+  meas tran dip_in  when v(dout)=$&dip_half fall=1 td=15n
+  meas tran dip_out when v(dout)=$&dip_half rise=1 td=15n
   let dip_width_ps = (dip_out - dip_in) * 1e12
-  let hold_dip_ns = (dip_in - le_open3) * 1e9
+end
+if dip_min < high
+  meas tran dip_leave when v(dout)=$&high fall=1 td=15n
+  let hold_dip_ns = (dip_leave - le_open3) * 1e9
+  echo "hold_dip_ns = $&hold_dip_ns"
 end
 
 * dout at the end of each read and through idle
@@ -259,7 +263,6 @@ echo "read0_ns = $&read0_ns"
 echo "hold_ns = $&hold_ns"
 echo "hold_after_clock_ns = $&hold_after_clock_ns"
 echo "hold_rise_ns = $&hold_rise_ns"
-echo "hold_dip_ns = $&hold_dip_ns"
 echo "dip_depth_mv = $&dip_depth_mv"
 echo "dip_width_ps = $&dip_width_ps"
 echo "le_cap_ff = $&le_cap_ff"
