@@ -45,14 +45,14 @@ C {devices/lab_pin.sym} 20 60 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {sets trip with M2; on while le high} -50 102 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 230 0 0 {name=M2
 L=0.18
-W=1.7
+W=1.71
 nf=1
 mult=1
-ad=0.493
-pd=3.98
-as=0.493
-ps=3.98
-nrd=0.1706 nrs=0.1706
+ad=0.4959
+pd=4
+as=0.4959
+ps=4
+nrd=0.1696 nrs=0.1696
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 20 260 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {sets trip with M1; 0.18 for standby} -50 272 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 260 60 0 0 {name=M3
-L=0.15
+L=0.18
 W=0.42
 nf=1
 mult=1
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 280 30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 60 0 0 {name=l10 sig_type=std_logic lab=rbl}
 C {devices/lab_pin.sym} 280 90 0 1 {name=l11 sig_type=std_logic lab=sensed}
 C {devices/lab_pin.sym} 280 60 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {holds sensed while le low; hvt for idle} 210 102 0 0 0.2 0.2 {}
+T {holds sensed while le low; hvt, 0.18 for idle} 210 102 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 60 0 0 {name=M4
 L=0.15
 W=0.42
@@ -121,14 +121,14 @@ C {devices/lab_pin.sym} 540 230 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {minimum} 470 272 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 60 0 0 {name=M6
 L=0.25
-W=1.2
+W=1.8
 nf=1
 mult=1
-ad=0.348
-pd=2.98
-as=0.348
-ps=2.98
-nrd=0.2417 nrs=0.2417
+ad=0.522
+pd=4.18
+as=0.522
+ps=4.18
+nrd=0.1611 nrs=0.1611
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -140,14 +140,14 @@ C {devices/lab_pin.sym} 800 60 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {read of 0 against output hold} 730 102 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 230 0 0 {name=M7
 L=0.25
-W=1.2
+W=1.8
 nf=1
 mult=1
-ad=0.348
-pd=2.98
-as=0.348
-ps=2.98
-nrd=0.2417 nrs=0.2417
+ad=0.522
+pd=4.18
+as=0.522
+ps=4.18
+nrd=0.1611 nrs=0.1611
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -178,14 +178,14 @@ C {devices/lab_pin.sym} 800 400 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {0.18 for standby; le load} 730 442 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 570 0 0 {name=M9
 L=0.15
-W=1
+W=1.4
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=0.406
+pd=3.38
+as=0.406
+ps=3.38
+nrd=0.2071 nrs=0.2071
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -272,15 +272,15 @@ C {devices/lab_pin.sym} 1060 600 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1060 570 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {minimum} 990 612 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1560 60 0 0 {name=M14
-L=0.15
-W=3.5
+L=0.18
+W=5
 nf=1
 mult=1
-ad=1.015
-pd=7.58
-as=1.015
-ps=7.58
-nrd=0.0829 nrs=0.0829
+ad=1.45
+pd=10.58
+as=1.45
+ps=10.58
+nrd=0.058 nrs=0.058
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
@@ -289,17 +289,17 @@ C {devices/lab_pin.sym} 1580 30 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1540 60 0 0 {name=l54 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 1580 90 0 1 {name=l55 sig_type=std_logic lab=dout}
 C {devices/lab_pin.sym} 1580 60 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {hvt: off in standby; light latch_n} 1510 102 0 0 0.2 0.2 {}
+T {hvt, 0.18: off in standby} 1510 102 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 230 0 0 {name=M15
-L=0.15
-W=0.6
+L=0.18
+W=0.7
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
-nrd=0.4833 nrs=0.4833
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd=0.4143 nrs=0.4143
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -308,4 +308,4 @@ C {devices/lab_pin.sym} 1580 200 0 1 {name=l57 sig_type=std_logic lab=dout}
 C {devices/lab_pin.sym} 1540 230 0 0 {name=l58 sig_type=std_logic lab=latch_n}
 C {devices/lab_pin.sym} 1580 260 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 230 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {narrow: light latch_n, output hold} 1510 272 0 0 0.2 0.2 {}
+T {weak: output hold; 0.18 for standby} 1510 272 0 0 0.2 0.2 {}
