@@ -173,14 +173,14 @@ let vsup = v(vdd_sense)[0]
 let half = vsup / 2
 let low  = vsup / 10
 let high = vsup * 0.9
-let quarter = vsup * 0.75
+let three_quarters = vsup * 0.75
 let errors = 0
 
 * Stage: rbl at 75% of supply to dout at 90%, from a 0 and after idle
 let stage = -1
 let stage_idle = -1
-meas tran stage      trig v(rbl) val=$&quarter fall=1 td=10n targ v(dout) val=$&high rise=1 td=10n
-meas tran stage_idle trig v(rbl) val=$&quarter fall=1 td=30n targ v(dout) val=$&high rise=1 td=30n
+meas tran stage      trig v(rbl) val=$&three_quarters fall=1 td=10n targ v(dout) val=$&high rise=1 td=10n
+meas tran stage_idle trig v(rbl) val=$&three_quarters fall=1 td=30n targ v(dout) val=$&high rise=1 td=30n
 let trip_to_dout = -1
 meas tran trip_to_dout trig v(rbl) val=$trip fall=1 td=10n targ v(dout) val=$&half rise=1 td=10n
 let stage_ns = stage * 1e9
@@ -190,12 +190,9 @@ let stage_idle_ns = stage_idle * 1e9
 meas tran le_open2 when v(le)=$&half rise=1 td=10n
 meas tran le_open3 when v(le)=$&half rise=1 td=15n
 meas tran le_open4 when v(le)=$&half rise=1 td=20n
-meas tran le_close3 when v(le)=$&half fall=1 td=15n
 
 * Read of a 0 after a 1. The cell never moves rbl, so the first change of
 * dout comes from the latch alone and is the earliest a kept 1 can see.
-let hold = -1
-let read0 = -1
 meas tran dout_leave4 when v(dout)=$&high fall=1 td=20n
 meas tran dout_low4   when v(dout)=$&low  fall=1 td=20n
 let hold_ns = (dout_leave4 - le_open4) * 1e9
