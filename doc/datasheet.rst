@@ -26,6 +26,12 @@ held high. No read stack then has a voltage across it, so only the storage
 devices and the pull-ups of a cell leak, and the read stack can stay lvt for
 speed.
 
+The controller latches each access while the clock is low and hands the
+array a read and a write qualifier. Transistor clock gates at the edge of the
+array AND each qualifier with the clock pin and drive the domino row drivers,
+the sense latches, the write drivers and the precharge turn-off, so the clock
+reaches a wordline through no logic of the controller.
+
 No block of the macro is a feedback amplifier or a self-biased circuit, so no
 stability or start-up figure applies.
 
@@ -55,20 +61,21 @@ co-simulated with the transistors.
 
 ::
 
-   clk en we addr[5:0] din[31:0]
+    clk en we addr[5:0] din[31:0]
      |                    |
-   +-v--------------------v-+
-   | nectile_ctrl           |-- addr_l[5:0] --> predec3to8 x2 --> pa[7:0] pb[7:0]
-   | latches open while clk |                     ^ rwlen_g3, wwlen_g3 |
-   | is low, we, addr, din  |-- rwlen, wwlen --> enable tree --+       |
-   | ANDed with en, enables |                    (4 branches)  v       v
-   | clk AND latched access |                       rowdrv x64 (clocked domino)
-   |                        |                          | rwl[63:0]  | wwl[63:0]
-   |                        |-- pre_n, park, wen --> coltiming --> delayed buses
-   |                        |-- wen, din_l[31:0] --> wrdrv x32 --> wbl, wblb
-   |                        |-- pre_n, park -------> precharge x32 --> rbl[31:0]
-   |                        |-- le ----------------> sense x32 --> dout[31:0]
-   +------------------------+      cell array 64 x 32 on wwl, rwl, wbl, wblb, rbl
+    +v--------------------v--+
+    | nectile_ctrl           |-- addr_l[5:0] ---> predec3to8 x2 --> pa[7:0] pb[7:0]
+    | latches open while clk |                     ^ rwlen_g3, wwlen_g3     |
+    | is low; pre_n and park |                     |                        v
+    | follow en              |-- read_q, write_q -> clkgate -> rwlen_g[3:0] --> rowdrv x64
+    |                        |-- pre_n ----------> (clk from -> wwlen_g[3:0] --> clocked domino
+    |                        |                      the pin)                     | rwl[63:0]
+    |                        |                     | le, wen, pre_n              | wwl[63:0]
+    |                        |-- park -----------> coltiming --> pre_dly, park_dly, wen_dly
+    |                        |-- din_l[31:0] ----> wrdrv x32 (wen) --> wbl, wblb
+    |                        |-- park -----------> precharge x32 (pre_n) --> rbl[31:0]
+    +------------------------+                     sense x32 (le) --> dout[31:0]
+                                   cell array 64 x 32 on wwl, rwl, wbl, wblb, rbl
 
 The blocks are listed in the following table.
 
@@ -82,28 +89,48 @@ predec3to8     Static 3-to-8 predecoder behind a transparent latch on each
                delay after the last row group's enables (rwlen_g3, wwlen_g3)
                fall, so the predecoded lines move only after the wordlines
                have fallen. After idle cycles it is open, and the address
-               passes straight through.
+               passes straight through. Each output driver (hvt PMOS of
+               8 um) drives 8 rows and the line's wire.
 rowdrv         One row: two clocked domino NAND2 gates with keepers, one for
-               each wordline.
+               each wordline, each footed by the enable of the row's quarter.
+               The read gate has a 2 um stack and a driver PMOS of 16 um at
+               0.25 um length, which keeps its standby leakage low.
+clkgate        Clock gates at the array edge. A transistor NAND of clk and
+               read_q roots the read enables, and four branch inverters with
+               hvt PMOS (rwlen_g0 to rwlen_g3) each drive the 16 domino feet
+               of a quarter of the rows. write_q roots the write enables
+               (wwlen_g0 to wwlen_g3) in the same way. le is the read root
+               through three inverters and opens about when the far read
+               wordline rises. wen is the write root through one inverter.
+               The columns' pre_n is the controller's pre_n ORed with the
+               read root, so precharge turns off one gate after the read
+               root, ahead of the wordline.
 coltiming      Delayed precharge turn-on, park turn-on and write-driver
-               release, shared by the 32 columns.
-precharge      PMOS precharge of one read bitline and the NMOS that parks it
-               at ground. Only the turn-on edges are delayed.
+               release, shared by the 32 columns. The precharge delay starts
+               from le, so after idle cycles and writes it has run out and
+               the precharge turns on with pre_n.
+precharge      Precharge of one read bitline by an hvt PMOS of 3/0.15 um, and
+               the NMOS that parks it at ground. A 1.5 um hvt dummy device on
+               rbl, whose gate moves opposite to the precharge gate, takes
+               back the precharge device's channel charge at turn-off. Only
+               the turn-on edges are delayed.
 wrdrv          Cross-coupled write driver with its own data latch, which
                holds the word until the delayed wen falls.
-sense          Ratioed skewed inverter (trip near 72% of supply at ss), a
-               latch transparent while le is high, and the output driver.
-nectile_ctrl   Input latches and clock-gated enables. The we, addr and din
-               latches take their pins ANDed with en, so addr_l and din_l
-               read 0 in idle cycles. rwlen and le are clk ANDed with a
-               latched read flag, wwlen and wen clk ANDed with a latched
-               write flag.
+sense          Ratioed skewed inverter whose trip is set by a pull-up gated
+               by le (trip near 78% of supply at ss, 0 C), a latch
+               transparent while le is high, and the output driver.
+nectile_ctrl   Input latches, read and write qualifiers, precharge and park.
+               The qualifier and din latches take their pins ANDed with en,
+               so read_q, write_q and din_l read 0 in idle cycles. The
+               address latch takes the pins alone, and addr_l is its output
+               ANDed with en or the latched en.
 ============== ==============================================================
 
-Kit buffers carry the controller's outputs to the array. Each enable (rwlen,
-wwlen) drives a tree of a buf_8 into four buf_16 branches, one for each
-quarter of the rows. pre_n leaves through a buf_16, wen, le and park through
-a buf_8, and each bit of addr_l and din_l through a buf_2.
+Kit buffers carry the controller's outputs to the array: a buf_2 on each bit
+of addr_l and din_l and on read_q, write_q and pre_n, and a buf_8 on park,
+which drives the park inputs of the 32 columns. The clock gates take clk from
+the pin without a buffer and drive the enable branches and the column buses
+of le, wen and pre_n themselves.
 
 3. Ports
 ========
@@ -130,15 +157,18 @@ vss      supply    1     Ground.
 =========
 
 Every input latch of the controller is transparent while clk is low and
-closes at its rising edge. The en latch takes the en pin. The we, addr and din
-latches take their pins ANDed with en, so in an idle cycle addr_l and din_l
-read 0, and activity on addr, we and din moves neither the predecoders nor
-the write drivers' latches. The sense latches are transparent while le is
-high and close at the falling edge of clk. The timing parameters are listed
-in the following table. Setup and hold are the input timing that every macro
-bench applies, so they are what has been simulated, not the least values that
-work. The benches change every input 0.3 ns after a rising edge, through a
-kit buf_2 from a source with 100 ps edges.
+closes at its rising edge. The en latch takes the en pin, the qualifier
+latches take en ANDed with we or its inverse, and the din latches take din
+ANDed with en. The address latch takes addr alone, and its output reaches
+the predecoders ANDed with en or the latched en. In an idle cycle addr_l,
+din_l, read_q and write_q therefore read 0, and activity on addr, we and din
+moves neither the predecoders nor the write drivers' latches. The sense
+latches are transparent while le is high and close at the falling edge of
+clk. The timing parameters are listed in the following table. Setup and hold
+are the input timing that every macro bench applies, so they are what has
+been simulated, not the least values that work. The benches change every
+input 0.3 ns after a rising edge, through a kit buf_2 from a source with
+100 ps edges.
 
 ============================== ====== ====== ==== =====================================
 Parameter                      Min    Max    Unit Condition and run
@@ -146,9 +176,9 @@ Parameter                      Min    Max    Unit Condition and run
 Cycle time                     5.0    5.0    ns   200 MHz only, 50% duty
 Setup, addr, we and din        4.7           ns   every macro bench
 Hold, en, addr, we and din     0.3           ns   every macro bench
-Setup, en after an idle cycle  2.0           ns   precharge of a parked rbl from
-                                                  ground, 1.88 ns at ss from pre_n
-                                                  (``runs/crossings_ss_cold.txt``)
+Setup, en after an idle cycle  2.0           ns   parked rbl at 95% of supply
+                                                  0.135 ns before the edge at ss,
+                                                  0 C (``runs/precharge_corners.txt``)
 Access time, clk to dout              2.5    ns   2.4539 ns at ss, 1.62 V, 0 C
                                                   (``runs/ci_figures.md``)
 Output hold, clk to dout       0.5           ns   0.70236 ns at ff, 1.98 V, 85 C
@@ -157,46 +187,68 @@ Output hold, clk to dout       0.5           ns   0.70236 ns at ff, 1.98 V, 85 C
 
 Access time is measured from clk at half supply at the macro pin to dout
 within 10% of supply, on the far cell (row 63, column 31). The worst of three
-reads counts: the first read after idle cycles, a read of 1 after a read of
-1, and a read of 0. Output hold is measured to the first change of dout by
-10% of supply. dout is valid from the access time after one rising edge to
+reads counts: a read of 1 and a read of 0, each after idle cycles, and a read
+of 1 after a read of 1. Output hold is measured to the first change of dout
+by 10% of supply. dout is valid from the access time after one rising edge to
 the output hold time after the next.
 
+After idle cycles every rbl is parked at ground, and it must be precharged
+within the setup time of en. pre_n and park take en from the pin and fall
+within their bounds after it (section 5.2). The precharge turn-on delay starts
+from le, which stays low through idle cycles and writes, so the precharge
+turns on with pre_n. In the precharge block bench, with pre_n at half supply
+0.87 ns after en, the far end of a parked rbl reaches 95% of supply 0.135 ns
+before the edge at ss, 0 C and 0.225 ns before it at 85 C. The dummy device
+keeps rbl within 20 mV of supply as the precharge turns off, at most 10.0 mV
+above it at ff, 1.98 V, 85 C (``runs/precharge_corners.txt``).
+
+In a read the columns' pre_n rises one gate after the read root, at the same
+stage as the enable branches, so the precharge is off before the far read
+wordline rises. The rows precharge_off_slow (ss), precharge_off_fast (ff) and
+read_slice_precharge_off (every corner) hold pre_n at half supply ahead of
+the far rwl at half supply.
+
 Because addr_l stays at 0 until en rises, the setup time of en after an idle
-cycle also covers the address on its way through the predecoders. The
-predecoders' input latches are open after idle cycles, so the address passes
-them without waiting. In a read after idle cycles with en raised 2.0 ns
-before the edge, the last predecoded line settles 0.46199 ns before the read
-enable reaches the domino feet at ss (idle_pins_setup, ``runs/ci_figures.md``).
+cycle also covers the address on its way through the predecoders. After idle
+cycles addr_l follows en through the controller's address gate, within
+0.85 ns of en (ten_max, ``flow/constraint.sdc``), and the predecoders' input
+latches are open, so the address passes them without waiting. In a read after
+idle cycles with en raised 2.0 ns before the edge, the last predecoded line
+settles 0.46199 ns before the read enable reaches the domino feet at ss
+(idle_pins_setup, ``runs/ci_figures.md``). If en rises in the high phase of an
+idle cycle, addr_l passes the address latched at that edge to the
+predecoders, and no wordline uses it.
 
 dout can move during a read even when the new word equals the held one. The
-sense latch opens with le, before the read wordline has risen, and passes the
-precharged bitline as a 0 until the cell has pulled it below the trip point.
-In the CI run, with every controller output at its flow bound, a held 1
-dipped at ss to 1.38 V at 0 C and to 1.21 V at 85 C, and was back above 90%
-of supply 2.213 ns after the edge at 0 C and 2.206 ns after it at 85 C. At ff
-it fell through half supply, to 0.83 V, for 76 ps. These figures come from
-the read_access and rbl_margin logs of that run (``runs/ci_time.txt``). A
-receiver must therefore sample dout only between the access time and the
-output hold time.
+sense latch opens with le, about when the far read wordline rises, and passes
+the precharged bitline as a 0 until the cell has pulled it below the trip
+point. The read_access bench measures this dip at ss on every column that
+holds a 1 and gives the deepest with its column (dout_dip_v, dout_dip_column),
+and the rbl_margin bench gives it at ff. In the CI run, with every controller
+output at its flow bound, a held 1 dipped at ss to 1.38 V at 0 C and to
+1.21 V at 85 C, and was back above 90% of supply 2.213 ns after the edge at
+0 C and 2.206 ns after it at 85 C. At ff it fell through half supply, to
+0.83 V, for 76 ps. These figures come from the read_access and rbl_margin
+logs of that run (``runs/ci_time.txt``). A receiver must therefore sample
+dout only between the access time and the output hold time.
 
-clk and en must be low from power-up. In the first low phase the access
-latches take 0, every wordline stays low and every rbl is parked, so no cell
-is disturbed while the supply settles. Every controller output is known at
-the end of the first low phase even while we, addr and din are still
-unknown. The power-up test in Icarus starts clk and en low with the other
-inputs unknown, and finds no unknown output at the end of that phase or
-through the three idle cycles after it (ctrl_reset, ``runs/ctrl_reset.txt``).
-The array content and dout are undefined after power-up, and dout takes a
-defined value at the first read. There is no reset input.
+clk and en must be low from power-up. With clk low the clock gates hold every
+enable, le and wen low whatever the controller's outputs, and with en low the
+qualifier latches take 0 and every rbl stays parked, so no cell is disturbed
+while the supply settles. Every controller output is known at the end of the
+first low phase even while we, addr and din are still unknown. The power-up
+test in Icarus starts clk and en low with the other inputs unknown, and finds
+no unknown output at the end of that phase or through the three idle cycles
+after it (ctrl_reset, ``runs/ctrl_reset.txt``). The array content and dout
+are undefined after power-up, and dout takes a defined value at the first
+read. There is no reset input.
 
 The read of a 1 at ss, 1.62 V, 0 C is shown below.
 
 .. figure:: plots/read_ss.png
 
-   Far cell read after two idle cycles at ss, 1.62 V, 0 C, with the extracted
-   tile and every controller output at its flow bound (read access 2.454 ns,
-   as in the CI run of 872f1bc). Written by
+   Far cell read after idle cycles at ss, 1.62 V, 0 C, with the extracted
+   tile and every controller output at its flow bound. Written by
    ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
    ``runs/plots_read_access_ss.txt``.
 
@@ -211,121 +263,147 @@ co-simulates it with the transistors, and the kit's stock OpenROAD flow
 synthesises, places and routes it on its own (``flow/run_flow.sh``). Its
 outputs in each phase of the clock are listed in the following table.
 
-============= ================================== ============================
-Output        clk low                            clk high
-============= ================================== ============================
-addr_l, din_l addr and din while en is high,     held from the rising edge
-              0 while en is low
-rwlen, le     low                                high in a read
-wwlen, wen    low                                high in a write
-pre_n         low (precharge on) while en is     low in a write
-              high
-park          high while en is low               high in an idle cycle
-============= ================================== ============================
+============= ====================================== ============================
+Output        clk low                                clk high
+============= ====================================== ============================
+addr_l        addr while en is high, 0 while en is   held from the rising edge
+              low                                    in an access, 0 in an idle
+                                                     cycle until en rises
+din_l         din while en is high, 0 while en is    held from the rising edge
+              low
+read_q        high while en is high and we is low    held from the rising edge
+write_q       high while en and we are high          held from the rising edge
+pre_n         low (precharge on) while en is high    low in a write
+park          high while en is low                   high in an idle cycle until
+                                                     en rises
+============= ====================================== ============================
 
-Each enable is clk ANDed with a latched read flag (en and not we) or a
-latched write flag (en and we), as in a clock gate. A read enable therefore
-never rises in a write cycle, nor a write enable in a read, and the clock
-reaches every enable through one gate. In the low phase pre_n takes en from
-the pin rather than from the en latch, so the precharge of a parked rbl
-starts one gate after en rises. park is the inverse of the latched en. In the
-routed controller one clkbuf_16 drives the 41 latch gates, and the enable
-gates stay on the clk pin ahead of it.
+read_q and write_q are levels, and the clock gates at the array edge
+(section 2) AND each with the clk pin. They must therefore settle before the
+rising edge and hold until after the falling one. The clock reaches the
+wordline enables and wen through the NAND and one inverter of the clock gate,
+and le through the NAND and three inverters, with no gate of the controller
+on the way. A read enable never rises in a write cycle, nor a write enable in
+a read. In the low phase pre_n and park take en from the pin rather than from
+the en latch, so the precharge of a parked rbl starts, and park releases it,
+one gate after en rises. park returns high when the latched en falls after
+the access. The address is gated after its latch, by en or the latched en, so
+after idle cycles addr_l follows en through one gate rather than through the
+latch. In the high phase of a read the controller's pre_n also rises, within
+its bound, while the clock gate turns the columns' pre_n off with the read
+root.
+
+In the routed controller one clkbuf_16 drives the 41 latch gates, and the
+high-phase gate of pre_n stays on the clk pin ahead of it. The flow also
+places a buffer of its own in front of the 32 gates that AND din with en
+(``flow/pre_resize.tcl``), so that the few loads of en that start precharge,
+release park and open the address gate stay on en's port buffer.
 
 5.2 Output timing
 -----------------
 
 The controller's constraints hold every output to a latest change (tco_max)
 after the clock edge that moves it, or after en arriving at its 2.0 ns setup
-time, whichever is later. They hold every output to an earliest
-change (tco_min) after either clock edge. The inputs are set up 2.0 ns before
-the rising edge and held 0.3 ns after it, each driven by a kit buf_2, and the
+time, whichever is later. They hold every output to an earliest change
+(tco_min) after either clock edge. addr_l has a bound of its own from en,
+ten_max 0.85 ns (ten_min 0.10 ns), because after idle cycles it follows en
+through the address gate alone. The inputs are set up 2.0 ns before the
+rising edge and held 0.3 ns after it, each driven by a kit buf_2, and the
 timer applies a derate of 5% (0.95 early, 1.05 late). The bounds are listed
 in the following table (``flow/constraint.sdc``).
 
-============= ========== ========== ======================
-Output        Latest     Earliest   Load
-============= ========== ========== ======================
-rwlen, le     0.60 ns    0.10 ns    4.5 fF
-wwlen, wen    0.60 ns    0.10 ns    4.5 fF
-pre_n         0.80 ns    0.10 ns    4.5 fF
-park          1.50 ns    0.10 ns    4.5 fF
-addr_l, din_l 1.60 ns    0.10 ns    2.5 fF each bit
-============= ========== ========== ======================
+============= ============== ============== ============== ============== ===============
+Output        Latest, rise   Latest, fall   Earliest, rise Earliest, fall Load
+============= ============== ============== ============== ============== ===============
+addr_l        1.98 ns        1.90 ns        0.10 ns        0.10 ns        2.5 fF each bit
+read_q        1.45 ns        1.17 ns        0.41 ns        0.33 ns        2.5 fF
+write_q       1.47 ns        1.17 ns        0.41 ns        0.33 ns        2.5 fF
+pre_n         0.66 ns        0.53 ns        0.14 ns        0.10 ns        2.5 fF
+park          1.76 ns        0.47 ns        0.41 ns        0.10 ns        4.5 fF
+din_l         1.66 ns        1.48 ns        0.41 ns        0.33 ns        2.5 fF each bit
+============= ============== ============== ============== ============== ===============
+
+With en at its setup time, read_q and write_q settle at least 0.55 ns before
+the rising edge, and their earliest bounds keep them steady past the clock
+fall, which the clock gates see at the clk pin itself. The rise of pre_n is
+the clk pin through one gate, and its fall is one gate after en, so after idle
+cycles the precharge has at least 1.47 ns of en's setup time. The fall of
+park releases rbl one gate after en, and its rise follows the latched en
+after the access.
 
 The timer cannot tell a latch opening at the clock fall from a path that
-borrows through the latch, so it holds an opening only to tco_max plus the
-late part of en's setup window (0.5 ns). It does so even when the flow times
+borrows through the latch, so the constraints hold an opening only to tco_max
+plus the late part of en's setup window (0.5 ns). The flow therefore times
 the routed controller a second time with every input settled at the rising
-edge (ctrl_latch_opening). The co-simulation gives each opening its tco_max
-alone. A report of the openings of the controller as routed before pre_n's
-bound went from 0.95 ns to 0.80 ns (``runs/ctrl_opening.txt``) found every
-opening within its tco_max at the slow Liberty corner, as listed in the
-following table. No check holds these openings, and the case stands in
-``signoff/pending`` as ctrl_opening_bound.
-
-============= ========== ==========
-Output        Opening    tco_max
-============= ========== ==========
-addr_l        1.43 ns    1.60 ns
-din_l         1.42 ns    1.60 ns
-park          1.50 ns    1.50 ns
-pre_n         0.68 ns    0.95 ns
-rwlen, le     0.58 ns    0.60 ns
-wwlen, wen    0.57 ns    0.60 ns
-============= ========== ==========
+edge, and holds every path launched at the clock fall to tco_max alone
+(``flow/report_corners.tcl``). The co-simulation gives each output its
+bounds (section 5.3).
 
 The flow repairs setup at the kit's slow Liberty (ss, 100 C, 1.60 V) and
 hold at its fast Liberty (ff, -40 C, 1.95 V), and then times each corner
-alone on the routed database with its extracted parasitics. The routed
-controller with pre_n at 0.80 ns is listed in the following table
-(``runs/ctrl_flow.txt``, last section).
+alone on the routed database with its extracted parasitics. The worst slack
+of each output over its latest, earliest and opening checks is listed in the
+following table (``runs/ctrl_flow.txt``, with every check and edge in
+``runs/ctrl_output_slack.txt``).
 
-============================================== ============= =============
-Figure                                         Slow Liberty  Fast Liberty
-============================================== ============= =============
-Worst setup slack, every bound                 0.000 ns      0.000 ns
-Worst hold slack, every bound                  0.1635 ns     0.0395 ns
-Worst setup slack, inputs settled at the rise  0.0161 ns     not timed
-============================================== ============= =============
+============= ============= =============
+Output        Slow Liberty  Fast Liberty
+============= ============= =============
+addr_l        0.027 ns      0.3005 ns
+din_l         0.0371 ns     0.0057 ns
+park          0.0354 ns     0.0588 ns
+pre_n         0.0297 ns     0.0112 ns
+read_q        0.0403 ns     0.0216 ns
+write_q       0.0428 ns     0.024 ns
+============= ============= =============
 
-Detailed routing left no routing violation and no antenna violation. The
-flow's run with pre_n at 0.95 ns took 103 s of wall time and 128 s of CPU on
-two cores, and the time of the run with 0.80 ns was not recorded. A bound of
-0.75 ns for pre_n missed setup by 0.5 ps.
+The least margins are the opening of addr_l at the slow Liberty (0.027 ns)
+and the earliest fall of din_l at the fast Liberty (0.0057 ns). The worst
+setup slack over the whole design is 0.0 ns at both corners, and the worst
+hold slack 0.1301 ns at the slow and 0.0053 ns at the fast Liberty. Detailed
+routing left no routing violation and no antenna violation. The run took
+120 s of wall time and 124.57 s of user CPU with two cores (FLOW_CORES=2).
 
 5.3 Delays in the macro benches
 -------------------------------
 
 The co-simulated RTL has no delay of its own. In every macro bench each
 controller output passes a delay, then a bridge with 50 ps edges and the kit
-buffer that drives it. The delay is the output's latest bound at tt, ss, sf
-and fs and its earliest bound at ff, and never less than tlogic, one gate of
-the kit's standard cells at the corner (section 6). The delays are listed in
-the following table.
+buffer that drives it. Each edge is delayed by the output's latest bound at
+tt, ss, sf and fs and by its earliest bound at ff, and never by less than
+tlogic, one gate of the kit's standard cells at the corner (section 6). The
+co-simulation wrapper (``rtl/nectile_ctrl_cosim.sv``) gives the address latch
+and its gate as separate outputs, because each has its own bound. The latch
+bits take the bounds of addr_l, the gate rises by ten_max and ten_min after en
+and falls by the fall bounds of addr_l, and the emitted controller netlist
+ANDs the two after their delays (``nectile/emit.py``). The delays at tt, ss,
+sf and fs and at ff are listed in the following table.
 
-============= ===================== ==========
-Output        tt, ss, sf and fs     ff
-============= ===================== ==========
-rwlen, le     0.60 ns               0.10 ns
-wwlen, wen    0.60 ns               0.10 ns
-pre_n         0.80 ns               0.10 ns
-park          1.50 ns               0.10 ns
-addr_l, din_l 1.60 ns               0.10 ns
-============= ===================== ==========
+=================== ========== ========== ========== ==========
+Output              Rise       Fall       Rise at ff Fall at ff
+=================== ========== ========== ========== ==========
+addr_l, latch       1.98 ns    1.90 ns    0.10 ns    0.10 ns
+addr_l, gate        0.85 ns    1.90 ns    0.10 ns    0.10 ns
+read_q              1.45 ns    1.17 ns    0.41 ns    0.33 ns
+write_q             1.47 ns    1.17 ns    0.41 ns    0.33 ns
+pre_n               0.66 ns    0.53 ns    0.14 ns    0.10 ns
+park                1.76 ns    0.47 ns    0.41 ns    0.10 ns
+din_l               1.66 ns    1.48 ns    0.41 ns    0.33 ns
+=================== ========== ========== ========== ==========
 
-The address reaches the predecoders only once en rises. Behind a late en it
-crosses en's buffer tree, a gate and a latch in the controller. With the
-bounds, the predecoder's former input delay stage took the read after idle
-past the 2.0 ns setup of en at ss (idle_pins_setup -0.445 ns,
-``runs/idle_pins.txt``). The input latch takes that delay off the address
-path, because it is open after idle cycles.
+After idle cycles the address reaches the predecoders only once en rises. An
+earlier controller took it through en's buffer tree, a gate and a latch, and
+with the bounds the predecoder's former input delay stage took the read after
+idle past the 2.0 ns setup of en at ss (idle_pins_setup -0.445 ns,
+``runs/idle_pins.txt``). The predecoder's input latch, open after idle
+cycles, and the address gate after the controller's latch take those delays
+off the address path.
 
-The figures at ss with one gate's delay and with the bounds are listed in the
-following table. The tlogic column comes from the CI run of c518c47, made
-before the predecoder's input latch (``runs/ci_figures.md`` as committed in
-e05b657), and the column of the bounds from the CI run of the current design
-(``runs/ci_figures.md``).
+The figures of the first release at ss with one gate's delay and with the
+bounds are listed in the following table. The tlogic column comes from the CI
+run of c518c47, made before the predecoder's input latch
+(``runs/ci_figures.md`` as committed in e05b657), and the column of the bounds
+from the CI run of 872f1bc (``runs/ci_figures.md``).
 
 ======================== ============== ==============
 Figure at ss             tlogic         Bounds
@@ -373,7 +451,7 @@ fs     fs      1.62 V 85 C  typical     150 ps
 ==========
 
 The figures of this section come from one whole CI run on a fresh clone of
-commit 872f1bc, the current design. It took 4729 s on 8 cores, 4607 s of it
+commit 872f1bc. It took 4729 s on 8 cores, 4607 s of it
 in signoff, and each checkerboard run took 1239 to 1558 s there
 (``runs/ci_time.txt``). The figure table that signoff wrote in that run is
 copied in ``runs/ci_figures.md``, and figures that only the run's own logs
@@ -587,11 +665,11 @@ checkerboard's deck at ff, rerun by hand with a 100 ps step, moved the first
 predecoded line change from before the fall of wwl63 to 359 ps after it
 (``runs/falling_edges.txt``, solver check).
 
-The intervals of the current design are listed in the following table, each
-the smallest over the cycles of the sequence. The ff column comes from the
-falling_edges log of the CI run (``runs/ci_time.txt``), and the other columns
-from the sections of ``runs/falling_edges.txt`` titled "Final design". The
-ff, 0 C column is a crossed corner outside the sign-off corners.
+The intervals are listed in the following table, each the smallest over the
+cycles of the sequence. The ff column comes from the falling_edges log of the
+CI run (``runs/ci_time.txt``), and the other columns from the sections of
+``runs/falling_edges.txt`` titled "Final design". The ff, 0 C column is a
+crossed corner outside the sign-off corners.
 
 =============================== ========= ========= ========= ======== ========= ========= ========
 Interval                        Rule      tt        ss        ff       sf        fs        ff, 0 C

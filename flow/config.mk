@@ -33,7 +33,7 @@ export PLACE_DENSITY  = 0.65
 
 # Inputs get port buffers, so en can be split to its 43 loads. Outputs get
 # none, because the benches already place a kit buffer on every output.
-# pre_resize.tcl puts en's 38 latch gates behind a buffer of their own
+# pre_resize.tcl puts en's 32 din latch gates behind a buffer of their own
 # before repair builds the tree.
 export DONT_BUFFER_PORTS = 0
 export BUFFER_PORTS_ARGS = -inputs

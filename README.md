@@ -33,19 +33,20 @@ in `xschem/`, apart from the controller, which is SystemVerilog in `rtl/`.
 
 ```
  clk en we addr[5:0] din[31:0]
-   |                    |
- +-v--------------------v-+
- | nectile_ctrl           |-- addr_l[5:0] --> predec3to8 x2 --> pa[7:0] pb[7:0]
- | latches open while clk |                     ^ rwlen_g3, wwlen_g3 |
- | is low, we, addr, din  |-- rwlen, wwlen --> enable tree --+       |
- | ANDed with en, enables |                    (4 branches)  v       v
- | clk AND latched access |                       rowdrv x64 (clocked domino)
- |                        |                          | rwl[63:0]  | wwl[63:0]
- |                        |-- pre_n, park, wen --> coltiming --> delayed buses
- |                        |-- wen, din_l[31:0] --> wrdrv x32 --> wbl, wblb
- |                        |-- pre_n, park -------> precharge x32 --> rbl[31:0]
- |                        |-- le ----------------> sense x32 --> dout[31:0]
- +------------------------+      cell array 64 x 32 on wwl, rwl, wbl, wblb, rbl
+  |                    |
+ +v--------------------v--+
+ | nectile_ctrl           |-- addr_l[5:0] ---> predec3to8 x2 --> pa[7:0] pb[7:0]
+ | latches open while clk |                     ^ rwlen_g3, wwlen_g3     |
+ | is low; pre_n and park |                     |                        v
+ | follow en              |-- read_q, write_q -> clkgate -> rwlen_g[3:0] --> rowdrv x64
+ |                        |-- pre_n ----------> (clk from -> wwlen_g[3:0] --> clocked domino
+ |                        |                      the pin)                     | rwl[63:0]
+ |                        |                     | le, wen, pre_n              | wwl[63:0]
+ |                        |-- park -----------> coltiming --> pre_dly, park_dly, wen_dly
+ |                        |-- din_l[31:0] ----> wrdrv x32 (wen) --> wbl, wblb
+ |                        |-- park -----------> precharge x32 (pre_n) --> rbl[31:0]
+ +------------------------+                     sense x32 (le) --> dout[31:0]
+                                cell array 64 x 32 on wwl, rwl, wbl, wblb, rbl
 
  cell array, column 0 on the left, row 63 at the bottom
  +--------------------------------------------+-----------+
@@ -64,22 +65,26 @@ the far cell (row 63, column 31). Every macro bench simulates its extracted
 netlist in place of those 16 cells, and its extracted per-cell wire
 capacitances set the loads of every other row and column.
 
-Kit buffers carry the controller's outputs to the array. Each enable tree
-(rwlen, wwlen) is a buf_8 into four buf_16 branches, one for each quarter of
-the rows, and pre_n leaves the controller through a buf_16.
+The controller hands the array a latched read qualifier (read_q) and write
+qualifier (write_q). Transistor clock gates at the array edge (clkgate) AND
+each with the clk pin and drive the enable branches, le, wen and the columns'
+pre_n, so the clock reaches a wordline through no logic of the controller.
+Kit buffers carry the controller's outputs to the array: a buf_2 on each bit
+of addr_l and din_l and on read_q, write_q and pre_n, and a buf_8 on park.
 
 The blocks are listed in the following table.
 
 | Block | Function |
 |---|---|
 | cell8t_* | 8T bitcell. A stored 1 discharges rbl. Pull-downs are twice the read stack's width, pull-ups 0.3 um long |
-| predec3to8 | Static 3-to-8 predecoder behind a transparent latch on each address bit. The latch holds through an access and opens a delay after the last row group's enables (rwlen_g3, wwlen_g3) fall, so predecoded lines move only after the wordlines have fallen. After idle cycles the address passes straight through |
-| rowdrv | One row: two clocked domino NAND2 gates with keepers, one a wordline |
-| coltiming | Shared delays of the precharge turn-on, the park turn-on and the write-driver release, as three buses to the 32 columns |
-| precharge | PMOS precharge of one read bitline and the NMOS that parks it at ground. Only the turn-on edges are delayed |
+| predec3to8 | Static 3-to-8 predecoder behind a transparent latch on each address bit. The latch holds through an access and opens a delay after the last row group's enables (rwlen_g3, wwlen_g3) fall, so predecoded lines move only after the wordlines have fallen. After idle cycles the address passes straight through. Each output driver (hvt PMOS of 8 um) drives 8 rows and the line's wire |
+| rowdrv | One row: two clocked domino NAND2 gates with keepers, one a wordline, each footed by the enable of the row's quarter. The read gate has a 2 um stack and a driver PMOS of 16 um at 0.25 um length, which keeps its standby leakage low |
+| clkgate | Clock gates at the array edge. A transistor NAND of clk and read_q roots the read enables, and four branch inverters with hvt PMOS (rwlen_g0 to rwlen_g3) each drive the 16 domino feet of a quarter of the rows. write_q roots wwlen_g0 to wwlen_g3 in the same way. le is the read root through three inverters and opens about when the far read wordline rises, and wen is the write root through one inverter. The columns' pre_n is the controller's pre_n ORed with the read root, so precharge turns off one gate after the read root, ahead of the wordline |
+| coltiming | Shared delays of the precharge turn-on, the park turn-on and the write-driver release, as three buses to the 32 columns. The precharge delay starts from le, so after idle cycles and writes the precharge turns on with pre_n |
+| precharge | Precharge of one read bitline by an hvt PMOS of 3/0.15 um, and the NMOS that parks it at ground. A 1.5 um hvt dummy device on rbl, whose gate moves opposite to the precharge gate, takes back the precharge device's channel charge at turn-off. Only the turn-on edges are delayed |
 | wrdrv | Cross-coupled write driver with its own data latch. The latch holds the word until the delayed wen falls, after the wordline; the driver stops shortly after and pulls both lines high |
-| sense | Ratioed skewed inverter (trip near 72% of supply at ss), a latch transparent while le is high, and the output driver |
-| nectile_ctrl | Input latches and clock-gated enables. The we, addr and din latches take their pins ANDed with en, so addr_l and din_l read 0 in idle cycles. rwlen and le are clk ANDed with a latched read flag, wwlen and wen clk ANDed with a latched write flag |
+| sense | Ratioed skewed inverter whose trip is set by a pull-up gated by le (trip near 78% of supply at ss, 0 C), a latch transparent while le is high, and the output driver |
+| nectile_ctrl | Input latches, read and write qualifiers, precharge and park. read_q is the latched en and not we, write_q the latched en and we, and the din latches take din ANDed with en, so read_q, write_q and din_l read 0 in idle cycles. The address latch takes the pins alone, and addr_l is its output ANDed with en or the latched en. park is the inverse of en or the latched en |
 | nectile_tile | Drawn 4 by 4 tile of the four cell variants under ordinary logic rules, signed off in `signoff/tile.toml` |
 
 ## 2. Ports and timing
@@ -89,7 +94,7 @@ The ports are listed in the following table.
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | input | 1 | Clock. The rising edge starts an access. It must be stopped low |
-| en | input | 1 | Access enable, latched at the rising edge. While en is low, we, addr and din are not taken. Setup 2.0 ns, which covers the precharge of a parked read bitline from ground (1.88 ns at ss from pre_n, precharge block bench) |
+| en | input | 1 | Access enable, latched at the rising edge. While en is low, we, addr and din are not taken. Setup 2.0 ns, which covers the precharge of a parked read bitline, whose far end reaches 95% of supply 0.135 ns before the edge at ss, 0 C (precharge block bench, `runs/precharge_corners.txt`) |
 | we | input | 1 | Write when high, read when low, latched at the rising edge |
 | addr | input | 6 | Row address, latched at the rising edge |
 | din | input | 32 | Write data, latched at the rising edge |
@@ -97,34 +102,50 @@ The ports are listed in the following table.
 | vdd, vss | supply | 1 each | 1.62 to 1.98 V |
 
 Every input latch of the controller is transparent while clk is low. The en
-latch takes the en pin, and the we, addr and din latches take their pins
-ANDed with en. In an idle cycle addr_l and din_l therefore read 0, and
-activity on the pins moves neither the predecoders nor the write drivers'
-latches. In the low phase pre_n takes en from the pin, so precharge starts
-one gate after en rises. The benches change addr, we and din 0.3 ns after
-each rising edge, so a hold time of 0.3 ns and a setup time of 4.7 ns are
-what has been simulated. en is raised 2.0 ns before the edge where a read
-follows an idle cycle, and that setup also covers the address, which leaves 0
-only once en rises. The predecoders' input latches are open after idle
-cycles, so the address passes them without waiting, and the last predecoded
-line settles 0.46199 ns before the read enable reaches the domino feet at ss
-(idle_pins_setup, `runs/ci_figures.md`). The read bitline has no keeper, so
-the macro is specified at 200 MHz only.
+latch takes the en pin, the qualifier and din latches take their pins ANDed
+with en, and the address latch takes addr alone and is followed by a gate of
+en or the latched en. In an idle cycle addr_l, din_l, read_q and write_q therefore read
+0, and activity on the pins moves neither the predecoders nor the write
+drivers' latches. The benches change addr, we and din 0.3 ns after each
+rising edge, so a hold time of 0.3 ns and a setup time of 4.7 ns are what has
+been simulated. The read bitline has no keeper, so the macro is specified at
+200 MHz only.
 
-clk and en must be low from power-up. Every controller output is known at
-the end of the first low phase, with we, addr and din still unknown
-(`runs/ctrl_reset.txt`). There is no reset input.
+After idle cycles every rbl is parked at ground. en is raised 2.0 ns before
+the edge where a read follows an idle cycle. pre_n and park take en from the
+pin and fall within their bounds after it, and the precharge turn-on delay
+starts from le, which stays low through idle cycles and writes, so the
+precharge turns on with pre_n. With pre_n at half supply 0.87 ns after en,
+the far end of a parked rbl reaches 95% of supply 0.135 ns before the edge at
+ss, 0 C and 0.225 ns before it at 85 C, and rbl starts a read at most 10.0 mV
+above supply, at ff, 1.98 V, 85 C (`runs/precharge_corners.txt`). In a read
+the columns' pre_n rises one gate after the read root, so the precharge is
+off before the far read wordline rises.
 
-The sense latch opens with le, before the read wordline has risen, and
+The setup of en also covers the address, which leaves 0 only once en rises.
+After idle cycles addr_l follows en through one gate, within 0.85 ns of en
+(ten_max in `flow/constraint.sdc`), and the predecoders' input latches are
+open, so the address passes them without waiting. The last predecoded line
+settled 0.46199 ns before the read enable reached the domino feet at ss in
+the CI run (idle_pins_setup, `runs/ci_figures.md`).
+
+clk and en must be low from power-up. With clk low the clock gates hold every
+enable, le and wen low. Every controller output is known at the end of the
+first low phase, with we, addr and din still unknown (`runs/ctrl_reset.txt`).
+There is no reset input.
+
+The sense latch opens with le, about when the far read wordline rises, and
 passes the precharged bitline as a 0 until the cell has pulled it below the
-trip point. A read of 1 where dout already holds 1 therefore dips. In the CI
-run, with every controller output at its flow bound, the dip at ss reached
-1.38 V at 0 C and 1.21 V at 85 C, and dout was back above 90% of supply
-2.213 ns after the edge at 0 C and 2.206 ns after it at 85 C. At ff it fell
-through half supply, to 0.83 V, for 76 ps (logs of that run,
-`runs/ci_time.txt`). The output hold time is the earliest dout change after
-the edge, 0.70236 ns at ff in the CI run (`runs/ci_figures.md`), and 0.5 ns
-is guaranteed.
+trip point. A read of 1 where dout already holds 1 can therefore dip. The
+read_access bench measures the dip at ss on every column that holds a 1 and
+gives the deepest with its column (dout_dip_v, dout_dip_column), and the
+rbl_margin bench gives it at ff. In the CI run, with every controller output
+at its flow bound, the dip at ss reached 1.38 V at 0 C and 1.21 V at 85 C, and
+dout was back above 90% of supply 2.213 ns after the edge at 0 C and 2.206 ns
+after it at 85 C. At ff it fell through half supply, to 0.83 V, for 76 ps
+(logs of that run, `runs/ci_time.txt`). The output hold time is the earliest
+dout change after the edge, 0.70236 ns at ff in the CI run
+(`runs/ci_figures.md`), and 0.5 ns is guaranteed.
 
 ## 3. Results
 
@@ -133,7 +154,7 @@ extracted in place (rows 60 to 63, columns 28 to 31), and with the other rows
 and columns loaded by the tile's extracted wire capacitance and estimated
 gate and junction loads. Each figure names the file in `runs/` that holds
 its run. The figures of both row tables come from one whole CI run on a
-fresh clone of commit 872f1bc, the current design, whose figure table is
+fresh clone of commit 872f1bc, whose figure table is
 copied in `runs/ci_figures.md`. It took 4729 s on 8 cores, 4607 s of it in
 signoff, and each checkerboard run took 1239 to 1558 s there
 (`runs/ci_time.txt`). Figures that only the logs of that run hold are cited
@@ -183,12 +204,13 @@ wire a cell against the 0.51 fF estimate, it was missed even with one gate's
 delay on every controller output (2.133 ns at 0 C in the CI run of c518c47,
 `runs/ci_figures.md` as committed in e05b657).
 
-With every controller output at its flow bound, the current design reads in
-2.4539 ns at ss, 0 C and 2.4061 ns at 85 C. The clk pin to the enable tree's
-output takes 0.982 ns there against its 0.60 ns budget, because it holds
-rwlen's 0.60 ns bound. The bitline stage takes 0.573 ns at 85 C and the sense
-stage 0.629 ns at 0 C, each against 0.55 ns (read_access logs of the CI run,
-`runs/ci_time.txt`). The datasheet gives every stage in section 7.3.
+With every controller output at its flow bound, the read path of 872f1bc
+read in 2.4539 ns at ss, 0 C and 2.4061 ns at 85 C. The clk pin to the enable
+tree's output took 0.982 ns there against its 0.60 ns budget, because it held
+the controller's 0.60 ns bound on rwlen. The bitline stage took 0.573 ns at
+85 C and the sense stage 0.629 ns at 0 C, each against 0.55 ns (read_access
+logs of the CI run, `runs/ci_time.txt`). The datasheet gives every stage in
+section 7.3.
 
 The model_agreement error was 0.22% before the controller's access latches
 were gated by en (`runs/leakage_model_ff.txt` as committed in 474c8d9) and
@@ -225,21 +247,28 @@ second corner and the tile_bitline figures come from the logs of the CI run
 
 The controller's constraints (`flow/constraint.sdc`) hold each output to a
 latest change after the clock edge or after en at its setup time, and to an
-earliest change after either clock edge. The bounds are listed in the
-following table.
+earliest change after either clock edge. addr_l also has a latest change of
+0.85 ns after en (ten_max), which holds the address gate after idle cycles.
+The bounds are listed in the following table.
 
-| Output | Latest | Earliest |
-|---|---|---|
-| rwlen, le, wwlen, wen | 0.60 ns | 0.10 ns |
-| pre_n | 0.80 ns | 0.10 ns |
-| park | 1.50 ns | 0.10 ns |
-| addr_l, din_l | 1.60 ns | 0.10 ns |
+| Output | Latest, rise | Latest, fall | Earliest, rise | Earliest, fall |
+|---|---|---|---|---|
+| addr_l | 1.98 ns | 1.90 ns | 0.10 ns | 0.10 ns |
+| read_q | 1.45 ns | 1.17 ns | 0.41 ns | 0.33 ns |
+| write_q | 1.47 ns | 1.17 ns | 0.41 ns | 0.33 ns |
+| pre_n | 0.66 ns | 0.53 ns | 0.14 ns | 0.10 ns |
+| park | 1.76 ns | 0.47 ns | 0.41 ns | 0.10 ns |
+| din_l | 1.66 ns | 1.48 ns | 0.41 ns | 0.33 ns |
 
-The routed controller meets every bound with pre_n at 0.80 ns, with a worst
-setup slack of 0.000 ns at both the slow and the fast Liberty corner and a
-worst hold slack of 0.1635 ns and 0.0395 ns, in its own record
-(`runs/ctrl_flow.txt`, last section) and in the CI run. The flow's run with pre_n at 0.95 ns took 103 s of wall time and
-128 s of CPU on two cores.
+The flow times the routed controller at the kit's slow and fast Liberty, and
+times the latch openings a second time with every input settled at the
+rising edge, against the latest bound alone. Every output meets its bounds.
+The least slack is 0.027 ns at the slow Liberty (the opening of addr_l) and
+0.0057 ns at the fast one (the earliest fall of din_l), and the worst hold
+slack is 0.1301 ns and 0.0053 ns. The run took 120 s of wall time and
+124.57 s of user CPU with two cores (`runs/ctrl_flow.txt`, with every check
+and edge in `runs/ctrl_output_slack.txt`). The datasheet gives the slack of
+each output in section 5.2.
 
 Every macro bench gives each controller output its bound, the latest at tt,
 ss, sf and fs and the earliest at ff, and never less than tlogic, one gate's
@@ -317,7 +346,7 @@ Runs too long for CI are make targets whose output is kept in `runs/`:
 | `make record-model` | The leakage model bench at ff, once, into `runs/leakage_model_ff.txt` with its standby tables, margins and figures |
 | `make record-liberty` | The leakage of sky130_fd_sc_hd__buf_2 in ngspice against the kit's Liberty, into `runs/kit_leakage_liberty.txt` |
 | `make record-ctrl` | The controller's testbench, power-up test and flow, into `runs/ctrl_bench.txt`, `runs/ctrl_reset.txt` and `runs/ctrl_flow.txt` |
-| `make fault-ctrl` | The controller's testbench on a copy with le_without_read_qualifier applied, into `runs/fault_ctrl_bench.txt` |
+| `make fault-ctrl` | The controller's testbench on a copy with read_q_without_en applied, into `runs/fault_ctrl_bench.txt` |
 | `make plots` | The datasheet's plots in `doc/plots/` and `doc/tile_layout.png`, with records `runs/plots.txt` and `runs/plots_*.txt`. The leakage plot is drawn from `runs/leakage_model_ff.txt` |
 
 ## 5. Files
