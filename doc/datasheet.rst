@@ -96,12 +96,15 @@ rowdrv         One row: two clocked domino NAND2 gates with keepers, one for
                The read gate has a 2 um stack and a driver PMOS of 16 um at
                0.25 um length, which keeps its standby leakage low.
 clkgate        Clock gates at the array edge. A transistor NAND of clk and
-               read_q roots the read enables, and four branch inverters with
-               hvt PMOS (rwlen_g0 to rwlen_g3) each drive the 16 domino feet
-               of a quarter of the rows. write_q roots the write enables
-               (wwlen_g0 to wwlen_g3) in the same way. le is the read root
-               through three inverters and opens about when the far read
-               wordline rises. wen is the write root through one inverter.
+               read_q roots the read enables, and four branch NORs with hvt
+               PMOS (rwlen_g0 to rwlen_g3) each drive the 16 domino feet of
+               a quarter of the rows. A branch rises once a copy of the root
+               delayed by two inverters arrives, so that a new address has
+               settled at the feet, and falls with the root. write_q roots
+               the write enables (wwlen_g0 to wwlen_g3) in the same way. le
+               is the undelayed read root through three inverters and opens
+               shortly before the far read wordline rises. wen is the write
+               root through one inverter.
                The columns' pre_n is the controller's pre_n ORed with the
                read root, so precharge turns off one gate after the read
                root, ahead of the wordline.
@@ -220,7 +223,7 @@ idle cycle, addr_l passes the address latched at that edge to the
 predecoders, and no wordline uses it.
 
 dout can move during a read even when the new word equals the held one. The
-sense latch opens with le, about when the far read wordline rises, and passes
+sense latch opens with le, shortly before the far read wordline rises, and passes
 the precharged bitline as a 0 until the cell has pulled it below the trip
 point. The read_access bench measures this dip at ss on every column that
 holds a 1 and gives the deepest with its column (dout_dip_v, dout_dip_column),

@@ -357,8 +357,10 @@ are listed in the following table. Those marked for a later step stand in
      - high
      - The controller leaves its latched qualifiers (read_q, write_q), and
        the block ``clkgate`` ANDs each with the clk pin in a transistor
-       NAND that roots its enable tree. Each of the four branch inverters
-       is sized for its 16 domino feet.
+       NAND that roots its enable tree. Each of the four branches is a NOR
+       sized for its 16 domino feet, whose rise waits for a copy of the root
+       delayed by two inverters, so that a new address has settled at the
+       feet. The enables still fall with the root.
      - ``read_access`` prints ``t_stage_tree_ns``; the read slice bench
        and ``read_access_budget``.
    * - R14

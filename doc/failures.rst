@@ -391,7 +391,8 @@ table.
    * - predecoder
      - With the clock gates at the array edge the domino feet rose 0.18 ns
        after the edge at ss, and the read after idle found its predecoded
-       lines settling 0.38 ns after the edge: idle_pins_setup at -0.201 ns,
+       lines settling 0.38 ns after the edge: idle_pins_setup at -0.201 ns
+       (a run of the first cut, not kept),
        so the row left armed by address 0 would fire.
      - The address reached the predecoders through the controller's
        en-gated latch (1.58 ns bound from en) and then 0.68 ns of
@@ -401,7 +402,7 @@ table.
        buffers and output drivers were enlarged. The address change made in
        the previous high phase still waits for the latch opening at the
        clock fall, whose routed bound grew to 1.98 ns with the gate behind
-       it: idle_pins_setup is 0.106 ns at ss.
+       it: idle_pins_setup was 0.106 ns at ss (``runs/read_path_design.txt``).
    * - controller flow
      - Moving the address gate after the latch left pre_n and park 0.28 ns
        over their bounds, and the latch openings 0.46 ns over.
@@ -425,3 +426,34 @@ table.
      - An hvt 3/0.15 um device with a 1.5 um hvt dummy on rbl whose gate
        moves the other way, which takes the charge back: 5.6 to 10.0 mV
        (``runs/precharge_corners.txt``).
+   * - clkgate
+     - The checkerboard at ss gave no errors, but in every access after
+       another the predecoded lines left their rails 0.21 to 0.35 ns after
+       the next rising edge, while the enables reached the domino feet
+       0.26 ns after it, so the old row's domino could start to evaluate.
+     - The address of the next access waits for the controller's latch to
+       open at the clock fall (a 1.98 ns bound with the gate behind it) and
+       then crosses the predecoder. The old enable tree had hidden this
+       behind 0.98 ns of clock to feet.
+     - The branches of both enable trees are NORs of the root and a copy
+       delayed by two inverters, so the enables rise about 0.34 ns later at
+       ss and still fall with the root. le and the precharge turn-off keep
+       the undelayed root. idle_pins_setup went from 0.106 to 0.440 ns, and
+       the read slice to 1.653 ns at ss, 0 C (``runs/read_path_design.txt``).
+   * - checkerboard judge
+     - With the enables' rise held back the judge stopped at ss: no access
+       gave a wordline-to-predecode interval.
+     - The judge looked for the first predecoded line change only up to the
+       next rising edge, and the next address now settles just after it,
+       before the enables reach the feet.
+     - The search runs on to the next clock fall. Both patterns then judge
+       0 errors of 95 bits at ss (``runs/read_path_design.txt``).
+   * - coltiming
+     - With the enables' rise held back rbl31 was at 92.2% of supply at the
+       edge of the read that follows a discharging read at ss, 0 C, against
+       95%.
+     - The heavier read root let le, and the precharge delay started from
+       it, fall later after the clock fall.
+     - The two long delay devices went from 0.45 to 0.38 um: 95.97% at ss,
+       0 C, and the far rwl low 115.7 ps before the precharge turns on at
+       ff against the 100 ps rule (``runs/read_path_design.txt``).

@@ -154,7 +154,10 @@ def fall_intervals(vectors, cycles, vdd, misses):
         else:
             release = measure.first_crossing(time, vectors["v(wen_dly)"], half, "fall", start, stop)
             found["fall_wwl_to_release_ps"].append(release - wl_low)
-        change = predecode_change(vectors, start, stop, vdd)
+        # With the enables' rise held back, the address of the next access
+        # may settle after the next rising edge, before the enables reach
+        # the feet, so the search runs on to the next clock fall.
+        change = predecode_change(vectors, start, stop + stimulus.HIGH, vdd)
         if change is not None:
             found["fall_wl_to_predecode_ps"].append(change - wl_low)
     result = {}

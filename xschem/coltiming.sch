@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 280 290 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 260 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {delay stage: tracks row path} 210 302 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 90 0 0 {name=M29
-L=0.45
+L=0.38
 W=0.42
 nf=1
 mult=1
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 800 120 0 1 {name=l123 sig_type=std_logic lab=pre_delay_
 C {devices/lab_pin.sym} 800 90 0 1 {name=l124 sig_type=std_logic lab=vdd}
 T {short, hvt: fast re-arm, off in standby} 730 132 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=M32
-L=0.45
+L=0.38
 W=0.42
 nf=1
 mult=1

@@ -79,7 +79,7 @@ The blocks are listed in the following table.
 | cell8t_* | 8T bitcell. A stored 1 discharges rbl. Pull-downs are twice the read stack's width, pull-ups 0.3 um long |
 | predec3to8 | Static 3-to-8 predecoder behind a transparent latch on each address bit. The latch holds through an access and opens a delay after the last row group's enables (rwlen_g3, wwlen_g3) fall, so predecoded lines move only after the wordlines have fallen. After idle cycles the address passes straight through. Each output driver (hvt PMOS of 8 um) drives 8 rows and the line's wire |
 | rowdrv | One row: two clocked domino NAND2 gates with keepers, one a wordline, each footed by the enable of the row's quarter. The read gate has a 2 um stack and a driver PMOS of 16 um at 0.25 um length, which keeps its standby leakage low |
-| clkgate | Clock gates at the array edge. A transistor NAND of clk and read_q roots the read enables, and four branch inverters with hvt PMOS (rwlen_g0 to rwlen_g3) each drive the 16 domino feet of a quarter of the rows. write_q roots wwlen_g0 to wwlen_g3 in the same way. le is the read root through three inverters and opens about when the far read wordline rises, and wen is the write root through one inverter. The columns' pre_n is the controller's pre_n ORed with the read root, so precharge turns off one gate after the read root, ahead of the wordline |
+| clkgate | Clock gates at the array edge. A transistor NAND of clk and read_q roots the read enables, and four branch NORs with hvt PMOS (rwlen_g0 to rwlen_g3) each drive the 16 domino feet of a quarter of the rows. Each branch rises only once a copy of the root delayed by two inverters has arrived, so a new address has settled at the feet, and falls with the root. write_q roots wwlen_g0 to wwlen_g3 in the same way. le is the undelayed read root through three inverters and opens shortly before the far read wordline rises, and wen is the write root through one inverter. The columns' pre_n is the controller's pre_n ORed with the read root, so precharge turns off one gate after the read root, ahead of the wordline |
 | coltiming | Shared delays of the precharge turn-on, the park turn-on and the write-driver release, as three buses to the 32 columns. The precharge delay starts from le, so after idle cycles and writes the precharge turns on with pre_n |
 | precharge | Precharge of one read bitline by an hvt PMOS of 3/0.15 um, and the NMOS that parks it at ground. A 1.5 um hvt dummy device on rbl, whose gate moves opposite to the precharge gate, takes back the precharge device's channel charge at turn-off. Only the turn-on edges are delayed |
 | wrdrv | Cross-coupled write driver with its own data latch. The latch holds the word until the delayed wen falls, after the wordline; the driver stops shortly after and pulls both lines high |
@@ -134,7 +134,7 @@ enable, le and wen low. Every controller output is known at the end of the
 first low phase, with we, addr and din still unknown (`runs/ctrl_reset.txt`).
 There is no reset input.
 
-The sense latch opens with le, about when the far read wordline rises, and
+The sense latch opens with le, shortly before the far read wordline rises, and
 passes the precharged bitline as a 0 until the cell has pulled it below the
 trip point. A read of 1 where dout already holds 1 can therefore dip. The
 read_access bench measures the dip at ss on every column that holds a 1 and
