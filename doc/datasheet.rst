@@ -602,34 +602,34 @@ stays in ``signoff/pending``.
 7.3 Read access stages
 ----------------------
 
-The read access bench splits the read of the far cell into stages, which are
-listed in the following table against the read budget, from the read_access
-logs of the CI run, with every controller output at its bound
-(``runs/ci_time.txt``).
+The read access bench splits the read of a 1 after idle cycles into stages,
+which are listed in the following table against the budget of the second
+release, from the read_access logs of the CI run of this release, with every
+controller output at its bound (``runs/ci_time.txt``).
 
 ========================================== ========= ========== ==========
 Stage                                      Budget    ss, 0 C    ss, 85 C
 ========================================== ========= ========== ==========
-clk pin to the enable tree's output        0.60 ns   0.98244 ns 0.97456 ns
-Domino, driver and the far end of rwl      0.35 ns   0.33114 ns 0.32228 ns
-Far cell pulls rbl to 75% of supply        0.55 ns   0.51121 ns 0.57267 ns
-Sense, latch and output driver             0.55 ns   0.62916 ns 0.53659 ns
-Whole access                               2.05 ns   2.45395 ns 2.40610 ns
+clk pin to the enables at the domino feet  0.50 ns   0.60111 ns 0.57356 ns
+Domino, driver and the far end of rwl      0.25 ns   0.28026 ns 0.28318 ns
+Far cell pulls rbl to 75% of supply        0.50 ns   0.42876 ns 0.49238 ns
+Sense, latch and output driver             0.50 ns   0.37402 ns 0.31504 ns
+Read of a 1 after idle                     1.75 ns   1.68415 ns 1.66416 ns
+Read of a 0 after idle                               1.57176 ns 1.55340 ns
 ========================================== ========= ========== ==========
 
-The whole access exceeds its budget at both temperatures and meets the
-2.5 ns limit, and the stretch goal of 2.0 ns is missed at both. The enable
-stage holds rwlen's 0.60 ns bound on top of the tree, so it is over its
-budget at both temperatures. The sense stage is over at 0 C and the bitline
-stage at 85 C. Precharge turns off (pre_n at half supply) 300 ps before the
-near end of rwl rises at 0 C and 281 ps before it at 85 C. With the enable
-trees at a buf_4 into four buf_8 the access took 2.528 ns at 0 C, over the
-limit (``runs/read_access_ctrl.txt``). With one gate's delay on every
-controller output it took 2.133 ns (CI run of c518c47, ``runs/ci_figures.md``
-as committed in e05b657), and with
-estimated loads, before the tile was drawn, 1.851 ns
-(``runs/read_access_ss.txt`` as committed in c0942a1). The drawn rbl carries
-0.725 fF of wire a cell against the 0.51 fF estimate.
+The read meets its 1.8 ns row (read_access_budget) and the 2.0 ns stretch
+goal at both temperatures. The enable stage is over its budget because each
+enable branch waits for a copy of the clock gate's root delayed by two
+inverters, which holds the enables back until the address of the next
+access has settled at the predecoders (section 4). The bitline and sense
+stages are under budget. Precharge turns off (pre_n at half supply) 557.5 ps
+before the far end of rwl rises at 0 C and 542.3 ps before it at 85 C.
+
+In the first release the same read took 2.454 ns at 0 C: 0.982 ns to the
+enable tree's output behind the controller's 0.60 ns rwlen bound and a kit
+buffer tree, 0.331 ns of wordline, 0.511 ns of bitline and 0.629 ns of
+sense (CI run of 872f1bc, ``runs/ci_figures.md`` as committed in b3e0eab).
 
 7.4 Falling-edge intervals
 --------------------------
@@ -668,29 +668,29 @@ checkerboard's deck at ff, rerun by hand with a 100 ps step, moved the first
 predecoded line change from before the fall of wwl63 to 359 ps after it
 (``runs/falling_edges.txt``, solver check).
 
-The intervals are listed in the following table, each the smallest over the
-cycles of the sequence. The ff column comes from the falling_edges log of the
-CI run (``runs/ci_time.txt``), and the other columns from the sections of
-``runs/falling_edges.txt`` titled "Final design". The ff, 0 C column is a
-crossed corner outside the sign-off corners.
+The intervals at ff are listed in the following table, each the smallest
+over the cycles of the sequence, from the falling_edges log of the CI run of
+this release (``runs/ci_time.txt``), beside those of the first release (CI
+run of 872f1bc). The other corners were recorded for the first release
+(``runs/falling_edges.txt``) and have not been rerun with this one.
 
-=============================== ========= ========= ========= ======== ========= ========= ========
-Interval                        Rule      tt        ss        ff       sf        fs        ff, 0 C
-=============================== ========= ========= ========= ======== ========= ========= ========
-Errors                          0         0         0         0        0         0         0
-le low to precharge turn-on     >= 0 ps   789.0 ps  1082.0 ps 442.4 ps 1019.6 ps 916.5 ps  413.5 ps
-le low to park turn-on          >= 0 ps   1187.9 ps 1354.6 ps 212.0 ps 1331.5 ps 1204.1 ps 214.9 ps
-rwl low to precharge turn-on    >= 100 ps 408.8 ps  527.4 ps  132.9 ps 531.7 ps  465.9 ps  120.6 ps
-wwl low to write-driver release >= 200 ps 402.7 ps  572.7 ps  303.1 ps 595.6 ps  468.1 ps  295.7 ps
-Wordline low to predecoded line >= 200 ps 691.8 ps  583.4 ps  234.6 ps 594.9 ps  653.8 ps  207.8 ps
-=============================== ========= ========= ========= ======== ========= ========= ========
+=============================== ========= ============= =============
+Interval                        Rule      ff, this      ff, first
+                                          release       release
+=============================== ========= ============= =============
+Errors                          0         0             0
+le low to precharge turn-on     >= 0 ps   409.8 ps      442.4 ps
+le low to park turn-on          >= 0 ps   441.4 ps      212.0 ps
+rwl low to precharge turn-on    >= 100 ps 115.7 ps      132.9 ps
+wwl low to write-driver release >= 200 ps 380.1 ps      303.1 ps
+Wordline low to predecoded line >= 200 ps 252.6 ps      234.6 ps
+=============================== ========= ============= =============
 
-Every interval meets its rule at every corner of the table. The smallest
-margin is that of the predecoded lines at ff, 0 C, 7.8 ps over the 200 ps
-rule, and the precharge turn-on there keeps 20.6 ps over its 100 ps rule.
-Of the sign-off corners, ff has the least margins, where the precharge
-turn-on keeps 32.9 ps over its 100 ps rule and the predecoded lines 34.6 ps
-over their 200 ps rule.
+Every interval meets its rule. The least margin is that of the precharge
+turn-on, 15.7 ps over its 100 ps rule. Its delay devices were shortened
+from 0.45 to 0.38 um so that a bitline discharged by one read is at 95% of
+supply or more at the next edge at ss (section 7.2), and the two rules pull
+that delay in opposite directions.
 
 7.5 Planted faults
 ------------------
