@@ -182,9 +182,9 @@ Hold, en, addr, we and din     0.3           ns   every macro bench
 Setup, en after an idle cycle  2.0           ns   parked rbl at 95% of supply
                                                   0.135 ns before the edge at ss,
                                                   0 C (``runs/precharge_corners.txt``)
-Access time, clk to dout              2.5    ns   2.4539 ns at ss, 1.62 V, 0 C
+Access time, clk to dout              2.5    ns   1.6842 ns at ss, 1.62 V, 0 C
                                                   (``runs/ci_figures.md``)
-Output hold, clk to dout       0.5           ns   0.70236 ns at ff, 1.98 V, 85 C
+Output hold, clk to dout       0.5           ns   0.70288 ns at ff, 1.98 V, 85 C
                                                   (``runs/ci_figures.md``)
 ============================== ====== ====== ==== =====================================
 
@@ -217,8 +217,12 @@ cycles addr_l follows en through the controller's address gate, within
 0.85 ns of en (ten_max, ``flow/constraint.sdc``), and the predecoders' input
 latches are open, so the address passes them without waiting. In a read after
 idle cycles with en raised 2.0 ns before the edge, the last predecoded line
-settles 0.46199 ns before the read enable reaches the domino feet at ss
-(idle_pins_setup, ``runs/ci_figures.md``). If en rises in the high phase of an
+settles 0.43994 ns before the read enable reaches the domino feet at ss
+(idle_pins_setup, ``runs/ci_figures.md``). The enables wait for a copy of the
+clock gate's root delayed by two inverters before they rise, so that the
+address of an access that follows another, which leaves the controller's
+latch only at the clock fall, has also settled
+(``runs/read_path_design.txt``). If en rises in the high phase of an
 idle cycle, addr_l passes the address latched at that edge to the
 predecoders, and no wordline uses it.
 
@@ -228,11 +232,11 @@ the precharged bitline as a 0 until the cell has pulled it below the trip
 point. The read_access bench measures this dip at ss on every column that
 holds a 1 and gives the deepest with its column (dout_dip_v, dout_dip_column),
 and the rbl_margin bench gives it at ff. In the CI run, with every controller
-output at its flow bound, a held 1 dipped at ss to 1.38 V at 0 C and to
-1.21 V at 85 C, and was back above 90% of supply 2.213 ns after the edge at
-0 C and 2.206 ns after it at 85 C. At ff it fell through half supply, to
-0.83 V, for 76 ps. These figures come from the read_access and rbl_margin
-logs of that run (``runs/ci_time.txt``). A receiver must therefore sample
+output at its flow bound, the deepest dip at ss was on dout29, to 0.560 V
+for 137 ps below half supply at 0 C and to 0.652 V for 127 ps at 85 C, while
+dout31 stayed above 90% of supply. At ff dout30 fell only to 1.85 V. These
+figures come from the read_access and rbl_margin logs of that run
+(``runs/ci_time.txt``). A receiver must therefore sample
 dout only between the access time and the output hold time.
 
 clk and en must be low from power-up. With clk low the clock gates hold every
@@ -454,20 +458,23 @@ fs     fs      1.62 V 85 C  typical     150 ps
 ==========
 
 The figures of this section come from one whole CI run on a fresh clone of
-commit 872f1bc. It took 4729 s on 8 cores, 4607 s of it
-in signoff, and each checkerboard run took 1239 to 1558 s there
+commit 1cac36d, the current design. It took 2395 s on 8 cores, 2315 s of it
+in signoff, and each checkerboard run took 545 to 692 s there
 (``runs/ci_time.txt``). The figure table that signoff wrote in that run is
 copied in ``runs/ci_figures.md``, and figures that only the run's own logs
 hold are cited as ``runs/ci_time.txt``. That run co-simulated the controller
 with every output at its flow bound (section 5.3) and took the kit cells from
 their extracted layouts.
 
-That run ended in SIGNOFF OPEN. Of the 33 items of its spec check 32 passed,
-and the one that failed was far_read_mismatch, which stands in
-``signoff/pending`` after three attempts (section 7.2). The tile's own
-sign-off ended in SIGNOFF PASS, and every planted fault was caught, 3 of 3 in
-the macro's configuration and 1 of 1 in the tile's (section 7.5). The check
-lines and verdicts of both runs are in ``runs/ci_verdicts.txt``.
+That run ended in SIGNOFF FAIL. Of the 43 items of its spec check 42 passed,
+and the one that failed was supply_current, 3.0854 mA at tt against 2 mA. The
+rebuilt sense's ratioed first stage draws 338 uA a column while le is open on
+a bitline that stays high (``runs/sense_static_current.txt``), against 39 uA
+in the first release, and the row now stands in ``signoff/pending`` with that
+cause. The tile's own sign-off ended in SIGNOFF PASS, and every planted fault
+was caught, 3 of 3 in the macro's configuration and 1 of 1 in the tile's
+(section 7.5). The check lines and verdicts of both runs are in
+``runs/ci_verdicts.txt``.
 
 7.1 Rows of the specification
 -----------------------------
@@ -484,38 +491,37 @@ function               every corner, patterns  0 errors    0 errors at every    
                        0 and 1                             corner
 function_bits          every corner, patterns  >= 95 bits  95 bits at every     extracted tile ``runs/ci_figures.md``
                        0 and 1                             corner
-read_access            ss, 0 C and 85 C        <= 2.5 ns   2.4539 ns at 0 C,    extracted tile ``runs/ci_figures.md``
-                                                           2.4061 ns at 85 C
-read_access_stretch    ss, 0 C and 85 C        <= 2.0 ns   2.4539 ns at 0 C,    extracted tile ``runs/ci_figures.md``
-                                                           missed (stretch)
-write_time             ss                      <= 1.5 ns   0.54207 ns           extracted tile ``runs/ci_figures.md``
-rbl_margin             ff                      >= 300 mV   530.92 mV (trip      extracted tile ``runs/ci_figures.md``
-                                                           1.545 V, rbl 2.076 V
+read_access            ss, 0 C and 85 C        <= 2.5 ns   1.6842 ns at 0 C,    extracted tile ``runs/ci_figures.md``
+                                                           1.6642 ns at 85 C
+read_access_stretch    ss, 0 C and 85 C        <= 2.0 ns   1.6842 ns at 0 C,    extracted tile ``runs/ci_figures.md``
+                                                           met (stretch)
+write_time             ss                      <= 1.5 ns   0.52784 ns           extracted tile ``runs/ci_figures.md``
+rbl_margin             ff                      >= 300 mV   416.54 mV (trip      extracted tile ``runs/ci_figures.md``
+                                                           1.576 V, rbl 1.993 V
                                                            at latch close)
 hold_snm               every corner at 1.62 V, >= 200 mV   469.57 mV at sf, the schematic      ``runs/ci_figures.md``
                        mean - 3 sigma of 30                worst corner
-leakage_saving         ff                      >= 50%      81.51% (all          model          ``runs/ci_figures.md``
+leakage_saving         ff                      >= 50%      82.72% (all          model          ``runs/ci_figures.md``
                                                            patterns alike)
-leakage_saving_stretch ff                      >= 65%      81.51%, met          model          ``runs/ci_figures.md``
-supply_current         tt, reads and writes    <= 2 mA     1.7386 mA            extracted tile ``runs/ci_figures.md``
-                       alternating
-model_agreement        ff                      <= 15%      2.08% (57.13 nA      model against  ``runs/ci_figures.md``
-                                                           against 58.34 nA)    extracted tile
+leakage_saving_stretch ff                      >= 65%      82.72%, met          model          ``runs/ci_figures.md``
+supply_current         tt, reads and writes    <= 2 mA     3.0854 mA, not met   extracted tile ``runs/ci_figures.md``
+                       alternating                         (pending)
+model_agreement        ff                      <= 15%      2.5%                 model against  ``runs/ci_figures.md``
+                                                                                extracted tile
 ctrl_bench             Icarus, RTL testbench   0 failures  0 failures           RTL            ``runs/ci_figures.md``
 ctrl_bench_checks      Icarus, RTL testbench   >= 100      960 checks of every  RTL            ``runs/ci_figures.md``
                                                            output
 ctrl_reset             Icarus, power-up test   0 unknown   0 unknown outputs    RTL            ``runs/ci_figures.md``
 ctrl_setup_slow        slow Liberty, 5% derate >= 0 ns     0 ns                 routed logic   ``runs/ci_figures.md``
-ctrl_hold_slow         slow Liberty, 5% derate >= 0 ns     0.1635 ns            routed logic   ``runs/ci_figures.md``
+ctrl_hold_slow         slow Liberty, 5% derate >= 0 ns     0.1301 ns            routed logic   ``runs/ci_figures.md``
 ctrl_setup_fast        fast Liberty, 5% derate >= 0 ns     0 ns                 routed logic   ``runs/ci_figures.md``
-ctrl_hold_fast         fast Liberty, 5% derate >= 0 ns     0.0395 ns            routed logic   ``runs/ci_figures.md``
+ctrl_hold_fast         fast Liberty, 5% derate >= 0 ns     0.0053 ns            routed logic   ``runs/ci_figures.md``
 ctrl_route_drc         routed controller       0           0 violations         routed logic   ``runs/ci_figures.md``
 ctrl_route_antenna     routed controller       0           0 violations         routed logic   ``runs/ci_figures.md``
 ====================== ======================= =========== ==================== ============== ======================
 
-The trip point and the rbl voltage at latch close given with rbl_margin, and
-the two currents given with model_agreement, come from the rbl_margin and
-leakage_model logs of the CI run (``runs/ci_time.txt``).
+The trip point and the rbl voltage at latch close given with rbl_margin come
+from the rbl_margin log of the CI run (``runs/ci_time.txt``).
 
 The checkerboard compares 95 bits in each run: column 31 of every row and the
 rest of row 63. Pattern 0 writes the checkerboard over its preloaded inverse
@@ -557,47 +563,55 @@ fs     603.6 mV                 624.0 mV   6.8 mV
 7.2 Rows of the project
 -----------------------
 
-The rows that the project adds in ``signoff/nectile.toml`` and
-``signoff/tile.toml`` are listed in the following table. The mismatch rows
+The rows that the project adds in ``signoff/nectile.toml`` are listed in the
+following table. The mismatch rows
 run 30 fixed-seed samples of one cell or one block with the extracted line
 loads, and are judged on mean plus 3 sigma. The idle_pins bench co-simulates
 the controller with both predecoders and one write driver from their
 schematics. It toggles addr, we and din through idle cycles and counts the
 predecoded lines and write-driver latch nodes that move, then reads after
-idle with en raised at its 2.0 ns setup time. The means and sigmas of the
-mismatch rows, the idle_pins figures at the second corner and the tile_bitline
-figures come from the logs of the CI run (``runs/ci_time.txt``).
+idle with en raised at its 2.0 ns setup time. The read slice runs one enable
+branch of 16 row drivers, the far end of a read wordline, the far cell on
+the extracted rbl, precharge, sense and dout load, with every controller
+output at its bound.
 
-====================== ==================== ========== ======================== ============== ================================
-Row                    Condition            Limit      Figure                   Source         Run
-====================== ==================== ========== ======================== ============== ================================
-sense_trip_mismatch    ff, 30 samples       <= 1714 mV 1611.9 mV (mean 1539.7,  schematic      ``runs/ci_figures.md``
-                                                       sigma 24.1)
-far_read_mismatch      ss, 85 C, 30 samples <= 0.55 ns 0.60641 ns (mean 0.561,  schematic      ``runs/ci_figures.md``,
-                                                       sigma 0.015), not met                   ``runs/far_read_attempts.txt``
-write_mismatch         ss, 30 samples       <= 1.5 ns  0.53941 ns (mean 0.457,  schematic      ``runs/ci_figures.md``
-                                                       sigma 0.027)
-output_hold            ff                   >= 0.5 ns  0.70236 ns               extracted tile ``runs/ci_figures.md``
-tile_bitline           ss, 0 C and 85 C     <= 0.55 ns 0.353 ns at 0 C,         extracted tile ``runs/ci_time.txt``
-                                                       0.405 ns at 85 C         alone
-ctrl_latch_opening     slow Liberty, 5%     >= 0 ns    0.0161 ns                routed logic   ``runs/ci_figures.md``
-                       derate, inputs
-                       settled at the rise
-idle_pins_moved        ff, idle cycles      <= 0 lines 0 lines (0 at ss too)    schematic      ``runs/ci_figures.md``
-idle_pins_setup        ss, read after idle  >= 0 ns    0.46199 ns (1.7087 ns at schematic      ``runs/ci_figures.md``
-                                                       ff)
-falling_edges_function ff, 15 cycles        0 errors   0 errors                 extracted tile ``runs/ci_figures.md``
-fall_le_to_precharge   ff                   >= 0 ps    442.4 ps                 extracted tile ``runs/ci_figures.md``
-fall_le_to_park        ff                   >= 0 ps    212 ps                   extracted tile ``runs/ci_figures.md``
-fall_rwl_to_precharge  ff                   >= 100 ps  132.9 ps                 extracted tile ``runs/ci_figures.md``
-fall_wwl_to_release    ff                   >= 200 ps  303.1 ps                 extracted tile ``runs/ci_figures.md``
-fall_wl_to_predecode   ff                   >= 200 ps  234.6 ps                 extracted tile ``runs/ci_figures.md``
-====================== ==================== ========== ======================== ============== ================================
+======================== ==================== ========== ======================== ============== ======================
+Row                      Condition            Limit      Figure                   Source         Run
+======================== ==================== ========== ======================== ============== ======================
+read_access_budget       ss, 0 C and 85 C     <= 1.8 ns  1.6842 ns at 0 C,        extracted tile ``runs/ci_figures.md``
+                                                         1.6642 ns at 85 C
+read_slice_mismatch      ss, 0 C and 85 C,    <= 2.0 ns  1.7187 ns at 0 C         schematic      ``runs/ci_figures.md``
+                         30 samples
+read_slice_precharge_off every corner         >= 0 ps    306.13 ps at ff          schematic      ``runs/ci_figures.md``
+precharge_after_idle     ss, 0 C and 85 C     <= 0 ns    -0.36026 ns at 0 C       extracted tile ``runs/ci_figures.md``
+precharge_after_read     ss, 0 C and 85 C     >= 95%     95.973% at 0 C           extracted tile ``runs/ci_figures.md``
+rbl_start_slow           ss, 0 C and 85 C     <= 20 mV   7.842 mV at 85 C         extracted tile ``runs/ci_figures.md``
+rbl_start_fast           ff                   <= 20 mV   10.251 mV                extracted tile ``runs/ci_figures.md``
+precharge_off_slow       ss, 0 C and 85 C     >= 0 ps    542.27 ps at 85 C        extracted tile ``runs/ci_figures.md``
+precharge_off_fast       ff                   >= 0 ps    271.93 ps                extracted tile ``runs/ci_figures.md``
+sense_trip_mismatch      ff, 30 samples       <= 1689 mV 1619.4 mV                schematic      ``runs/ci_figures.md``
+far_read_mismatch        ss, 85 C, 30 samples <= 0.55 ns 0.50623 ns               schematic      ``runs/ci_figures.md``
+write_mismatch           ss, 30 samples       <= 1.5 ns  0.51535 ns               schematic      ``runs/ci_figures.md``
+output_hold              ff                   >= 0.5 ns  0.70288 ns               extracted tile ``runs/ci_figures.md``
+ctrl_outputs_slow        slow Liberty, 5%     >= 0 ns    0.027 ns                 routed logic   ``runs/ci_figures.md``
+                         derate
+ctrl_outputs_fast        fast Liberty, 5%     >= 0 ns    0.0057 ns                routed logic   ``runs/ci_figures.md``
+                         derate
+idle_pins_moved          ff, idle cycles      <= 0 lines 0 lines                  schematic      ``runs/ci_figures.md``
+idle_pins_setup          ss, read after idle  >= 0 ns    0.43994 ns               schematic      ``runs/ci_figures.md``
+falling_edges_function   ff, 15 cycles        0 errors   0 errors                 extracted tile ``runs/ci_figures.md``
+fall_le_to_precharge     ff                   >= 0 ps    409.8 ps                 extracted tile ``runs/ci_figures.md``
+fall_le_to_park          ff                   >= 0 ps    441.4 ps                 extracted tile ``runs/ci_figures.md``
+fall_rwl_to_precharge    ff                   >= 100 ps  115.7 ps                 extracted tile ``runs/ci_figures.md``
+fall_wwl_to_release      ff                   >= 200 ps  380.1 ps                 extracted tile ``runs/ci_figures.md``
+fall_wl_to_predecode     ff                   >= 200 ps  252.6 ps                 extracted tile ``runs/ci_figures.md``
+======================== ==================== ========== ======================== ============== ======================
 
-far_read_mismatch is the bitline stage of the read budget. It is missed after
-three attempts on the read bitline's wire (``runs/far_read_attempts.txt``),
-while the read stack stays at minimum width and read access is met, and it
-stays in ``signoff/pending``.
+Where a row runs at more than one corner or temperature, the figure is the
+worst, at the condition given. far_read_mismatch, the bitline stage of the
+first release's budget, is met now that rbl starts a read at supply and the
+wordline rises faster. The tile's own row (tile_bitline) is judged in
+``signoff/tile.toml``, which signed off in the same run.
 
 7.3 Read access stages
 ----------------------
@@ -706,7 +720,7 @@ Fault                     Slip                               Must fail       Pat
 diode_pulldown            The chosen cell's right pull-down  hold_snm        38.26 mV at ff
                           has its gate on its own drain
                           (qb).
-short_pullup              The chosen cell's right pull-up is leakage_saving  -695.43%
+short_pullup              The chosen cell's right pull-up is leakage_saving  -705.81%
                           drawn at minimum length.
 tile_swapped_lvt          The tile script gives              LVS of the tile LVS failed
                           cell8t_rstd_slvt the layers of
@@ -715,9 +729,10 @@ tile_swapped_lvt          The tile script gives              LVS of the tile LVS
                           lvt read stack and standard
                           storage devices
                           (``signoff/tile.toml``).
-le_without_read_qualifier le is clk ANDed with the latched   ctrl_bench      99 failures
-                          en, without the read flag, so the
-                          sense latches also open in writes.
+read_q_without_en         The read qualifier is latched from ctrl_bench      26 failures
+                          we alone, without en, so read_q
+                          rises in idle cycles and the clock
+                          gate would fire a read wordline.
 ========================= ================================== =============== ================================
 
 A fifth patch swaps two outputs of the upper predecoder. It is not a sign-off
@@ -763,15 +778,15 @@ following table.
 ================= ========= ========= ============ ======================
 Variant           All 0     All 1     Checkerboard Saving against all-lvt
 ================= ========= ========= ============ ======================
-cell8t_rlvt_slvt  966.2 nA  966.2 nA  966.2 nA     reference
-cell8t_rlvt_sstd  178.7 nA  178.7 nA  178.7 nA     81.5%, chosen
-cell8t_rstd_slvt  966.2 nA  966.2 nA  966.2 nA     0.0%
-cell8t_rstd_sstd  178.7 nA  178.7 nA  178.7 nA     81.5%
+cell8t_rlvt_slvt  952.0 nA  952.0 nA  952.0 nA     reference
+cell8t_rlvt_sstd  164.5 nA  164.5 nA  164.5 nA     82.7%, chosen
+cell8t_rstd_slvt  952.0 nA  952.0 nA  952.0 nA     0.0%
+cell8t_rstd_sstd  164.5 nA  164.5 nA  164.5 nA     82.7%
 ================= ========= ========= ============ ======================
 
 With rbl parked, the read stack has no voltage across it and a cell leaks the
 same whatever it stores. The variants with the same storage devices therefore
-leak alike, and the saving of the chosen variant is 81.51% with every
+leak alike, and the saving of the chosen variant is 82.72% with every
 pattern. That figure is the leakage_saving row of the CI run, and it meets
 the limit of 50% and the stretch goal of 65%.
 
@@ -780,8 +795,8 @@ the limit of 50% and the stretch goal of 65%.
    Standby current of the macro by variant and pattern at ff, 1.98 V, 85 C,
    with the periphery (grey) at the foot of every bar and its share of the
    variant's standby above each group. Written by
-   ``doc/plots/plot_datasheet.py`` from ``runs/leakage_model_ff.txt``, in the
-   run recorded at the end of ``runs/plots.txt``.
+   ``doc/plots/plot_datasheet.py`` from ``runs/leakage_model_ff.txt``, the
+   model's record of the CI run of 1cac36d.
 
 The periphery by part, in standby and with every rbl held high (the
 conventional idle state), is listed in the following table.
@@ -789,15 +804,16 @@ conventional idle state), is listed in the following table.
 =============================== ============= ================
 Part                            rbl parked    rbl held high
 =============================== ============= ================
-Precharge, 32 columns           4.4 nA        5549.5 nA
+Precharge, 32 columns           3.6 nA        3552.1 nA
 Write drivers, 32 columns       11.0 nA       11.0 nA
-Sense, 32 columns               3.9 nA        122.3 nA
-Column timing                   0.7 nA        603.8 nA
-Row drivers, 64 rows            1.3 nA        1.3 nA
-Predecoders                     2.7 nA        2.7 nA
-Buffers                         19.9 nA       20.7 nA
-Controller, 85 kit cells        11.1 nA       11.1 nA
-Periphery                       54.94 nA      6322.36 nA
+Sense, 32 columns               1.5 nA        3.8 nA
+Column timing                   0.4 nA        357.3 nA
+Clock gates                     0.8 nA        479.0 nA
+Row drivers, 64 rows            2.0 nA        2.0 nA
+Predecoders                     3.4 nA        3.4 nA
+Buffers                         6.8 nA        7.1 nA
+Controller, synthesised cells   11.4 nA       11.4 nA
+Periphery                       40.73 nA      4426.99 nA
 =============================== ============= ================
 
 The periphery's share, the idle state and the model's agreement with the
@@ -806,33 +822,36 @@ transistors are listed in the following table.
 =================================================== ==========================
 Figure                                              Value
 =================================================== ==========================
-Periphery share of the all-lvt macro's standby      5.69%
-Periphery share of the chosen macro's standby       30.75%
-Chosen macro with every rbl held high (idle)        6491.2 nA all 0,
-                                                    6655.0 nA all 1,
-                                                    6573.1 nA checkerboard
-Saving with every rbl held high, smallest (all 1)   10.58%
-Model against transistors, simulated row and column 2.08% (57.13 nA against
-                                                    58.34 nA)
+Periphery share of the all-lvt macro's standby      4.28%
+Periphery share of the chosen macro's standby       24.76%
+Chosen macro with every rbl held high (idle)        4595.8 nA all 0,
+                                                    4759.6 nA all 1,
+                                                    4677.7 nA checkerboard
+Saving with every rbl held high, smallest (all 1)   14.20%
+Model against transistors, simulated row and column 2.5% (44.33 nA against
+                                                    45.47 nA)
 =================================================== ==========================
 
 With every rbl held high the precharge and column timing blocks dominate. The
 read stack then has the supply across it, so the rstd variants leak less than
-the rlvt ones, most of all where the cells store 1. Parking rbl takes the chosen macro from 6491.2 nA to
-178.7 nA with all 0.
+the rlvt ones, most of all where the cells store 1. Parking rbl takes the chosen macro from 4595.8 nA to
+164.5 nA with all 0. In the idle state the precharge's gate driver, the
+column timing's output stage and the clock gates' pre_n drivers are off with
+the supply across them, so they dominate there, and not in standby.
 
 The model is checked against a transient of the macro netlist, which holds
 104 real cells (row 63, column 31 and the extracted tile). The netlist runs an
 idle cycle, a write of row 63 over a preloaded checkerboard and another idle
 cycle, and the clock then stays low for 3 us. The current of every source
 (vdd, the input drivers' supply and the inputs left high) is averaged over
-the last 0.3 us, and that average moved by 0.418% from the window before it.
+the last 0.3 us. The record of this run does not give the drift between
+windows.
 The model adds up the same cells in their stored states and the same blocks,
 with the bench's own input drivers and dout loads, and it takes the
 predecoders, the write drivers and the controller's output buffers in the
-controller's standby state, with addr_l and din_l at 0. It gives 57.13 nA
-against the transient's 58.34 nA, an error of 2.08% against the
-model_agreement limit of 15%.
+controller's standby state, with addr_l and din_l at 0. It gives 44.33 nA
+against the transient's 45.47 nA, an error of 2.5% against the
+model_agreement limit of 15% (CI run of 1cac36d).
 
 The error was 0.22% before the controller's access latches were gated by en
 (``runs/leakage_model_ff.txt`` as committed in 474c8d9), and 4.81% after,
@@ -933,10 +952,12 @@ rbl to rbl coupling a cell        0 fF
 - There is no retention mode. Leakage and margins are given at the full
   supply, without source biasing, and nothing is trimmed.
 - At ff, 1.98 V, 0 C, a crossed corner outside the sign-off corners, the
-  predecoded lines have the least margin after the wordlines fall: 207.8 ps
-  against the rule of 200 ps in the falling_edges bench
-  (``runs/falling_edges.txt``) and 204.9 ps in the predecoder's block bench
-  (``runs/crossings_predec3to8.txt``).
+  predecoded lines of the first release had the least margin after the
+  wordlines fall: 207.8 ps against the rule of 200 ps in the falling_edges
+  bench (``runs/falling_edges.txt``) and 204.9 ps in the predecoder's block
+  bench (``runs/crossings_predec3to8.txt``). The crossed corners have not been
+  rerun with this release, whose precharge turn-on keeps 15.7 ps over its
+  100 ps rule at ff, 1.98 V, 85 C (section 7.4).
 
 12. Open items
 ==============
@@ -946,13 +967,14 @@ Every row that is not met and every part not built yet stands in
 the last line of a ``signoff run`` is a sign-off. When this datasheet was
 written, ``signoff/pending`` held the following items:
 
-- far_read_mismatch, missed after three attempts (section 7.2).
-- The stretch goal of read access, 2.454 ns at ss, 0 C with every controller
-  output at its flow bound (section 7.3).
-- ctrl_opening_bound, the latch openings at the clock fall, which the flow's
-  constraint allows their bound plus 0.5 ns while the co-simulation gives
-  them the bound alone. The routed controller met the bounds, but no check
-  holds them (section 5.2).
+- supply_current, 3.0854 mA at tt against 2 mA in the CI run of 1cac36d. The
+  rebuilt sense's ratioed first stage draws 338 uA a column while le is open
+  on a bitline that stays high (``runs/sense_static_current.txt``), against
+  39 uA in the first release.
 - crossing_wire_corners, a case at crossed corners outside the sign-off
   corners. The wire corners move the kit's resistor and capacitor models but
   not the plain wire ladders and tile capacitances.
+- The parts of the later steps of the second release: the matched cell with
+  its storage rail vssc, straps on the row rails, rwl and wwl kept apart, the
+  leakage model in both model sets and its census against the netlist, the
+  bit-failure bound, the cell's area and the source-biased retention mode.

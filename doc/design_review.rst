@@ -169,9 +169,10 @@ and what was done.
        at tt, ss, sf and fs, the earliest at ff, never below tlogic), and the
        read after idle passes at ss with 0.462 ns of margin
        (``runs/idle_pins.txt``). The constraint holds a latch opening at the
-       clock fall only to its bound plus 0.5 ns, which the routed controller
-       met within the bound but no check holds (``ctrl_opening_bound`` in
-       ``signoff/pending``).
+       clock fall only to its bound plus 0.5 ns. The flow now times every
+       opening against the bound alone (R22, rows ``ctrl_outputs_slow`` and
+       ``ctrl_outputs_fast``), and the idle_pins bench gives 0.440 ns of
+       margin in the CI run of the second release (``runs/ci_figures.md``).
    * - R3
      - At the clock fall, park turns on while le is still high, so a latch
        that is still open can capture a bitline being pulled to ground.

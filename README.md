@@ -17,9 +17,10 @@ ground, so the read stack has no voltage across it and only the storage
 devices and pull-ups leak.
 
 The current pick is **cell8t_rlvt_sstd**: lvt read stack, standard storage
-NMOS. The leakage model gives it a standby saving of 81.51% against the
-all-lvt macro at ff, 1.98 V, 85 C, 178.7 nA against 966.2 nA
-(`runs/leakage_model_ff.txt`). cell8t_rstd_sstd leaks the same in standby,
+NMOS. The leakage model gives it a standby saving of 82.72% against the
+all-lvt macro at ff, 1.98 V, 85 C, 164.5 nA against 952.0 nA with signoff's
+combined model set (`runs/leakage_model_ff.txt`, from the CI run of
+1cac36d). cell8t_rstd_sstd leaks the same in standby,
 and the tie goes to the faster read stack.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports,
@@ -126,8 +127,11 @@ The setup of en also covers the address, which leaves 0 only once en rises.
 After idle cycles addr_l follows en through one gate, within 0.85 ns of en
 (ten_max in `flow/constraint.sdc`), and the predecoders' input latches are
 open, so the address passes them without waiting. The last predecoded line
-settled 0.46199 ns before the read enable reached the domino feet at ss in
-the CI run (idle_pins_setup, `runs/ci_figures.md`).
+settled 0.43994 ns before the read enable reached the domino feet at ss in
+the CI run (idle_pins_setup, `runs/ci_figures.md`). The enables wait for a
+delayed copy of the clock gate's root before they rise, so that the address
+of an access that follows another, which leaves the controller's latch only
+at the clock fall, has also settled (`runs/read_path_design.txt`).
 
 clk and en must be low from power-up. With clk low the clock gates hold every
 enable, le and wen low. Every controller output is known at the end of the
@@ -140,12 +144,13 @@ trip point. A read of 1 where dout already holds 1 can therefore dip. The
 read_access bench measures the dip at ss on every column that holds a 1 and
 gives the deepest with its column (dout_dip_v, dout_dip_column), and the
 rbl_margin bench gives it at ff. In the CI run, with every controller output
-at its flow bound, the dip at ss reached 1.38 V at 0 C and 1.21 V at 85 C, and
-dout was back above 90% of supply 2.213 ns after the edge at 0 C and 2.206 ns
-after it at 85 C. At ff it fell through half supply, to 0.83 V, for 76 ps
-(logs of that run, `runs/ci_time.txt`). The output hold time is the earliest
-dout change after the edge, 0.70236 ns at ff in the CI run
-(`runs/ci_figures.md`), and 0.5 ns is guaranteed.
+at its flow bound, the deepest dip at ss was on dout29, to 0.560 V for
+137 ps below half supply at 0 C and to 0.652 V for 127 ps at 85 C, and dout31
+stayed above 90% of supply, so the read of a 1 after a 1 took no longer than
+the first read. At ff dout30 fell only to 1.85 V (logs of that run,
+`runs/ci_time.txt`). The output hold time is the earliest dout change after
+the edge, 0.70288 ns at ff in the CI run (`runs/ci_figures.md`), and 0.5 ns
+is guaranteed.
 
 ## 3. Results
 
@@ -154,17 +159,21 @@ extracted in place (rows 60 to 63, columns 28 to 31), and with the other rows
 and columns loaded by the tile's extracted wire capacitance and estimated
 gate and junction loads. Each figure names the file in `runs/` that holds
 its run. The figures of both row tables come from one whole CI run on a
-fresh clone of commit 872f1bc, whose figure table is
-copied in `runs/ci_figures.md`. It took 4729 s on 8 cores, 4607 s of it in
-signoff, and each checkerboard run took 1239 to 1558 s there
-(`runs/ci_time.txt`). Figures that only the logs of that run hold are cited
-as `runs/ci_time.txt`. That run co-simulated the controller with every output
-at its flow bound and took the kit cells from their extracted layouts.
+fresh clone of commit 1cac36d, the current design, whose figure table is
+copied in `runs/ci_figures.md`. It took 2395 s on 8 cores, 2315 s of it in
+signoff, and each checkerboard run took 545 to 692 s there
+(`runs/ci_time.txt`), against 4729 s for the first release. Figures that only
+the logs of that run hold are cited as `runs/ci_time.txt`. That run
+co-simulated the controller with every output at its flow bound and took
+the kit cells from their extracted layouts.
 
-That run ended in SIGNOFF OPEN. Of the 33 items of its spec check 32 passed,
-and the one that failed was far_read_mismatch, which stands in
-`signoff/pending` after three attempts. The tile's own sign-off ended in
-SIGNOFF PASS, and every planted fault was caught, 3 of 3 in the macro's
+That run ended in SIGNOFF FAIL. Of the 43 items of its spec check 42 passed,
+and the one that failed was supply_current: 3.0854 mA at tt against 2 mA
+(1.7386 mA in the first release). The rebuilt sense's ratioed first stage
+draws 338 uA a column while le is open on a bitline that stays high, against
+39 uA before (`runs/sense_static_current.txt`), and the row now stands in
+`signoff/pending` with that cause. The tile's own sign-off ended in SIGNOFF
+PASS, and every planted fault was caught, 3 of 3 in the macro's
 configuration and 1 of 1 in the tile's (`runs/ci_verdicts.txt`).
 
 The leakage model adds up cells and periphery blocks simulated at the same
@@ -176,74 +185,71 @@ The rows of the specification are listed in the following table.
 |---|---|---|---|---|---|
 | function_typical | tt, 1.80 V, 27 C, both patterns | 0 errors, 95 bits | 0 errors, 95 bits | extracted tile | `runs/ci_figures.md` |
 | function | ss, ff, sf, fs, both patterns | 0 errors, 95 bits | 0 errors, 95 bits at each corner | extracted tile | `runs/ci_figures.md` |
-| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 2.4539 ns at 0 C, 2.4061 ns at 85 C, stretch missed | extracted tile | `runs/ci_figures.md` |
-| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.54207 ns | extracted tile | `runs/ci_figures.md` |
-| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 530.92 mV (trip 1.545 V, rbl 2.076 V at latch close) | extracted tile | `runs/ci_figures.md` |
+| read_access | ss, 1.62 V, 0 C and 85 C | at most 2.5 ns (stretch 2.0 ns) | 1.6842 ns at 0 C, 1.6642 ns at 85 C, stretch met | extracted tile | `runs/ci_figures.md` |
+| write_time | ss, 1.62 V, 0 C | at most 1.5 ns | 0.52784 ns | extracted tile | `runs/ci_figures.md` |
+| rbl_margin | ff, 1.98 V, 85 C | at least 300 mV | 416.54 mV (trip 1.576 V, rbl 1.993 V at latch close) | extracted tile | `runs/ci_figures.md` |
 | hold_snm | every corner, 1.62 V, 30 samples | at least 200 mV | 469.57 mV at sf, the worst corner | schematic cell | `runs/ci_figures.md` |
-| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 1.7386 mA | extracted tile | `runs/ci_figures.md` |
-| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 81.51% with every pattern, stretch met | model | `runs/ci_figures.md` |
-| model_agreement | ff, 85 C | within 15% | 2.08% (model 57.13 nA, transient 58.34 nA) | model against extracted tile | `runs/ci_figures.md` |
+| supply_current | tt, 1.80 V, 27 C | at most 2 mA | 3.0854 mA, not met (pending) | extracted tile | `runs/ci_figures.md` |
+| leakage_saving | ff, 1.98 V, 85 C | at least 50% (stretch 65%) | 82.72% with every pattern, stretch met | model | `runs/ci_figures.md` |
+| model_agreement | ff, 85 C | within 15% | 2.5% | model against extracted tile | `runs/ci_figures.md` |
 | ctrl_bench | Icarus, RTL testbench | 0 failures | 0 failures | RTL | `runs/ci_figures.md` |
 | ctrl_bench_checks | Icarus, RTL testbench | at least 100 | 960 checks of every output | RTL | `runs/ci_figures.md` |
 | ctrl_reset | Icarus, power-up test | 0 unknown outputs | 0 unknown outputs | RTL | `runs/ci_figures.md` |
 | ctrl_setup_slow | slow Liberty, 5% derate | at least 0 ns | 0 ns | routed logic | `runs/ci_figures.md` |
-| ctrl_hold_slow | slow Liberty, 5% derate | at least 0 ns | 0.1635 ns | routed logic | `runs/ci_figures.md` |
+| ctrl_hold_slow | slow Liberty, 5% derate | at least 0 ns | 0.1301 ns | routed logic | `runs/ci_figures.md` |
 | ctrl_setup_fast | fast Liberty, 5% derate | at least 0 ns | 0 ns | routed logic | `runs/ci_figures.md` |
-| ctrl_hold_fast | fast Liberty, 5% derate | at least 0 ns | 0.0395 ns | routed logic | `runs/ci_figures.md` |
+| ctrl_hold_fast | fast Liberty, 5% derate | at least 0 ns | 0.0053 ns | routed logic | `runs/ci_figures.md` |
 | ctrl_route_drc | routed controller | 0 violations | 0 violations | routed logic | `runs/ci_figures.md` |
 | ctrl_route_antenna | routed controller | 0 violations | 0 violations | routed logic | `runs/ci_figures.md` |
 
-The trip point and the rbl voltage at latch close of rbl_margin, and the two
-currents of model_agreement, come from their logs in the CI run
-(`runs/ci_time.txt`).
+The trip point and the rbl voltage at latch close of rbl_margin come from its
+log in the CI run (`runs/ci_time.txt`). The standby of the chosen macro at
+ff, 1.98 V, 85 C, with signoff's combined model set, and its periphery are in
+the model's record of the same run (`runs/leakage_model_ff.txt`).
 
-The stretch goal of 2.0 ns read access was met at both temperatures with
-estimated loads (1.851 ns at 0 C, `runs/read_access_ss.txt` as committed in
-c0942a1). With the extracted tile, whose read bitline carries 0.725 fF of
-wire a cell against the 0.51 fF estimate, it was missed even with one gate's
-delay on every controller output (2.133 ns at 0 C in the CI run of c518c47,
-`runs/ci_figures.md` as committed in e05b657).
-
-With every controller output at its flow bound, the read path of 872f1bc
-read in 2.4539 ns at ss, 0 C and 2.4061 ns at 85 C. The clk pin to the enable
-tree's output took 0.982 ns there against its 0.60 ns budget, because it held
-the controller's 0.60 ns bound on rwlen. The bitline stage took 0.573 ns at
-85 C and the sense stage 0.629 ns at 0 C, each against 0.55 ns (read_access
-logs of the CI run, `runs/ci_time.txt`). The datasheet gives every stage in
-section 7.3.
-
-The model_agreement error was 0.22% before the controller's access latches
-were gated by en (`runs/leakage_model_ff.txt` as committed in 474c8d9) and
-4.81% after, while the netlist model still placed the predecoders, the write
-drivers and the output buffers at the last cycle's address and data. With
-addr_l and din_l at 0, the controller's standby state, it is 2.08% in the CI
-run (`runs/ci_figures.md`). The rest of the difference has not been analysed
-(datasheet, section 8).
+The read of the far cell after idle cycles, split into stages at ss, 0 C,
+took 0.601 ns from the clk pin to the enables at the domino feet, 0.280 ns to
+the far end of rwl, 0.429 ns for the cell to pull rbl to 75% of supply and
+0.374 ns through the sense, 1.684 ns in all. The first release took 2.454 ns:
+0.982 ns to the enable tree's output, 0.331 ns of wordline, 0.511 ns of
+bitline and 0.629 ns of sense (read_access logs of both CI runs,
+`runs/ci_time.txt` and `runs/ci_figures.md` as committed in b3e0eab). The
+enables are held back about 0.34 ns at ss so that the address of the next
+access has settled at the predecoders (`runs/read_path_design.txt`). The
+datasheet gives every stage in section 7.3.
 
 The rows of the project's own are listed in the following table. The
-mismatch rows run 30 fixed-seed samples on a short bench of one cell or one
-block with the extracted line loads.
+mismatch rows run 30 fixed-seed samples on a short bench of one cell, one
+block or one read slice with the extracted line loads.
 
 | Row | Condition | Limit | Figure | Source | Run |
 |---|---|---|---|---|---|
-| sense_trip_mismatch | ff, 1.98 V, 85 C | mean + 3 sigma at most 1714 mV | 1611.9 mV (mean 1539.7, sigma 24.1) | schematic sense | `runs/ci_figures.md` |
-| far_read_mismatch | ss, 1.62 V, 85 C | mean + 3 sigma at most 0.55 ns | 0.60641 ns (mean 0.561, sigma 0.015), not met (three attempts, `runs/far_read_attempts.txt`) | chosen cell, extracted loads | `runs/ci_figures.md` |
-| write_mismatch | ss, 1.62 V, 0 C | mean + 3 sigma at most 1.5 ns | 0.53941 ns (mean 0.457, sigma 0.027) | chosen cell, extracted loads | `runs/ci_figures.md` |
-| output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.70236 ns | extracted tile | `runs/ci_figures.md` |
-| tile_bitline | ss, 1.62 V, 0 C and 85 C | at most 0.55 ns | 0.353 ns at 0 C, 0.405 ns at 85 C | extracted tile alone | `runs/ci_time.txt` |
-| ctrl_latch_opening | slow Liberty, 5% derate, inputs settled at the rise | at least 0 ns | 0.0161 ns | routed logic | `runs/ci_figures.md` |
-| idle_pins_moved | ff, idle cycles with toggling pins | at most 0 lines | 0 lines (0 at ss too) | schematic | `runs/ci_figures.md` |
-| idle_pins_setup | ss, read after idle, en at 2.0 ns setup | at least 0 ns | 0.46199 ns (1.7087 ns at ff) | schematic | `runs/ci_figures.md` |
+| read_access_budget | ss, 1.62 V, 0 C and 85 C | at most 1.8 ns | 1.6842 ns at 0 C, 1.6642 ns at 85 C | extracted tile | `runs/ci_figures.md` |
+| read_slice_mismatch | ss, 1.62 V, 0 C and 85 C, 30 samples | mean + 3 sigma at most 2.0 ns | 1.7187 ns at 0 C | schematic slice | `runs/ci_figures.md` |
+| read_slice_precharge_off | every corner | at least 0 ps | 306.13 ps at ff | schematic slice | `runs/ci_figures.md` |
+| precharge_after_idle | ss, 0 C and 85 C | at most 0 ns | -0.36026 ns at 0 C | extracted tile | `runs/ci_figures.md` |
+| precharge_after_read | ss, 0 C and 85 C | at least 95% | 95.973% at 0 C | extracted tile | `runs/ci_figures.md` |
+| rbl_start_slow | ss, 0 C and 85 C | at most 20 mV | 7.842 mV at 85 C | extracted tile | `runs/ci_figures.md` |
+| rbl_start_fast | ff, 1.98 V, 85 C | at most 20 mV | 10.251 mV | extracted tile | `runs/ci_figures.md` |
+| precharge_off_slow | ss, 0 C and 85 C | at least 0 ps | 542.27 ps at 85 C | extracted tile | `runs/ci_figures.md` |
+| precharge_off_fast | ff, 1.98 V, 85 C | at least 0 ps | 271.93 ps | extracted tile | `runs/ci_figures.md` |
+| sense_trip_mismatch | ff, 1.98 V, 85 C | mean + 3 sigma at most 1689 mV | 1619.4 mV | schematic sense | `runs/ci_figures.md` |
+| far_read_mismatch | ss, 1.62 V, 85 C | mean + 3 sigma at most 0.55 ns | 0.50623 ns | chosen cell, extracted loads | `runs/ci_figures.md` |
+| write_mismatch | ss, 1.62 V, 0 C | mean + 3 sigma at most 1.5 ns | 0.51535 ns | chosen cell, extracted loads | `runs/ci_figures.md` |
+| output_hold | ff, 1.98 V, 85 C | at least 0.5 ns | 0.70288 ns | extracted tile | `runs/ci_figures.md` |
+| ctrl_outputs_slow | slow Liberty, 5% derate | at least 0 ns | 0.027 ns | routed logic | `runs/ci_figures.md` |
+| ctrl_outputs_fast | fast Liberty, 5% derate | at least 0 ns | 0.0057 ns | routed logic | `runs/ci_figures.md` |
+| idle_pins_moved | ff, idle cycles with toggling pins | at most 0 lines | 0 lines | schematic | `runs/ci_figures.md` |
+| idle_pins_setup | ss, read after idle, en at 2.0 ns setup | at least 0 ns | 0.43994 ns | schematic | `runs/ci_figures.md` |
 | falling_edges_function | ff, 1.98 V, 85 C, 15 cycles | 0 errors | 0 errors | extracted tile | `runs/ci_figures.md` |
-| fall_le_to_precharge | ff, 1.98 V, 85 C | at least 0 ps | 442.4 ps | extracted tile | `runs/ci_figures.md` |
-| fall_le_to_park | ff, 1.98 V, 85 C | at least 0 ps | 212 ps | extracted tile | `runs/ci_figures.md` |
-| fall_rwl_to_precharge | ff, 1.98 V, 85 C | at least 100 ps | 132.9 ps | extracted tile | `runs/ci_figures.md` |
-| fall_wwl_to_release | ff, 1.98 V, 85 C | at least 200 ps | 303.1 ps | extracted tile | `runs/ci_figures.md` |
-| fall_wl_to_predecode | ff, 1.98 V, 85 C | at least 200 ps | 234.6 ps | extracted tile | `runs/ci_figures.md` |
+| fall_le_to_precharge | ff, 1.98 V, 85 C | at least 0 ps | 409.8 ps | extracted tile | `runs/ci_figures.md` |
+| fall_le_to_park | ff, 1.98 V, 85 C | at least 0 ps | 441.4 ps | extracted tile | `runs/ci_figures.md` |
+| fall_rwl_to_precharge | ff, 1.98 V, 85 C | at least 100 ps | 115.7 ps | extracted tile | `runs/ci_figures.md` |
+| fall_wwl_to_release | ff, 1.98 V, 85 C | at least 200 ps | 380.1 ps | extracted tile | `runs/ci_figures.md` |
+| fall_wl_to_predecode | ff, 1.98 V, 85 C | at least 200 ps | 252.6 ps | extracted tile | `runs/ci_figures.md` |
 
-The means and sigmas of the mismatch rows, the idle_pins figures at the
-second corner and the tile_bitline figures come from the logs of the CI run
-(`runs/ci_time.txt`).
+Where a row runs at more than one corner or temperature, the figure is the
+worst, at the condition given.
 
 The controller's constraints (`flow/constraint.sdc`) hold each output to a
 latest change after the clock edge or after en at its setup time, and to an
@@ -279,9 +285,9 @@ delay off the address path after idle cycles.
 
 Four faults are planted, each a patch that the sign-off applies to a copy.
 In the CI run (`runs/ci_time.txt`) diode_pulldown failed hold_snm
-(38.26 mV at ff), short_pullup failed leakage_saving (-695.43%),
+(38.26 mV at ff), short_pullup failed leakage_saving (-705.81%),
 tile_swapped_lvt in `signoff/tile.toml` failed the tile's LVS, and
-le_without_read_qualifier failed ctrl_bench (99 failures).
+read_q_without_en failed ctrl_bench (26 failures).
 
 The falling_edges bench times the intervals after each clock fall on a
 15-cycle sequence with a 20 ps step, and its six rows above judge them at ff
@@ -303,11 +309,11 @@ which holds the layout log's areas, the extracted loads, DRC and LVS by
 
 Rows not met and parts not built yet are listed in `signoff/pending`, with
 their reasons and best figures. When this file was written it held
-far_read_mismatch, the stretch goal of read access (2.454 ns at ss, 0 C),
-ctrl_opening_bound (the flow's constraint allows a latch opening at the
-clock fall its bound plus 0.5 ns, while the co-simulation gives it the bound
-alone) and crossing_wire_corners (the wire corners do not move the plain
-wire ladders and tile capacitances).
+supply_current (3.0854 mA at tt), crossing_wire_corners (the wire corners do
+not move the plain wire ladders and tile capacitances), and the parts of the
+later steps of the second release: the matched cell with its storage rail,
+row rail straps, wordline spacing, the leakage model in both model sets and
+its census, the bit-failure bound, the cell's area and the retention mode.
 
 ## 4. Build and test
 
