@@ -255,8 +255,9 @@ The read of a 1 at ss, 1.62 V, 0 C is shown below.
 .. figure:: plots/read_ss.png
 
    Far cell read after idle cycles at ss, 1.62 V, 0 C, with the extracted
-   tile and every controller output at its flow bound. Written by
-   ``doc/plots/plot_datasheet.py`` (``make plots``) from the run recorded in
+   tile and every controller output at its flow bound, read access
+   1.684 ns as in the CI run. Written by ``doc/plots/plot_datasheet.py``
+   (``make plots``) from the run of d695545 recorded in
    ``runs/plots_read_access_ss.txt``.
 
 5. Controller
@@ -473,8 +474,10 @@ a bitline that stays high (``runs/sense_static_current.txt``), against 39 uA
 in the first release, and the row now stands in ``signoff/pending`` with that
 cause. The tile's own sign-off ended in SIGNOFF PASS, and every planted fault
 was caught, 3 of 3 in the macro's configuration and 1 of 1 in the tile's
-(section 7.5). The check lines and verdicts of both runs are in
-``runs/ci_verdicts.txt``.
+(section 7.5). A second whole CI run, of 46d822b with that pending entry and
+no change to the design, ended in SIGNOFF OPEN with the same 42 of 43 items
+and exit status 0, in 2326 s (``runs/ci_time_46d822b.txt``). The check lines
+and verdicts of these runs are in ``runs/ci_verdicts.txt``.
 
 7.1 Rows of the specification
 -----------------------------

@@ -174,7 +174,10 @@ draws 338 uA a column while le is open on a bitline that stays high, against
 39 uA before (`runs/sense_static_current.txt`), and the row now stands in
 `signoff/pending` with that cause. The tile's own sign-off ended in SIGNOFF
 PASS, and every planted fault was caught, 3 of 3 in the macro's
-configuration and 1 of 1 in the tile's (`runs/ci_verdicts.txt`).
+configuration and 1 of 1 in the tile's (`runs/ci_verdicts.txt`). A second
+whole CI run, of 46d822b with that pending entry and no change to the
+design, ended in SIGNOFF OPEN with the same 42 of 43 items and exit status 0,
+in 2326 s (`runs/ci_time_46d822b.txt`, `runs/ci_verdicts.txt`).
 
 The leakage model adds up cells and periphery blocks simulated at the same
 corner with the kit's combined model set.
