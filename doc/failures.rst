@@ -457,3 +457,15 @@ table.
      - The two long delay devices went from 0.45 to 0.38 um: 95.97% at ss,
        0 C, and the far rwl low 115.7 ps before the precharge turns on at
        ff against the 100 ps rule (``runs/read_path_design.txt``).
+   * - sense
+     - The supply current at tt, alternating reads and writes, rose from
+       1.7386 mA to 3.0854 mA against the 2 mA limit in the CI run of
+       1cac36d (``runs/ci_figures.md``).
+     - The faster sense's ratioed first stage (3.0/0.2 um pull-up switched
+       by le against a 1.71/0.18 um NMOS gated by rbl) draws 338 uA a column
+       while le is open on a bitline that stays high, against 39 uA before
+       (``runs/sense_static_current.txt``). The block bench timed the stage
+       but did not measure this current.
+     - Not fixed yet. Scaling the stage down by 3 gives 122 uA, still about
+       2.1 mA by estimate. The row stands in ``signoff/pending`` until the
+       first stage is resized for current or made to draw none.
